@@ -1,0 +1,34 @@
+* pins of the tap as the weighting stage and its drivers see them
+
+vdd vdd 0 {vdd}
+vcode code 0 {code}
+
+* signal through the source impedance
+rsrcp sigp inp 100
+rsrcn sign inn 100
+
+* clock through 50 ohm with 100 ps edges
+vclock clocksource 0 pulse(0 {vdd} 0 100p 100p {6.25n-100p} 12.5n)
+rclock clocksource clk 50
+
+* bias current into the diode
+ibias vdd ibias 20u
+
+* static codes
+vdelay2 delay2 0 {vdd*floor(code/4)}
+vdelay1 delay1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vdelay0 delay0 0 {vdd*(code-2*floor(code/2))}
+vtrim3 trim3 0 {vdd*floor(trim/8)}
+vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+
+* reset released after two slots
+vreset rst_n 0 pwl(0 0 25n 0 25.1n {vdd})
+
+xdut vdd 0 inp inn outp outn clk ibias delay2 delay1 delay0 trim3 trim2 trim1 trim0
++ test tpath2 tpath1 tpath0 rst_n olatap
+
+* weighting stage
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p

@@ -1,0 +1,1 @@
+"""Measurements and plots of the olatap delay tap."""

@@ -1,0 +1,146 @@
+import os
+import sys
+
+import numpy as np
+
+from olatap import measure, rawfile, stimulus
+
+ENABLES = [f"v(xdut.ce{k})" for k in range(8)] + [f"v(xdut.re{k})" for k in range(8)]
+RESAMPLE_STEP = 0.1e-9
+
+
+def load(folder):
+    return rawfile.read(os.path.join(folder, "tap.raw"))
+
+
+def trace(data, name):
+    try:
+        return data[name]
+    except KeyError:
+        raise measure.MeasureError(f"the run saved no {name}") from None
+
+
+def window(data, span, name):
+    start, stop = span
+    points = int(round((stop - start) / RESAMPLE_STEP))
+    return measure.resample(trace(data, "time"), trace(data, name), start, stop, points)
+
+
+def differential(data, span, plus, minus):
+    return window(data, span, plus) - window(data, span, minus)
+
+
+def tone_bin(frequency, span):
+    index = frequency * (span[1] - span[0])
+    if abs(index - round(index)) > 1e-6:
+        raise measure.MeasureError(f"{frequency:g} Hz is not coherent in the window")
+    return int(round(index))
+
+
+def gap_margin_ns(data, vdd):
+    time = trace(data, "time")
+    enables = [trace(data, name) for name in ENABLES]
+    return 1e9 * measure.gap_margin(time, enables, trace(data, "v(clk)"), trace(data, "v(xdut.rs)"), vdd / 2)
+
+
+def tone(data, code, vdd):
+    span = stimulus.TONE_WINDOW
+    vin = differential(data, span, "v(inp)", "v(inn)")
+    vout = differential(data, span, "v(outp)", "v(outn)")
+    index = tone_bin(stimulus.TONE_HZ, span)
+    return {
+        "gain_db": measure.gain_db(vin, vout, index),
+        "hd3_dbc": measure.harmonic_dbc(vout, index, 3),
+        "power_mw": measure.mean_power_mw(trace(data, "time"), trace(data, "i(vdd)"), vdd, *span),
+        "gap_margin_ns": gap_margin_ns(data, vdd),
+    }
+
+
+def delay(data, code, vdd):
+    span = stimulus.DELAY_WINDOW
+    vin = differential(data, span, "v(inp)", "v(inn)")
+    vout = differential(data, span, "v(outp)", "v(outn)")
+    bins = [tone_bin(index * stimulus.DELAY_GRID_HZ, span) for index in stimulus.DELAY_BINS]
+    frequencies = np.array(stimulus.DELAY_BINS) * stimulus.DELAY_GRID_HZ
+    nominal = measure.nominal_delay(code)
+    _, delays = measure.group_delay(frequencies, measure.transfer(vin, vout, bins), nominal)
+    return {
+        "gd_ripple_ns": 1e9 * measure.ripple(delays),
+        "delay_error_ns": 1e9 * (delays.mean() - nominal),
+        "gap_margin_ns": gap_margin_ns(data, vdd),
+    }
+
+
+def spur(data, code, vdd):
+    span = stimulus.SPUR_WINDOW
+    vout = differential(data, span, "v(outp)", "v(outn)")
+    index = tone_bin(stimulus.SPUR_HZ, span)
+    per_path_rate = tone_bin(stimulus.PATH_RATE_HZ, span)
+    return {
+        "image_dbc": measure.image_dbc(vout, index, per_path_rate),
+        "offset_spur_dbc": measure.offset_spur_dbc(vout, index, per_path_rate),
+    }
+
+
+def average(data, span, plus, minus):
+    return float(np.mean(differential(data, span, plus, minus)))
+
+
+def step_gain(data, high, low):
+    output = average(data, high, "v(outp)", "v(outn)") - average(data, low, "v(outp)", "v(outn)")
+    inputs = average(data, high, "v(inp)", "v(inn)") - average(data, low, "v(inp)", "v(inn)")
+    if abs(inputs) < 1e-3:
+        raise measure.MeasureError("the input levels did not step")
+    return output / inputs
+
+
+def testmode(data, code, vdd):
+    windows = stimulus.testmode_windows()
+    in_use = step_gain(data, *windows[0])
+    if in_use <= 0:
+        raise measure.MeasureError("the tap does not pass a dc step")
+    figures = {"in_use_gain_db": 20 * np.log10(in_use)}
+    errors = []
+    for path, (high, low) in enumerate(windows[1:]):
+        reading = measure.PATHS * step_gain(data, high, low)
+        if reading <= 0:
+            raise measure.MeasureError(f"path {path} gives no step in test mode")
+        figures[f"path{path}_gain_db"] = 20 * np.log10(reading)
+        errors.append(figures[f"path{path}_gain_db"] - figures["in_use_gain_db"])
+    figures["testmode_error_db"] = max(abs(error) for error in errors)
+    return figures
+
+
+BENCHES = {"tone": tone, "delay": delay, "spur": spur, "testmode": testmode}
+
+
+def setting(data, name):
+    """A bench setting that the deck carries as a constant node, so the figures follow the run itself."""
+    values = trace(data, name)
+    if np.ptp(values) > 1e-9:
+        raise measure.MeasureError(f"{name} is not constant")
+    return float(values[0])
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m olatap.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise measure.MeasureError("SIGNOFF_DIR is not set")
+        data = load(folder)
+        code = int(round(setting(data, "v(code)")))
+        vdd = setting(data, "v(vdd)")
+        figures = BENCHES[argv[1]](data, code, vdd)
+    except (measure.MeasureError, rawfile.RawError) as error:
+        print(f"olatap.post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,151 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from olatap import post, stimulus
+from test_rawfile import write_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+SLOT = 12.5e-9
+
+
+def tone_run(folder, gain=1.3, code=4, vdd=1.8, current=-1.5e-3, drop=None):
+    """A synthetic run of the tone bench: an ideal held, delayed tone and clean logic edges."""
+    step = 20e-12
+    time = np.arange(0.15e-6, 1.0e-6 + step / 2, step)
+    vin = 0.2 * np.sin(2 * np.pi * stimulus.TONE_HZ * time)
+    vout = gain * 0.2 * np.sin(2 * np.pi * stimulus.TONE_HZ * (time - 40e-9))
+    phase = np.mod(time, SLOT)
+    clock = np.where(phase < SLOT / 2, vdd, 0.0)
+    opening = np.where((phase > 1.2e-9) & (phase < 1.6e-9), vdd, 0.0)
+    slot = np.floor(time / SLOT).astype(int)
+    moved = phase > 0.7e-9
+    current_slot = np.where(moved, slot, slot - 1)
+    columns = {
+        "time": time,
+        "v(inp)": 0.9 + vin / 2,
+        "v(inn)": 0.9 - vin / 2,
+        "v(outp)": 1.1 + vout / 2,
+        "v(outn)": 1.1 - vout / 2,
+        "i(vdd)": np.full(time.size, current),
+        "v(vdd)": np.full(time.size, vdd),
+        "v(code)": np.full(time.size, float(code)),
+        "v(clk)": clock,
+        "v(xdut.rs)": opening,
+    }
+    for k in range(8):
+        columns[f"v(xdut.ce{k})"] = np.where(current_slot % 8 == k, vdd, 0.0)
+        columns[f"v(xdut.re{k})"] = np.where((current_slot - code) % 8 == k, vdd, 0.0)
+    if drop:
+        del columns[drop]
+    write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
+
+
+def run_post(monkeypatch, capsys, folder, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = post.main(["post", bench])
+    output = capsys.readouterr()
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", output.out, re.M))
+    return status, {name: float(value) for name, value in figures.items()}, output.err
+
+
+def test_tone_figures(tmp_path, monkeypatch, capsys):
+    tone_run(tmp_path, gain=1.3)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "tone")
+    assert status == 0
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(1.3), abs=1e-3)
+    assert figures["hd3_dbc"] < -100
+    assert figures["power_mw"] == pytest.approx(2.7, rel=1e-3)
+    assert figures["gap_margin_ns"] == pytest.approx(0.5, abs=0.03)
+
+
+def test_missing_vector_fails(tmp_path, monkeypatch, capsys):
+    tone_run(tmp_path, drop="v(outn)")
+    status, figures, error = run_post(monkeypatch, capsys, tmp_path, "tone")
+    assert status != 0 and not figures
+    assert "v(outn)" in error
+
+
+def test_missing_run_fails(tmp_path, monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "tone")
+    assert status != 0 and not figures
+
+
+def test_unknown_bench_fails(tmp_path, monkeypatch, capsys):
+    status, _, _ = run_post(monkeypatch, capsys, tmp_path, "nobench")
+    assert status != 0
+
+
+def deck_tones(name):
+    text = (ROOT / "bench" / name).read_text()
+    return [float(value) * 1e3 for value in re.findall(r"^vtonep\d+ \S+ \S+ sin\(0 5m ([0-9.]+)k", text, re.M)]
+
+
+def test_delay_deck_matches_the_plan():
+    frequencies = deck_tones("delay.spice")
+    assert frequencies == pytest.approx([b * stimulus.DELAY_GRID_HZ for b in stimulus.DELAY_BINS])
+    assert max(frequencies) <= 20e6
+
+
+def test_delay_tones_avoid_each_others_images():
+    per_path_rate = round(stimulus.PATH_RATE_HZ / stimulus.DELAY_GRID_HZ)
+    assert stimulus.clashes(stimulus.DELAY_BINS, per_path_rate) == []
+    assert stimulus.clashes((1, 31), per_path_rate) != []
+
+
+def test_tone_and_spur_decks_match_the_plan():
+    tone = (ROOT / "bench" / "tone.spice").read_text()
+    spur = (ROOT / "bench" / "spur.spice").read_text()
+    assert re.search(r"sin\(0\.9 0\.1 5meg\)", tone) and stimulus.TONE_HZ == 5e6
+    assert re.search(r"sin\(0\.9 0\.1 3meg\)", spur) and stimulus.SPUR_HZ == 3e6
+
+
+def synthetic_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8):
+    """A synthetic test-mode run: ideal levels, the output averaging to gain x step (in use) or gain / 8 (alone)."""
+    step = 1e-9
+    time = np.arange(0.15e-6, 5.4e-6 + step / 2, step)
+    segment = np.minimum((time // stimulus.TESTMODE_SEGMENT).astype(int), 8)
+    upper = (time % stimulus.TESTMODE_SEGMENT) < stimulus.TESTMODE_SEGMENT / 2
+    vin = np.where(upper, stimulus.TESTMODE_LEVEL, -stimulus.TESTMODE_LEVEL)
+    gains = np.array([in_use_gain] + [g / 8 for g in path_gains])
+    vout = gains[segment] * vin
+    columns = {
+        "time": time,
+        "v(inp)": 0.9 + vin / 2,
+        "v(inn)": 0.9 - vin / 2,
+        "v(outp)": 1.1 + vout / 2,
+        "v(outn)": 1.1 - vout / 2,
+        "v(vdd)": np.full(time.size, vdd),
+        "v(code)": np.full(time.size, 4.0),
+    }
+    write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
+
+
+def test_testmode_agrees_for_equal_paths(tmp_path, monkeypatch, capsys):
+    synthetic_testmode(tmp_path, [1.25] * 8)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "testmode")
+    assert status == 0
+    assert figures["in_use_gain_db"] == pytest.approx(20 * np.log10(1.25), abs=1e-4)
+    assert figures["testmode_error_db"] < 1e-4
+
+
+def test_testmode_error_is_the_worst_path_in_either_order(tmp_path, monkeypatch, capsys):
+    gains = [1.25] * 8
+    gains[2] = 1.25 * 1.02
+    gains[6] = 1.25 * 0.99
+    expected = 20 * np.log10(1.02)
+    for order in (gains, gains[::-1]):
+        synthetic_testmode(tmp_path, order)
+        status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "testmode")
+        assert status == 0
+        assert figures["testmode_error_db"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_testmode_deck_matches_the_plan():
+    text = (ROOT / "bench" / "testmode.spice").read_text()
+    times = [float(t) * 1e-9 for t in re.findall(r"(\d+)n 0\.95", re.search(r"^vsigp .*$", text, re.M).group(0))]
+    starts = sorted({round(t / (stimulus.TESTMODE_SEGMENT / 2)) for t in times if round(t * 1e9) % 300 == 0})
+    assert starts == list(range(0, 18, 2))
+    assert "tran 50p 5.4u" in text
