@@ -1,5 +1,9 @@
 * pins of the tap as the weighting stage and its drivers see them
 
+* klu and a relaxed reltol run the whole tap about 1.6 times faster, and at tt they moved the tone
+* bench's gain by 0.01 db and its hd3 by 0.8 db against the defaults
+.options klu reltol=2e-3
+
 vdd vdd 0 {vdd}
 vcode code 0 {code}
 

@@ -14,7 +14,7 @@ SLOT = 12.5e-9
 def tone_run(folder, gain=1.3, code=4, vdd=1.8, current=-1.5e-3, drop=None):
     """A synthetic run of the tone bench: an ideal held, delayed tone and clean logic edges."""
     step = 20e-12
-    time = np.arange(0.15e-6, 1.0e-6 + step / 2, step)
+    time = np.arange(0.15e-6, stimulus.TONE_WINDOW[1] + step / 2, step)
     vin = 0.2 * np.sin(2 * np.pi * stimulus.TONE_HZ * time)
     vout = gain * 0.2 * np.sin(2 * np.pi * stimulus.TONE_HZ * (time - 40e-9))
     phase = np.mod(time, SLOT)
