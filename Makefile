@@ -1,21 +1,27 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check signoff plots clean
+.PHONY: all deps sim test check signoff clean
 
 all: rtl
 
 include rtl/rtl.mk
 
-sim: rtl
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+sim: deps rtl
 	signoff sim signoff/olatap.toml tone --corner tt --at code=4
 	signoff sim signoff/olatap.toml delay --corner tt --at code=4
-	$(PYTHON) -m olatap.plot waveform build/signoff/olatap.sim.tone/spec/tone/tt build/sim/tone.png
+	$(PYTHON) -m olatap.plot waveform $$(ls -d build/signoff/olatap.sim.tone/spec/tone/tt*/ | head -n 1) build/sim/tone.png
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: deps rtl
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff

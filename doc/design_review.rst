@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan of the tap was reviewed before design work by reviewers who had only the specification
+and the plan. Each finding names a failing case that the reviewers worked through by hand, the
+fix that the plan took, and the run or test that covers it. A second reading of the plan found
+R8. Results are from schematic simulations of the whole tap with the sequencer in the loop
+(`signoff sim` or `signoff run` as named), unless marked otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - Test mode reset the bus only before the tested path's read while use resets it in every
+       slot, so the test reading sat 0.56 dB above the gain in use at tt (1.02 dB at ss) and a
+       trim aimed at 1.0 dB missed at every corner. TEST = 1 with DELAY = 0 left the bus floating.
+     - high
+     - The bus is reset in every slot in every mode. Test mode only suppresses the other paths'
+       charges and reads, and the reading is eight times the averaged step.
+     - testmode bench at tt (`make testmode`): eight times each path's averaged DC step against
+       the in-use DC gain, within 0.1 dB
+     - RESULT_R1
+   * - R2
+     - d_cosim's own delay (1 ns by default) put the enables' mid-rail after the window opened,
+       so an ideal bench delay set the sampling edge.
+     - high
+     - d_cosim's delay is set from the corner's clock-to-output, the adc_bridge delays are 10 ps
+       and the dac_bridge edges 100 ps, and an enable must reach mid-rail 0.2 ns before t2.
+     - gap_margin_ns from the tone and delay benches at every corner, held by the project's own
+       row gap_margin (at least 0.2 ns)
+     - RESULT_R2
+   * - R3
+     - Image bins at 10k ± 3 MHz for every k counted the held output's own sampling images near
+       80 MHz, which fail the image row with no mismatch at all.
+     - medium
+     - Image bins are 10k ± 3 MHz for k = 1 to 7 only.
+     - tests/test_measure.py on a synthetic eight-path held waveform, with equal paths and with
+       one path 1 % high
+     - passes: no image with equal paths, and the 1 % path within 0.05 dB of its expected
+       -58.2 dBc
+   * - R4
+     - Counted row by row, a sign-off run cost about 306 CPU minutes.
+     - high
+     - Runs are shared between rows with the same bench and conditions, windows are short, and a
+       whole-tap run must simulate at least 0.7 us per CPU minute at ss.
+     - the README's table of CPU minutes per bench and the wall time of .ci/run
+     - RESULT_R4
+   * - R5
+     - Closing corners, drawing and extracting the array in one piece of work took three whole
+       sign-off runs.
+     - high
+     - Corners are closed bench by bench with `signoff sim`, the array is drawn in parallel from
+       script parameters, and the whole configuration runs once at the end.
+     - the plan of work
+     - the array is not drawn yet (signoff/pending)
+   * - R6
+     - At ss, 1.62 V, -40 C a follower overdrive of 0.12 V left the input tail 40 mV short of
+       saturation at the 0.8 V trough, and the pull-up had been checked at the wrong peak.
+     - medium
+     - Follower overdrive at most 80 mV and tail Vdsat at most 0.14 V at ss. The pull-up is
+       checked at its own side's positive peak.
+     - the followers' block deck (bench/blocks/followers.spice) at tt, ss and ff
+     - RESULT_R6
+   * - R7
+     - A 1.3 ns charge time constant at ss missed 0.1 % settling, and the latency reached
+       4.07 ns against the delay row's 4 ns.
+     - medium
+     - Input follower at 300 uA, charge switches at most 200 Ω at ss, latency at most 3.6 ns
+       at ss.
+     - the delay and gd_ripple rows at every corner
+     - RESULT_R7
+   * - R8
+     - The gap was sized for one bare flip-flop. A routed sequencer adds clock-tree and output
+       buffers (about 0.6 ns at ss), which would move its enables past t2, while every bench,
+       using the flip-flop alone, still passed.
+     - high
+     - The sequencer's clock-to-output allowance is tseq = 1.8 × tlogic (0.63, 1.35 and
+       0.43 ns at tt, ss and ff), which every bench gives d_cosim as its delay and from which t2
+       is sized. The flow must constrain the routed sequencer's outputs to tseq less the clock
+       drivers' td.
+     - gap_margin row at every corner; the flow's output constraint is not built yet
+       (signoff/pending)
+     - RESULT_R8
+
+Changes to the plan
+-------------------
+
+The architecture changed in the following points, each for the reason given.
+
+- d_cosim's delay is tseq = 1.8 × tlogic instead of tlogic (R8). An enable therefore reaches
+  mid-rail at td + tseq + 60 ps, 0.77 ns at tt and 1.52 ns at ss, and t2 is 1.25 ns at tt and
+  1.89 ns at ss.
+- The sequencer clock leaves the clock drivers at td of about 0.08 ns rather than 0.2 ns. A
+  shorter td only adds gap margin, and the windows still close before any enable can move
+  (0.32 ns of margin at ff).
+- The switches are nfet_01v8_lvt, which need half the width of nfet_01v8 for the same
+  resistance at ss. The pfets of the transmission gates stay off at the buffered signal's levels
+  (0.25 to 0.55 V) and serve to cancel the nfets' overlap feedthrough on complementary drives.
+- The tone bench's window is 0.4 us after 0.2 us (two periods of 5 MHz), half the planned 0.8 us,
+  because the whole tap simulates at about 0.2 us per CPU minute at tt rather than the planned
+  0.7 us.
+- The test-mode run (R1) takes 5.4 us and runs as `make testmode`, outside CI, with its result
+  recorded above.
