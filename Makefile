@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim test check signoff clean
+.PHONY: all deps sim testmode test check signoff clean
 
 all: rtl
 
@@ -17,6 +17,9 @@ sim: deps rtl
 	signoff sim signoff/olatap.toml tone --corner tt --at code=4
 	signoff sim signoff/olatap.toml delay --corner tt --at code=4
 	$(PYTHON) -m olatap.plot waveform $$(ls -d build/signoff/olatap.sim.tone/spec/tone/tt*/ | head -n 1) build/sim/tone.png
+
+testmode: deps rtl
+	signoff sim signoff/olatap.toml testmode --corner tt
 
 test: deps
 	$(PYTHON) -m pytest -q tests

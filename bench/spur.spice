@@ -14,7 +14,7 @@ vsign sign 0 sin(0.9 -0.1 3meg)
 .control
 set num_threads=1
 save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code)
-tran 50p 1.2u 0.15u
+tran 0.5n 1.2u 0.15u
 set filetype=binary
 write tap.raw
 .endc

@@ -20,7 +20,7 @@ vtpath0 tpath0 0 pwl(0n 0 1199n 0 1200n {vdd} 1799n {vdd} 1800n 0 2399n 0 2400n 
 .control
 set num_threads=1
 save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code)
-tran 50p 5.4u 0.15u
+tran 0.5n 5.4u 0.15u
 set filetype=binary
 write tap.raw
 .endc

@@ -148,4 +148,4 @@ def test_testmode_deck_matches_the_plan():
     times = [float(t) * 1e-9 for t in re.findall(r"(\d+)n 0\.95", re.search(r"^vsigp .*$", text, re.M).group(0))]
     starts = sorted({round(t / (stimulus.TESTMODE_SEGMENT / 2)) for t in times if round(t * 1e9) % 300 == 0})
     assert starts == list(range(0, 18, 2))
-    assert "tran 50p 5.4u" in text
+    assert "tran 0.5n 5.4u" in text
