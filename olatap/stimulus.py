@@ -8,13 +8,18 @@ SPUR_WINDOW = (0.2e-6, 1.2e-6)
 
 DELAY_GRID_HZ = 312.5e3
 DELAY_WINDOW = (0.3e-6, 3.5e-6)
-DELAY_BINS = (1, 5, 10, 14, 19, 23, 28, 35, 38, 39, 40, 47, 52, 53, 62)
+DELAY_BINS = (1, 5, 9, 13, 17, 21, 25, 29, 36, 40, 44, 50, 54, 58, 62)
 
 PATH_RATE_HZ = 10e6
 
 
 def images(index, grid_per_path_rate, orders=range(1, 8)):
     return {k * grid_per_path_rate + sign * index for k in orders for sign in (-1, 1)}
+
+
+def closest(bins):
+    ordered = sorted(bins)
+    return min(b - a for a, b in zip(ordered, ordered[1:]))
 
 
 def clashes(bins, grid_per_path_rate):

@@ -28,14 +28,16 @@ xwindow_chargepb wcharge gap_pending VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 
 
 * reset timer, started just ahead of t2
 * a long nfet discharges this ramp, so the reset and read delays change less over the corners than the gap does.
-xreset_rampn reset_ramp gap_done VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=3.6 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; long channel sets the reset width
+* the reset lasts about 1.5 ns so that the output follower has settled before the bus floats again, because
+* its gate capacitance would otherwise carry the last slot's value back onto the bus (an echo of -0.39 at 0.45 ns).
+xreset_rampn reset_ramp gap_done VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=10 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; long channel sets the 1.5 ns reset
 xreset_rampp reset_ramp gap_done VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; refills the ramp after the clock falls
 xreset_overn reset_over reset_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; loads the ramp
 xreset_overp reset_over reset_ramp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; high threshold ends the reset early on the ramp
 xreset_pendingn reset_pending reset_over VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one reset gate
 xreset_pendingp reset_pending reset_over VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
-xread_overn read_over reset_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; low threshold opens the read later on the ramp
-xread_overp read_over reset_ramp VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; loads the ramp
+xread_overn read_over reset_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58 ; lower threshold opens the read 0.2 to 0.3 ns after the reset ends
+xread_overp read_over reset_ramp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.8700 as=0.8700 pd=6.58 ps=6.58 ; loads the ramp
 xread_pendingn read_pending read_over VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; read window gate
 xread_pendingp read_pending read_over VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the nfet
 

@@ -32,7 +32,7 @@ def test_bin_outside_spectrum_fails():
 
 def test_group_delay_of_a_pure_delay_and_its_sign():
     grid = 312.5e3
-    bins = np.array([1, 5, 10, 14, 19, 23, 28, 35, 38, 39, 40, 47, 52, 53, 62])
+    bins = np.array([1, 5, 9, 13, 17, 21, 25, 29, 36, 40, 44, 50, 54, 58, 62])
     frequencies = bins * grid
     for true_delay in (13.0e-9, 81.7e-9):
         _, vin = record(frequencies, np.full(bins.size, 0.01), span=3.2e-6, points=32000)

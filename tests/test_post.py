@@ -95,6 +95,12 @@ def test_delay_tones_avoid_each_others_images():
     assert stimulus.clashes((1, 31), per_path_rate) != []
 
 
+def test_delay_tones_are_spread():
+    # phase noise between neighbours 312.5 kHz apart reads as nanoseconds of group delay
+    assert stimulus.closest(stimulus.DELAY_BINS) >= 4
+    assert stimulus.closest((1, 5, 6)) == 1
+
+
 def test_tone_and_spur_decks_match_the_plan():
     tone = (ROOT / "bench" / "tone.spice").read_text()
     spur = (ROOT / "bench" / "spur.spice").read_text()
