@@ -31,3 +31,35 @@ microsecond remained after that cap was lifted, each costing about 20 ms for som
 instances. The benches now use a 0.5 ns print step, KLU and a relative tolerance of 2e-3, which
 moved the tone figures by 0.01 dB (gain) and 0.8 dB (HD3) at tt. The rest of the gap is taken up
 in the clock drivers, whose delay chain accounts for most of the time points.
+
+Echo of the last slot through the output follower
+-------------------------------------------------
+
+The first test-mode run at tt read each path 2.7 dB below the gain in use, and the delay bench gave
+1.5 to 2.5 ns of group-delay ripple at ss and ff against the 1 ns limit. In test mode the slots
+after the tested path's read did not rest at the zero level but carried an alternating echo of
+-0.39, -0.15 (relative), and so on. The pfet follower's gate capacitance (about 160 fF for
+w = 80 um, l = 0.35 um) is larger than the bus (about 64 fF). With a 0.4 ns bus reset the output
+was still moving towards its reset level when the bus was released, and the follower's gate
+pulled the floating bus after it, so every slot kept an inverted fraction of the one before. The
+clock drivers now hold the reset for about 1.5 ns (1.3 to 2.9 ns after the clock edge at tt,
+2.1 to 3.9 ns at ss) and open the read 0.2 to 0.3 ns after it ends. The echo fell to -1.2 % at
+tt, -0.3 % at ss and -1.8 % at ff in the short test-mode run. The longer dip costs gain, most at
+ss, where the read now opens 4.3 ns after the clock edge.
+
+Start-up transient in the tone window
+-------------------------------------
+
+With the tone window shortened to 0.4 us after 0.2 us, the ss run at delay code 7 read an HD3 of
+-47.8 dBc, and -45.6 dBc after the reset change, against -53 dBc at code 1. The output spectrum
+had spurs of the same size at 2.5, 7.5 and 12.5 MHz, which are no harmonics of 5 MHz. A
+differential offset of about 1.4 mV that decays by 0.25 us after start-up leaked across the
+short window. The window now starts at 0.3 us.
+
+Group delay from neighbouring tones
+-----------------------------------
+
+The first tone plan of the delay bench had neighbours only 312.5 kHz apart (38, 39 and 40 times
+the grid). A phase error of 3 mrad between such neighbours reads as 1.5 ns of group delay. The
+tones are now at least 1.25 MHz apart (1, 5, 9, 13, 17, 21, 25, 29, 36, 40, 44, 50, 54, 58 and 62
+times 312.5 kHz) and still clear of one another's 10 MHz images.

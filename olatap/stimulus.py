@@ -1,7 +1,7 @@
 """Tone plans of the benches, which the decks repeat by hand and the tests compare."""
 
 TONE_HZ = 5e6
-TONE_WINDOW = (0.2e-6, 0.6e-6)
+TONE_WINDOW = (0.3e-6, 0.7e-6)
 
 SPUR_HZ = 3e6
 SPUR_WINDOW = (0.2e-6, 1.2e-6)
