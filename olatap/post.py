@@ -43,6 +43,27 @@ def gap_margin_ns(data, vdd):
     return 1e9 * measure.gap_margin(time, enables, trace(data, "v(clk)"), trace(data, "v(xdut.rs)"), vdd / 2)
 
 
+HEADROOM = {
+    "tail_headroom_mv": ["xinbufp.xtail.msky130_fd_pr__nfet_01v8", "xinbufn.xtail.msky130_fd_pr__nfet_01v8"],
+    "replica_headroom_mv": ["xbias.xrtail.msky130_fd_pr__nfet_01v8"],
+    "pullup_headroom_mv": ["xoutbufp.xpullup.msky130_fd_pr__pfet_01v8", "xoutbufn.xpullup.msky130_fd_pr__pfet_01v8"],
+}
+
+
+def headroom_mv(data, span, devices):
+    """Least |vds| - |vdsat| of a group of devices over the window, in mV."""
+    time = trace(data, "time")
+    inside = (time >= span[0]) & (time <= span[1])
+    if not np.any(inside):
+        raise measure.MeasureError("no time point in the headroom window")
+    least = []
+    for device in devices:
+        vds = np.abs(trace(data, f"v(@m.xdut.{device}[vds])")[inside])
+        vdsat = np.abs(trace(data, f"v(@m.xdut.{device}[vdsat])")[inside])
+        least.append(np.min(vds - vdsat))
+    return 1e3 * float(min(least))
+
+
 def tone(data, code, vdd):
     span = stimulus.TONE_WINDOW
     vin = differential(data, span, "v(inp)", "v(inn)")
@@ -53,6 +74,7 @@ def tone(data, code, vdd):
         "hd3_dbc": measure.harmonic_dbc(vout, index, 3),
         "power_mw": measure.mean_power_mw(trace(data, "time"), trace(data, "i(vdd)"), vdd, *span),
         "gap_margin_ns": gap_margin_ns(data, vdd),
+        **{name: headroom_mv(data, span, devices) for name, devices in HEADROOM.items()},
     }
 
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SLOT = 12.5e-9
 
 
-def tone_run(folder, gain=1.3, code=4, vdd=1.8, current=-1.5e-3, drop=None):
+def tone_run(folder, gain=1.3, code=4, vdd=1.8, current=-1.5e-3, drop=None, headroom={}):
     """A synthetic run of the tone bench: an ideal held, delayed tone and clean logic edges."""
     step = 20e-12
     time = np.arange(0.15e-6, stimulus.TONE_WINDOW[1] + step / 2, step)
@@ -38,6 +38,11 @@ def tone_run(folder, gain=1.3, code=4, vdd=1.8, current=-1.5e-3, drop=None):
     for k in range(8):
         columns[f"v(xdut.ce{k})"] = np.where(current_slot % 8 == k, vdd, 0.0)
         columns[f"v(xdut.re{k})"] = np.where((current_slot - code) % 8 == k, vdd, 0.0)
+    for name, devices in post.HEADROOM.items():
+        for index, device in enumerate(devices):
+            floor = headroom.get(device, 0.3)
+            columns[f"v(@m.xdut.{device}[vds])"] = floor + 0.2 + 0.1 * np.sin(2 * np.pi * 5e6 * time)
+            columns[f"v(@m.xdut.{device}[vdsat])"] = np.full(time.size, 0.1)
     if drop:
         del columns[drop]
     write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
@@ -59,6 +64,17 @@ def test_tone_figures(tmp_path, monkeypatch, capsys):
     assert figures["hd3_dbc"] < -100
     assert figures["power_mw"] == pytest.approx(2.7, rel=1e-3)
     assert figures["gap_margin_ns"] == pytest.approx(0.5, abs=0.03)
+    assert figures["tail_headroom_mv"] == pytest.approx(300.0, abs=0.5)
+
+
+def test_headroom_is_the_least_device_in_either_order(tmp_path, monkeypatch, capsys):
+    first, second = post.HEADROOM["pullup_headroom_mv"]
+    for low, high in ((first, second), (second, first)):
+        tone_run(tmp_path, headroom={low: 0.05, high: 0.4})
+        status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "tone")
+        assert status == 0
+        assert figures["pullup_headroom_mv"] == pytest.approx(50.0, abs=0.5)
+        assert figures["replica_headroom_mv"] == pytest.approx(300.0, abs=0.5)
 
 
 def test_missing_vector_fails(tmp_path, monkeypatch, capsys):
