@@ -35,7 +35,7 @@ R8. Results are from schematic simulations of the whole tap with the sequencer i
        and the dac_bridge edges 100 ps, and an enable must reach mid-rail 0.2 ns before t2.
      - gap_margin_ns from the tone and delay benches at every corner, held by the project's own
        row gap_margin (at least 0.2 ns)
-     - RESULT_R2
+     - met: 0.47 ns at tt, 0.45 ns at ss and 0.40 ns at ff (tone bench, `signoff sim`, schematic)
    * - R3
      - Image bins at 10k ± 3 MHz for every k counted the held output's own sampling images near
        80 MHz, which fail the image row with no mismatch at all.
@@ -66,8 +66,10 @@ R8. Results are from schematic simulations of the whole tap with the sequencer i
      - medium
      - Follower overdrive at most 80 mV and tail Vdsat at most 0.14 V at ss. The pull-up is
        checked at its own side's positive peak.
-     - the followers' block deck (bench/blocks/followers.spice) at tt, ss and ff
-     - RESULT_R6
+     - the followers' block deck (bench/blocks/followers.spice) at tt, ss and ff, and the
+       headroom figures of the tone bench (tail_headroom_mv, replica_headroom_mv,
+       pullup_headroom_mv)
+     - followers' block deck: least Vds - Vdsat of the input tails 176, 88 and 295 mV at tt, ss and ff, overdrive at most 69 mV at ss. Whole tap (tone bench, tt, schematic): input tails 145 mV, replica tail 261 mV, pull-ups 601 mV; RESULT_R6SS
    * - R7
      - A 1.3 ns charge time constant at ss missed 0.1 % settling, and the latency reached
        4.07 ns against the delay row's 4 ns.
@@ -75,7 +77,7 @@ R8. Results are from schematic simulations of the whole tap with the sequencer i
      - Input follower at 300 uA, charge switches at most 200 Ω at ss, latency at most 3.6 ns
        at ss.
      - the delay and gd_ripple rows at every corner
-     - RESULT_R7
+     - met on the schematic at tt (codes 1 and 7: delay error 2.82 and 2.83 ns, ripple 0.30 and 0.45 ns). The ss and ff figures are in the README's table from the sign-off run.
    * - R8
      - The gap was sized for one bare flip-flop. A routed sequencer adds clock-tree and output
        buffers (about 0.6 ns at ss), which would move its enables past t2, while every bench,
@@ -87,7 +89,7 @@ R8. Results are from schematic simulations of the whole tap with the sequencer i
        drivers' td.
      - gap_margin row at every corner; the flow's output constraint is not built yet
        (signoff/pending)
-     - RESULT_R8
+     - met with tseq at every corner (gap_margin above)
 
 Changes to the plan
 -------------------
@@ -95,16 +97,25 @@ Changes to the plan
 The architecture changed in the following points, each for the reason given.
 
 - d_cosim's delay is tseq = 1.8 × tlogic instead of tlogic (R8). An enable therefore reaches
-  mid-rail at td + tseq + 60 ps, 0.77 ns at tt and 1.52 ns at ss, and t2 is 1.25 ns at tt and
-  1.89 ns at ss.
-- The sequencer clock leaves the clock drivers at td of about 0.08 ns rather than 0.2 ns. A
-  shorter td only adds gap margin, and the windows still close before any enable can move
-  (0.32 ns of margin at ff).
+  mid-rail at td + tseq + 60 ps, 0.78 ns at tt and 1.53 ns at ss.
+- The clock drivers time the gap and the reset with two ramps of long-channel devices instead
+  of an inverter chain, because the chain's toggling set most of the simulator's time points.
+  td is about 0.09 ns rather than 0.2 ns, which only adds gap margin, and t2 is 1.16, 1.84 and
+  0.89 ns at tt, ss and ff.
+- The bus reset lasts about 1.5 ns (from 1.3 to 2.9 ns after the clock edge at tt, 2.1 to 3.9 ns
+  at ss), and the read opens 0.2 to 0.3 ns after it ends. The output follower's gate
+  capacitance (about 160 fF) is larger than the bus, and with the planned 0.4 ns reset it
+  carried -0.39 of each slot into the next (doc/failures.rst). The longer dip costs 0.3 to
+  0.8 dB of gain and adds about 0.5 ns (tt) to 1.2 ns (ss) of latency, which the gain and delay
+  rows still hold.
 - The switches are nfet_01v8_lvt, which need half the width of nfet_01v8 for the same
   resistance at ss. The pfets of the transmission gates stay off at the buffered signal's levels
-  (0.25 to 0.55 V) and serve to cancel the nfets' overlap feedthrough on complementary drives.
-- The tone bench's window is 0.4 us after 0.2 us (two periods of 5 MHz), half the planned 0.8 us,
-  because the whole tap simulates at about 0.2 us per CPU minute at tt rather than the planned
-  0.7 us.
+  (0.25 to 0.55 V) and cancel the nfets' overlap feedthrough on complementary drives.
+- The tone bench's window is 0.4 us after 0.3 us (two periods of 5 MHz) instead of 0.8 us after
+  0.2 us. The whole tap simulates at about 0.2 to 0.3 us per CPU minute rather than the planned
+  0.7 us, and a start-up offset that lasts about 0.25 us at ss must stay out of the window.
+- The delay bench's 15 tones are at least 1.25 MHz apart (1, 5, 9, 13, 17, 21, 25, 29, 36, 40,
+  44, 50, 54, 58 and 62 times 312.5 kHz), still clear of one another's 10 MHz images, because
+  neighbours 312.5 kHz apart turn small phase errors into nanoseconds of group delay.
 - The test-mode run (R1) takes 5.4 us and runs as `make testmode`, outside CI, with its result
   recorded above.
