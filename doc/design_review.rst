@@ -69,7 +69,7 @@ R8. Results are from schematic simulations of the whole tap with the sequencer i
      - the followers' block deck (bench/blocks/followers.spice) at tt, ss and ff, and the
        headroom figures of the tone bench (tail_headroom_mv, replica_headroom_mv,
        pullup_headroom_mv)
-     - followers' block deck: least Vds - Vdsat of the input tails 176, 88 and 295 mV at tt, ss and ff, overdrive at most 69 mV at ss. Whole tap (tone bench, tt, schematic): input tails 145 mV, replica tail 261 mV, pull-ups 601 mV; RESULT_R6SS
+     - followers' block deck: least Vds - Vdsat of the input tails 176, 88 and 295 mV at tt, ss and ff, overdrive at most 69 mV at ss. Whole tap (tone bench, `signoff sim`, schematic): input tails 145, 66 and 259 mV, replica tail 261, 173 and 374 mV, pull-ups 601, 350 and 812 mV at tt, ss and ff
    * - R7
      - A 1.3 ns charge time constant at ss missed 0.1 % settling, and the latency reached
        4.07 ns against the delay row's 4 ns.
