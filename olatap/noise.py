@@ -23,6 +23,8 @@ import sys
 from scipy.constants import k as BOLTZMANN
 from scipy.constants import zero_Celsius
 
+from olatap.figures import emit, run_folder
+
 CLOCK_HZ = 80e6
 FIGURES = (
     "track_gain",
@@ -110,8 +112,8 @@ def estimate(figures):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
+        folder = run_folder()
+        if folder is None:
             raise NoiseError("SIGNOFF_DIR is not set")
         try:
             with open(os.path.join(folder, "run.log"), errors="replace") as log:
@@ -122,8 +124,7 @@ def main():
     except NoiseError as error:
         print(f"olatap.noise: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    emit(results)
     return 0
 
 

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from olatap import measure, rawfile, stimulus
+from olatap.figures import emit, run_folder
 
 ENABLES = [f"v(xdut.ce{k})" for k in range(8)] + [f"v(xdut.re{k})" for k in range(8)]
 RESAMPLE_STEP = 0.1e-9
@@ -149,8 +150,8 @@ def main(argv):
         print(f"usage: python3 -m olatap.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
+        folder = run_folder()
+        if folder is None:
             raise measure.MeasureError("SIGNOFF_DIR is not set")
         data = load(folder)
         code = int(round(setting(data, "v(code)")))
@@ -159,8 +160,7 @@ def main(argv):
     except (measure.MeasureError, rawfile.RawError) as error:
         print(f"olatap.post {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    emit(figures)
     return 0
 
 
