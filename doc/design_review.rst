@@ -51,7 +51,7 @@ R8. Results are from schematic simulations of the whole tap with the sequencer i
      - Runs are shared between rows with the same bench and conditions, windows are short, and a
        whole-tap run must simulate at least 0.7 us per CPU minute at ss.
      - the README's table of CPU minutes per bench and the wall time of .ci/run
-     - RESULT_R4
+     - missed: the whole tap simulates at about 0.24 us per CPU minute at ss (delay bench, 3.5 us in 14.5 minutes), and .ci/run took 38 minutes on 8 cores against the 30-minute aim (README)
    * - R5
      - Closing corners, drawing and extracting the array in one piece of work took three whole
        sign-off runs.
@@ -77,7 +77,7 @@ R8. Results are from schematic simulations of the whole tap with the sequencer i
      - Input follower at 300 uA, charge switches at most 200 Ω at ss, latency at most 3.6 ns
        at ss.
      - the delay and gd_ripple rows at every corner
-     - met on the schematic at tt (codes 1 and 7: delay error 2.82 and 2.83 ns, ripple 0.30 and 0.45 ns). The ss and ff figures are in the README's table from the sign-off run.
+     - met on the schematic in the sign-off run of .ci/run: delay error 2.53 to 3.69 ns (worst at ss) and ripple 0.27 to 0.68 ns (worst at ff) over every corner and code run
    * - R8
      - The gap was sized for one bare flip-flop. A routed sequencer adds clock-tree and output
        buffers (about 0.6 ns at ss), which would move its enables past t2, while every bench,

@@ -29,8 +29,10 @@ The first tone run took 13 CPU minutes for 1 us at tt, against the plan's 0.7 us
 minute at ss. A 50 ps print step capped every time step at 50 ps, and about 21,700 time points a
 microsecond remained after that cap was lifted, each costing about 20 ms for some 450 BSIM4
 instances. The benches now use a 0.5 ns print step, KLU and a relative tolerance of 2e-3, which
-moved the tone figures by 0.01 dB (gain) and 0.8 dB (HD3) at tt. The rest of the gap is taken up
-in the clock drivers, whose delay chain accounts for most of the time points.
+moved the tone figures by 0.01 dB (gain) and 0.8 dB (HD3) at tt. The clock drivers' 16-stage
+delay chain, which set most of the time points, was replaced by two ramps (202 devices down to
+134), for about 1.5 times more. The whole tap still simulates at only about 0.24 us per CPU
+minute at ss, a third of the plan's figure, and this stays open (README, Run time).
 
 Echo of the last slot through the output follower
 -------------------------------------------------

@@ -21,9 +21,70 @@ slot of the 80 MHz clock, with passive gain from the stacking.
                   ^----------- ce[7:0], re[7:0] ----'   DELAY[2:0] TEST TPATH[2:0] RST_N
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | differential signal at 0.9 V common mode, 400 mVpp differential full scale |
+| OUTP, OUTN | output | to the weighting stage, 0.5 pF a side |
+| CLK | input | 80 MHz, 50 % duty |
+| IBIAS | input | 20 µA into a diode-connected nfet |
+| DELAY2..0 | input | delay code d: 1 to 7 give (d - 1/2) x 12.5 ns plus the analog latency, 0 mutes the output |
+| TRIM3..0 | input | gain trim, 0 gives the highest gain, each code lowers it by about 0.25 dB |
+| TEST, TPATH2..0 | input | production test: only path TPATH charges and reads, everything else runs as in use |
+| RST_N | input | sequencer reset, active low |
+
+Static pins pass two flip-flops in the sequencer and take effect at a slot boundary. In test mode
+the output carries the tested path's value in one slot of eight and rests at its zero level in
+the others, so a tester that applies two DC levels and averages the output over whole path
+periods reads the path's gain as eight times the averaged step.
+
+The top cell spice/olatap.spice only wires the leaf cells in spice/ (one block a file) and the
+sequencer's stand-in spice/olatap_seq.spice, which runs rtl/olatap_seq.sv through d_cosim with
+adc_bridge and dac_bridge elements.
+
 ## Results
 
-RESULTS_TABLE
+The table is signoff's spec/table.md from the sign-off run of `.ci/run` on a clean clone of
+commit 19e4636 (ngspice 45, sky130A). Every figure comes from the schematic netlists with
+estimated wire, junction and MIM bottom-plate loads. The path array is not drawn yet, so no
+figure is extracted, and the rows that name the model, the sequencer's bench or its flow are not
+measured because those parts are not built yet (signoff/pending). The last line of that run was
+SIGNOFF OPEN, which is not a sign-off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 5 MHz, trim code 0, shortest and longest delay | at least 1 | 1.6122 | dB | ff code=7 | 1.6122 | 2.0658 | met on the schematic |
+| Gain at 5 MHz, trim code 0, all seven delays | at least 1 | 2.0017 | dB | tt code=7 | 2.0017 | 2.0128 | met on the schematic |
+| Group-delay ripple from DC to 20 MHz about its mean, shortest and longest delay | at most 1 | 0.6802 | ns | ff code=1 | 0.30068 | 0.6802 | met on the schematic |
+| Group-delay ripple from DC to 20 MHz about its mean, all seven delays | at most 1 | 0.45291 | ns | tt code=7 | 0.27083 | 0.45291 | met on the schematic |
+| HD3 of a 400 mVpp differential 5 MHz tone | at most -46 | -51.127 | dBc | ss code=7 | -79.103 | -51.127 | met on the schematic |
+| Worst path-mismatch image of a 3 MHz input, before trim, over the mismatch samples | at most -38 | -56.586 | dBc | tt code=7 sample 7 | -60.546 | -56.586 | met on the schematic |
+| Supply power at 1.8 V, 27 C | at most 4 | 2.3401 | mW | tt code=1 | 2.3401 | 2.3401 | met on the schematic |
+| Tap gain after the trim search on test-mode readings (model) | at least 0.7, at most 1.3 |  | dB |  |  |  | not measured |
+| Magnitude of model less transistor gain at 5 MHz | at most 0.5 |  | dB |  |  |  | not measured |
+| Input-referred noise at 5 MHz, estimated from .noise plus sampled kT/C | at most 30 | 21.515 | nV/rtHz | ff | 13.639 | 21.515 | met on the schematic (stretch) |
+| Gain at 5 MHz at the slow corner | at least 3 | 2.0486 | dB | ss code=7 | 2.0486 | 2.0658 | missed on the schematic (stretch) |
+| Mean group delay less (code - 1/2) x 12.5 ns, all seven delays | at least 0, at most 4 | 2.8424 | ns | tt code=4 | 2.8209 | 2.8424 | met on the schematic |
+| Mean group delay less (code - 1/2) x 12.5 ns, shortest and longest delay | at least 0, at most 4 | 3.6947 | ns | ss code=1 | 2.5321 | 3.6947 | met on the schematic |
+| Failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
+| Checks made by the self-checking sequencer bench | at least 1000 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup or hold slack of the routed sequencer at ss_n40C_1v60 with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack of the routed sequencer at ff_100C_1v95 with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing, DRC and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| Least time from an enable's mid-rail to the window opening of its slot, with the routed sequencer's allowance | at least 0.2 | 0.40658 | ns | ff code=7 | 0.40658 | 0.47399 | met on the schematic |
+
+The noise figure is an estimate (see Benches). The project's own row (the last one) holds the
+gap between the sequencer's enables and the window opening.
+
+![5 MHz tone at tt, delay code 4](doc/tone_tt.png)
+
+The plot is drawn by `python3 -m olatap.plot` (which `make sim` runs) from the tt, delay code 4
+tone run of the same sign-off run, on the schematic. Each slot starts with the bus reset, which
+pulls the output to its zero level for about 3 ns, and then holds the sample read from the path
+charged d slots earlier.
 
 ## Running it
 
@@ -39,7 +100,9 @@ packages that the project imports (requirements.txt) on first use.
 on SIGNOFF FAIL or ERROR.
 
 Other targets: `make rtl` (the Verilator library of the sequencer for ngspice's d_cosim, in
-build/rtl), `make testmode` (the test-mode agreement run, outside CI), `make clean`.
+build/rtl), `make testmode` (the test-mode agreement run at tt, 5.4 us, outside CI), `make clean`.
+While designing, one bench runs at one corner with
+`signoff sim signoff/olatap.toml BENCH --corner tt --at code=4`.
 
 ## Tools
 
@@ -73,7 +136,22 @@ reset in that static bench. The supply power is the average VDD current of the t
 window, with the bias current drawn from VDD. The sequencer's standard cells are not simulated
 in ngspice, and their power is not in that figure.
 
-CPU_TABLE
+### Run time
+
+Each run is one single-threaded ngspice. The times below are the wall times of single runs
+during the sign-off run of .ci/run on 8 cores, with eight runs sharing the machine, so they stand
+for CPU minutes.
+
+| Bench | Simulated | tt (min) | ss (min) | ff (min) |
+|---|---|---|---|---|
+| tone | 0.7 µs | 2.8 to 3.6 | 2.8 | 3.8 to 4.5 |
+| delay | 3.5 µs | 15.1 to 16.4 | 14.2 to 14.7 | 17.9 to 19.2 |
+| spur (per mismatch sample) | 1.2 µs | 4.6 to 6.8 | | |
+
+The whole tap simulates at about 0.24 µs per CPU minute at ss, a third of the 0.7 µs that the
+plan counted on, so `.ci/run` took 38 minutes on 8 cores against the 30-minute aim. The time
+is spent in the sign-off run (11 tone, 11 delay and 10 spur runs, the noise runs and the planted
+fault's reruns).
 
 ## Documents
 
