@@ -9,16 +9,18 @@ and keeps the common mode. The delay runs from 12.5 ns to 87.5 ns in steps of on
 slot of the 80 MHz clock, with passive gain from the stacking.
 
 ```
-            +--------------+     +-------------------------------+     +-----------+
- INP ------>| olatap_inbuf |--ap->|          olatap_array         |-busp->| outbuf   |---> OUTP
-            +--------------+     |  8 paths a side, 2 x 1 pF MIM  |  |  +-----------+
- INN ------>| olatap_inbuf |--an->|  charge in parallel, read      |-busn->| outbuf   |---> OUTN
-            +--------------+     |  stacked on VREF               |  |  +-----------+
-                  ^ nbias        +-------------------------------+  |
- IBIAS --> olatap_bias --vref-------------^          ^ ch/rd/rs     olatap_trim x2
-            (mirrors, replica)                       |              (TRIM[3:0])
- CLK ----> olatap_clkdrv --sclk--> olatap_seq (SystemVerilog, one-hot rings)
-                  ^----------- ce[7:0], re[7:0] ----'   DELAY[2:0] TEST TPATH[2:0] RST_N
+           +--------------+  ap  +--------------------------+ busp +---------------+
+ INP ----->| olatap_inbuf |----->|       olatap_array       |----->| olatap_outbuf |----> OUTP
+           +--------------+      |  8 paths a side, each    |  |   +---------------+
+           +--------------+  an  |  2 x 1 pF MIM, charged   | busn +---------------+
+ INN ----->| olatap_inbuf |----->|  in parallel and read    |----->| olatap_outbuf |----> OUTN
+           +--------------+      |  stacked on VREF         |  |   +---------------+
+                 ^ nbias         +--------------------------+  +-- olatap_trim x2 <-- TRIM3..0
+                 |                  ^ vref        ^ ch, rd, rs
+ IBIAS --> olatap_bias -------------+             |
+ (INP, INN common mode)                 olatap_clkdrv <---------------------------- CLK
+                                        ^ ce, re   | sclk
+                                        olatap_seq (SystemVerilog) <-- DELAY2..0 TEST TPATH2..0 RST_N
 ```
 
 ## Pins
@@ -152,6 +154,10 @@ The whole tap simulates at about 0.24 µs per CPU minute at ss, a third of the 0
 plan counted on, so `.ci/run` took 38 minutes on 8 cores against the 30-minute aim. The time
 is spent in the sign-off run (11 tone, 11 delay and 10 spur runs, the noise runs and the planted
 fault's reruns).
+
+Block decks in bench/blocks/ exercise one block with ideal neighbours. They are run by hand with
+plain ngspice from the project's root (`ngspice -b bench/blocks/array.spice`) and are not part of
+the sign-off run.
 
 ## Documents
 
