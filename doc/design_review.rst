@@ -26,7 +26,7 @@ R8. Results are from schematic simulations of the whole tap with the sequencer i
        charges and reads, and the reading is eight times the averaged step.
      - testmode bench at tt (`make testmode`): eight times each path's averaged DC step against
        the in-use DC gain, within 0.1 dB
-     - RESULT_R1
+     - met at tt (`make testmode`, schematic): in-use DC gain 2.14 dB, each path's reading 2.08 to 2.14 dB, worst difference 0.06 dB. With the planned 0.4 ns reset the same run missed by 2.7 dB (doc/failures.rst)
    * - R2
      - d_cosim's own delay (1 ns by default) put the enables' mid-rail after the window opened,
        so an ideal bench delay set the sampling edge.
