@@ -64,4 +64,5 @@ Group delay from neighbouring tones
 The first tone plan of the delay bench had neighbours only 312.5 kHz apart (38, 39 and 40 times
 the grid). A phase error of 3 mrad between such neighbours reads as 1.5 ns of group delay. The
 tones are now at least 1.25 MHz apart (1, 5, 9, 13, 17, 21, 25, 29, 36, 40, 44, 50, 54, 58 and 62
-times 312.5 kHz) and still clear of one another's 10 MHz images.
+times 312.5 kHz) and still clear of one another's 10 MHz images. The tone plan changed in the
+same step as the bus reset, so its own share of the earlier ripple was not measured apart.
