@@ -25,8 +25,8 @@ xtarray vdd 0 tap tan tvref tbusp tbusn
 + 0 vdd olatap_array
 xttrimp vdd 0 tbusp 0 0 0 0 olatap_trim
 xttrimn vdd 0 tbusn 0 0 0 0 olatap_trim
-xtoutbufp vdd 0 tbusp toutp tpbias olatap_outbuf
-xtoutbufn vdd 0 tbusn toutn tpbias olatap_outbuf
+xtoutbufp vdd 0 tbusp toutp tpbias vdd 0 olatap_outbuf
+xtoutbufn vdd 0 tbusn toutn tpbias vdd 0 olatap_outbuf
 ctloadp toutp 0 0.5p
 ctloadn toutn 0 0.5p
 
@@ -66,8 +66,8 @@ xrarray vdd 0 rap ran rvref rbusp rbusn
 + 0 vdd olatap_array
 xrtrimp vdd 0 rbusp 0 0 0 0 olatap_trim
 xrtrimn vdd 0 rbusn 0 0 0 0 olatap_trim
-xroutbufp vdd 0 rbusp routp rpbias olatap_outbuf
-xroutbufn vdd 0 rbusn routn rpbias olatap_outbuf
+xroutbufp vdd 0 rbusp routp rpbias vdd 0 olatap_outbuf
+xroutbufn vdd 0 rbusn routn rpbias vdd 0 olatap_outbuf
 crloadp routp 0 0.5p
 crloadn routn 0 0.5p
 

@@ -13,7 +13,7 @@ vsign sign 0 sin(0.9 -0.1 5meg)
 
 .control
 set num_threads=1
-save time v(inp) v(inn) v(outp) v(outn) i(vdd) v(vdd) v(code) v(clk) v(xdut.rs)
+save time v(inp) v(inn) v(outp) v(outn) i(vdd) v(vdd) v(code) v(clk) v(xdut.xclkdrv.wcharge)
 + v(xdut.ce0) v(xdut.ce1) v(xdut.ce2) v(xdut.ce3) v(xdut.ce4) v(xdut.ce5) v(xdut.ce6) v(xdut.ce7)
 + v(xdut.re0) v(xdut.re1) v(xdut.re2) v(xdut.re3) v(xdut.re4) v(xdut.re5) v(xdut.re6) v(xdut.re7)
 + @m.xdut.xinbufp.xtail.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xinbufp.xtail.msky130_fd_pr__nfet_01v8[vdsat]

@@ -41,7 +41,7 @@ def tone_bin(frequency, span):
 def gap_margin_ns(data, vdd):
     time = trace(data, "time")
     enables = [trace(data, name) for name in ENABLES]
-    return 1e9 * measure.gap_margin(time, enables, trace(data, "v(clk)"), trace(data, "v(xdut.rs)"), vdd / 2)
+    return 1e9 * measure.gap_margin(time, enables, trace(data, "v(clk)"), trace(data, "v(xdut.xclkdrv.wcharge)"), vdd / 2)
 
 
 HEADROOM = {
@@ -125,7 +125,8 @@ def testmode(data, code, vdd):
     figures = {"in_use_gain_db": 20 * np.log10(in_use)}
     errors = []
     for path, (high, low) in enumerate(windows[1:]):
-        reading = measure.PATHS * step_gain(data, high, low)
+        # the output holds the tested path's sample through all eight slots, so the step is read as it is
+        reading = step_gain(data, high, low)
         if reading <= 0:
             raise measure.MeasureError(f"path {path} gives no step in test mode")
         figures[f"path{path}_gain_db"] = 20 * np.log10(reading)

@@ -5,7 +5,9 @@ module olatap_seq (
     input  logic       test,
     input  logic [2:0] tpath,
     output logic [7:0] charge,
-    output logic [7:0] read
+    output logic [7:0] read,
+    output logic       idle,
+    output logic       track
 );
 
     // static inputs, two flip-flops each
@@ -40,15 +42,27 @@ module olatap_seq (
     logic [7:0] mask;
 
     assign read_slot = slot - delay_held;
+    // test mode reads one path, and every path still charges as in use
     assign mask = test_held ? 8'(1) << tpath_held : 8'hff;
 
+    logic [7:0] read_next;
+
+    assign read_next = (delay_held == 3'd0) ? 8'h00 : (8'(1) << read_slot) & mask;
+
+    // idle holds the bus reset through a slot with no read. in test mode the output follower keeps the
+    // tested path's sample through the other seven slots (track low), so a test reading sees the same
+    // previous sample on the follower's gate as use does at dc. code 0 tracks the reset bus.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             charge <= '0;
             read   <= '0;
+            idle   <= 1'b1;
+            track  <= 1'b1;
         end else begin
-            charge <= (8'(1) << slot) & mask;
-            read   <= (delay_held == 3'd0) ? 8'h00 : (8'(1) << read_slot) & mask;
+            charge <= 8'(1) << slot;
+            read   <= read_next;
+            idle   <= read_next == 8'h00;
+            track  <= !(test_held && delay_held != 3'd0 && read_next == 8'h00);
         end
 
 endmodule

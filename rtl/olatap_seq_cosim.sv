@@ -1,7 +1,7 @@
-// d_cosim instance order: [rst_n d2 d1 d0 test p2 p1 p0 sclk] [ce7..ce0 re7..re0]
+// d_cosim instance order: [rst_n d2 d1 d0 test p2 p1 p0 sclk] [track idle ce7..ce0 re7..re0]
 module olatap_seq_cosim (
     input  logic [8:0]  in,
-    output logic [15:0] out
+    output logic [17:0] out
 );
 
     olatap_seq sequencer (
@@ -11,7 +11,9 @@ module olatap_seq_cosim (
         .test   (in[4]),
         .tpath  (in[3:1]),
         .charge (out[15:8]),
-        .read   (out[7:0])
+        .read   (out[7:0]),
+        .idle   (out[16]),
+        .track  (out[17])
     );
 
 endmodule

@@ -1,7 +1,13 @@
-.subckt olatap_outbuf VDD VSS IN OUT PBIAS
+.subckt olatap_outbuf VDD VSS IN OUT PBIAS FOLLOW FOLLOWB
+
+* gate switch
+* the follower's gate is let go at the clock edge and holds the last sample through the bus reset, so
+* the output moves once a slot, from one sample to the next, with no dip to the reset level.
+xgaten IN FOLLOW gate VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 kohm into the gate
+xgatedummy gate FOLLOWB gate VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half width, takes back the channel charge that the switch leaves on the gate
 
 * follower, own n-well with the body on the source
-xfollower VSS IN OUT OUT sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; about 2 ms into 0.5 pf, bootstrapped gate near 10 ff on the bus, l is the lvt minimum
+xfollower VSS gate OUT OUT sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; about 2 ms into 0.5 pf, bootstrapped gate near 10 ff on the bus, l is the lvt minimum
 
 * pull-up
 xpullup OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=62.9 ps=62.9 ; ten pbias diode fingers for 250 ua

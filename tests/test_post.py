@@ -33,7 +33,7 @@ def tone_run(folder, gain=1.3, code=4, vdd=1.8, current=-1.5e-3, drop=None, head
         "v(vdd)": np.full(time.size, vdd),
         "v(code)": np.full(time.size, float(code)),
         "v(clk)": clock,
-        "v(xdut.rs)": opening,
+        "v(xdut.xclkdrv.wcharge)": opening,
     }
     for k in range(8):
         columns[f"v(xdut.ce{k})"] = np.where(current_slot % 8 == k, vdd, 0.0)

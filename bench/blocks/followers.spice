@@ -110,8 +110,8 @@ vbusdown busdrivep busmidp pulse(0 {-busstep} {slot+t2+0.6n} 100p 100p {slot-0.7
 rbusp busdrivep BUSP 500
 vbustone busdriven vrefquiet sin(0 {busamp} {fsig}) ac 1
 rbusn busdriven BUSN 500
-xoutbufp VDD VSS BUSP OUTP pbiasquiet olatap_outbuf
-xoutbufn VDD VSS BUSN OUTN PBIAS olatap_outbuf
+xoutbufp VDD VSS BUSP OUTP pbiasquiet VDD VSS olatap_outbuf
+xoutbufn VDD VSS BUSN OUTN PBIAS VDD VSS olatap_outbuf
 cloadp OUTP VSS 0.5p
 cloadn OUTN VSS 0.5p
 
