@@ -125,13 +125,13 @@ def test_tone_and_spur_decks_match_the_plan():
 
 
 def synthetic_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8):
-    """A synthetic test-mode run: ideal levels, the output averaging to gain x step (in use) or gain / 8 (alone)."""
+    """A synthetic test-mode run: ideal levels, the output averaging to gain x step, in use and with each path alone."""
     step = 1e-9
     time = np.arange(0.15e-6, 5.4e-6 + step / 2, step)
     segment = np.minimum((time // stimulus.TESTMODE_SEGMENT).astype(int), 8)
     upper = (time % stimulus.TESTMODE_SEGMENT) < stimulus.TESTMODE_SEGMENT / 2
     vin = np.where(upper, stimulus.TESTMODE_LEVEL, -stimulus.TESTMODE_LEVEL)
-    gains = np.array([in_use_gain] + [g / 8 for g in path_gains])
+    gains = np.array([in_use_gain] + list(path_gains))
     vout = gains[segment] * vin
     columns = {
         "time": time,
