@@ -1,0 +1,91 @@
+import os
+import sys
+
+import numpy as np
+
+from olatap import measure, rawfile
+from olatap.figures import emit, run_folder
+
+SLOT = 12.5e-9
+PATHS = 8
+LOW_CYCLE = 2
+HIGH_CYCLE = 4
+SIDES = {"p": ("v(busp)", "v(inp)"), "n": ("v(busn)", "v(inn)")}
+
+# the bus is read just before the read window closes, the input at the close of the charge window
+READ_LEAD = 0.1e-9
+CHARGE_LAG = 0.1e-9
+LEAST_STEP = 1e-3
+
+
+def read_time(path, cycle):
+    return (cycle * PATHS + path + 2) * SLOT - READ_LEAD
+
+
+def charge_time(path, cycle):
+    return (cycle * PATHS + path + 1) * SLOT + CHARGE_LAG
+
+
+def sample(data, name, moment):
+    try:
+        time = data["time"]
+        trace = data[name]
+    except KeyError as error:
+        raise measure.MeasureError(f"the run saved no {error.args[0]}") from None
+    if not time[0] <= moment <= time[-1]:
+        raise measure.MeasureError(f"{moment:.4g} s lies outside the run {time[0]:.4g}..{time[-1]:.4g} s")
+    return float(np.interp(moment, time, trace))
+
+
+def above_reference(data, name, moment):
+    return sample(data, name, moment) - sample(data, "v(vref)", moment)
+
+
+def stacked_gains(data):
+    """Bus step over input step of each path, from its low and its high read.
+
+    Both are taken against VREF at their own moment, because the stack is referred to C1's bottom plate
+    at the read and the input to VREF at the close of the charge window, and VREF still moves a little.
+    """
+    gains = {}
+    for side, (bus, source) in SIDES.items():
+        for path in range(PATHS):
+            step_in = above_reference(data, source, charge_time(path, HIGH_CYCLE)) - above_reference(data, source, charge_time(path, LOW_CYCLE))
+            if abs(step_in) < LEAST_STEP:
+                raise measure.MeasureError(f"the input of side {side} did not step")
+            step_out = above_reference(data, bus, read_time(path, HIGH_CYCLE)) - above_reference(data, bus, read_time(path, LOW_CYCLE))
+            gains[f"{side}{path}"] = step_out / step_in
+    return gains
+
+
+def figures(gains):
+    values = np.array(list(gains.values()))
+    if np.any(values <= 0):
+        raise measure.MeasureError("a path does not pass the step with its sign")
+    mean = values.mean()
+    differential = np.array([(gains[f"p{path}"] + gains[f"n{path}"]) / 2 for path in range(PATHS)])
+    result = {
+        "stacked_gain": mean,
+        "gain_spread_pct": 100 * (values.max() - values.min()) / mean,
+        "differential_spread_pct": 100 * (differential.max() - differential.min()) / differential.mean(),
+    }
+    result.update({f"gain_{name}": value for name, value in gains.items()})
+    return result
+
+
+def main(argv):
+    try:
+        folder = run_folder()
+        if folder is None:
+            raise measure.MeasureError("SIGNOFF_DIR is not set")
+        data = rawfile.read(os.path.join(folder, "paths.raw"))
+        result = figures(stacked_gains(data))
+    except (measure.MeasureError, rawfile.RawError) as error:
+        print(f"olatap.paths: {error}", file=sys.stderr)
+        return 1
+    emit(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
