@@ -17,14 +17,6 @@ xrn1 b1 RD a2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xrp1 b1 RDB a2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedthrough partner only
 xrn2 BUS RD b2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; eight of these load the bus, kept small
 xrp2 BUS RDB b2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedthrough partner only
-
-* estimated parasitics
-* mim bottom plate over field, metal3 12.37 af/um2 and 41 af/um (kit magic extraction rules), about 22.5 um square
-cbottom1 VREF VSS 10f ; estimate
-cbottom2 a2 VSS 10f ; estimate
-cwire1 b1 VSS 2f ; estimate, top plate strap
-cwire2 b2 VSS 2f ; estimate, top plate strap
-cwire3 a2 VSS 3f ; estimate, middle node strap
 .ends olatap_array_path
 
 .subckt olatap_array VDD VSS INP INN VREF BUSP BUSN CH0 CH1 CH2 CH3 CH4 CH5 CH6 CH7
@@ -56,10 +48,4 @@ xresetnp BUSP RS VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32
 xresetpp BUSP RSB VREF VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; feedthrough partner only
 xresetnn BUSN RS VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as xresetnp
 xresetpn BUSN RSB VREF VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as xresetpp
-
-* estimated wire loads
-cbusp BUSP VSS 8f ; estimate, bus across eight paths
-cbusn BUSN VSS 8f ; estimate
-cinp INP VSS 20f ; estimate, input line to sixteen gates
-cinn INN VSS 20f ; estimate
 .ends olatap_array
