@@ -66,3 +66,17 @@ the grid). A phase error of 3 mrad between such neighbours reads as 1.5 ns of gr
 tones are now at least 1.25 MHz apart (1, 5, 9, 13, 17, 21, 25, 29, 36, 40, 44, 50, 54, 58 and 62
 times 312.5 kHz) and still clear of one another's 10 MHz images. The tone plan changed in the
 same step as the bus reset, so its own share of the earlier ripple was not measured apart.
+
+Bus load of the first drawn array
+---------------------------------
+
+The first drawing put the two sides in a checkerboard, so each bus ran across all eight columns
+of the upper rows, with BUSP and BUSN on neighbouring tracks 0.3 um apart and VREF next to BUSP.
+Extraction gave 74 fF on BUSP and 76 fF on BUSN, 19 fF of it between the two buses, which loads
+the differential signal twice. The array bench read a mean stacked gain of 1.26 against 1.40 on
+the schematic, and the whole-tap tone run at tt (delay code 4) gave 1.15 dB against about 2.0 dB.
+The sides now take opposite halves of each row pair, so each bus spans four columns and ends at
+its own reset gate in a dummy column, and every bus track keeps 2 um from its neighbours. Each bus
+now carries 44 to 48 fF, the stacked gain is 1.33 and the same tone run gives 1.57 dB. In the
+same step VREF shields were put between the b1 tracks, which had coupled neighbouring paths by up
+to 13 fF.

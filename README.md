@@ -53,7 +53,9 @@ commit 19e4636 (ngspice 45, sky130A). Every figure comes from the schematic netl
 estimated wire, junction and MIM bottom-plate loads. The path array is not drawn yet, so no
 figure is extracted, and the rows that name the model, the sequencer's bench or its flow are not
 measured because those parts are not built yet (signoff/pending). The last line of that run was
-SIGNOFF OPEN, which is not a sign-off.
+SIGNOFF OPEN, which is not a sign-off. The array has been drawn since, and the configuration now
+simulates its extracted netlist, but the whole configuration has not been run again (Path array
+layout below).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,6 +90,70 @@ tone run of the same sign-off run, on the schematic. Each slot starts with the b
 pulls the output to its zero level for about 3 ns, and then holds the sample read from the path
 charged d slots earlier.
 
+## Path array layout
+
+layout/olatap_array.tcl draws the path array in Magic from the kit's device generators, and
+`make layout` turns it into build/gds/olatap_array.gds. Every device size is a parameter at the
+top of the script.
+
+The 32 capacitors sit in a grid of four rows and eight columns inside a ring of 28 dummy MIMs,
+whose plates are shorted together and tied to VSS. C1 of every path is in the lower two rows and
+C2 in the upper two, point-symmetric about the grid centre, so that every pair has its centroid
+at the centre. The C1s of each side take one half of the lower rows, so that its C2s take the
+opposite half of the upper rows and its bus spans only four columns. The five transmission gates
+of a path sit in a strip beside its C2, with the pfets in an n-well tapped to VDD and the nfets
+beside a substrate tap to VSS. The strips of the two upper rows face one channel, which carries
+the switch drives, INP, INN, VREF and the buses, and each bus ends at its reset gate in a dummy
+column. C1's top plate b1 reaches the strip of its C2 on metal4 and metal3 through a channel
+between the two halves, where VREF shields lie between the sixteen b1 tracks. The MIM bottom
+plates (metal3) are VREF for C1 and a2 for C2. Every port is labelled on metal1 at the left
+edge, except the buses, whose labels are at their reset gates.
+
+![Path array layout](doc/array_layout.png)
+
+The figure is drawn by `make layout-plot` from the GDS (metal3 and metal4 as outlines, MIM areas
+filled). The array measures 267 × 267 µm.
+
+The capacitances below are from `signoff extract signoff/olatap_array.toml olatap_array`
+(parasitics "c"). A net's total counts its coupling to every other net. The totals of b1, b2 and
+a2 include 44.5 fF that Magic extracts between metal4 and metal3 over the area of each MIM, in
+parallel with the capacitor itself.
+
+| Net | Total (fF) | To VSS (fF) |
+|---|---|---|
+| BUSP | 44.2 | 20.9 |
+| BUSN | 47.9 | 21.2 |
+| VREF | 1495 | 302 |
+| INP, INN | 135, 125 | 19.8, 13.8 |
+| b1 of each path | 65 to 113 | 5.0 to 15.7 |
+| b2 of each path | 53.9 to 55.0 | 1.5 to 2.3 |
+| a2 of each path | 62.8 to 65.7 | 8.8 to 11.0 |
+
+signoff/olatap_array.toml signs the array off as a block of kind analog: DRC in the kit's
+KLayout deck and Magic's rules, LVS against spice/olatap_array.spice, and one row from the array
+bench bench/array_paths.spice. That bench drives the switch pins from sources with 100 ps edges
+and the inputs through 200 Ω, loads each bus with 160 fF and a trim bank at code 0, charges every
+path at two DC levels and reads it one slot later. olatap/paths.py takes each path's stacked gain
+as its bus step over its input step, both against VREF. The configuration has no locked limits
+file of its own, so its row limit is its own. A gain error e on one path of eight puts an image
+near 20 log10(e/8) dBc, which reaches the specification's -38 dBc at e = 10 %, so the drawing is
+given half of that and random mismatch the other half. The results below are from
+`signoff run signoff/olatap_array.toml` on the extracted array. It passed DRC with no violation,
+LVS with 196 devices and 41 ports matched, met the row at every corner and caught the planted
+layout fault, and its last line was SIGNOFF PASS.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Spread of the sixteen stacked gains (%) | at most 5 | 2.78 | 1.58 | 4.41 |
+| Spread of the eight differential gains (%) | | 0.94 | 0.96 | 1.33 |
+| Mean stacked gain | | 1.333 | 1.375 | 1.296 |
+
+On the schematic, which has no wire loads, the same bench gives a mean stacked gain of 1.407 at tt
+and 1.371 at ff with a spread of 0.65 % and 0.05 %. One whole-tap tone run on the extracted array
+(`signoff sim signoff/olatap.toml tone --corner tt --at code=4`) gave a gain of 1.57 dB against
+about 2.0 dB on the schematic, with HD3 at -49.1 dBc and 2.44 mW. No other corner or bench has been
+run on the extracted array.
+
 ## Running it
 
 Two commands do everything on a machine that has the tools below; they install the Python
@@ -102,7 +168,8 @@ packages that the project imports (requirements.txt) on first use.
 on SIGNOFF FAIL or ERROR.
 
 Other targets: `make rtl` (the Verilator library of the sequencer for ngspice's d_cosim, in
-build/rtl), `make testmode` (the test-mode agreement run at tt, 5.4 us, outside CI), `make clean`.
+build/rtl), `make layout` (the array's GDS, in build/gds), `make layout-plot` (doc/array_layout.png),
+`make testmode` (the test-mode agreement run at tt, 5.4 us, outside CI), `make clean`.
 While designing, one bench runs at one corner with
 `signoff sim signoff/olatap.toml BENCH --corner tt --at code=4`.
 
@@ -113,7 +180,9 @@ While designing, one bench runs at one corner with
 | signoff | The project's sign-off. It runs every bench at the corners and holds each figure to the specification's limits in signoff/olatap.limits.toml. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. |
 | ngspice 45 | Every circuit simulation, with XSPICE d_cosim for the sequencer |
 | Verilator | Builds the sequencer for d_cosim (`ngspice vlnggen`) |
-| SKY130 (sky130A) | Device models under $PDK_ROOT |
+| SKY130 (sky130A) | Device models, Magic technology and device generators under $PDK_ROOT |
+| Magic | Draws the path array from layout/olatap_array.tcl and writes its GDS |
+| KLayout | Draws doc/array_layout.png through its Python module ($PYTHON_EXE) |
 | Python 3 with numpy, scipy, matplotlib, pytest | Measurements (olatap/), plots and tests |
 
 ## Benches
