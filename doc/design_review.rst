@@ -59,7 +59,7 @@ R8. Results are from schematic simulations of the whole tap with the sequencer i
      - Corners are closed bench by bench with `signoff sim`, the array is drawn in parallel from
        script parameters, and the whole configuration runs once at the end.
      - the plan of work
-     - the array is not drawn yet (signoff/pending)
+     - the array is drawn from script parameters and signed off as a block of kind analog (signoff/olatap_array.toml); the whole configuration has not been run on the extracted array yet (signoff/pending)
    * - R6
      - At ss, 1.62 V, -40 C a follower overdrive of 0.12 V left the input tail 40 mV short of
        saturation at the 0.8 V trough, and the pull-up had been checked at the wrong peak.
