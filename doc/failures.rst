@@ -80,3 +80,59 @@ its own reset gate in a dummy column, and every bus track keeps 2 um from its ne
 now carries 44 to 48 fF, the stacked gain is 1.33 and the same tone run gives 1.57 dB. In the
 same step VREF shields were put between the b1 tracks, which had coupled neighbouring paths by up
 to 13 fF.
+
+Gap margin measured against the reset
+-------------------------------------
+
+The project's row gap_margin took the rising edge of the bus reset as the opening of the slot's
+windows. In the first cut the reset rose two gates after the charge window had already opened, so
+the row reported 0.47, 0.45 and 0.41 ns at tt, ss and ff. Measured against the charge window's own
+drive (wcharge) in a clock-driver run with the sequencer, the margin was 0.28, 0.185 and 0.25 ns, and
+ss lay under the 0.2 ns limit while the row passed. The tone and delay benches now measure the
+margin to wcharge, and the gap ramp's pfet was lengthened from 1.25 to 1.8 um, which gives 0.40,
+0.37 and 0.31 ns in the same clock-driver run.
+
+Reset moved into the gap, with the follower on the bus
+------------------------------------------------------
+
+The first attempt at a shorter dip reset the bus from the clock edge to t2, with the output
+follower's gate still on the bus. The reset then lasted only 0.88 ns at tt and 0.63 ns at ff,
+against an output time constant near 0.33 ns. A short test-mode run (path 0 alone, DC input) read
+an echo of -7.4 % (tt) and -28.8 % (ff) of the tested sample in the following slot, and 0.0 % at ss,
+where the gap is 1.5 ns. In a slot with no read the bus floated after the reset, so the reset
+switch's charge and the follower's gate (about 107 fF against 64 fF of bus) dragged it after the
+still settling output. Two changes followed: a slot with no read keeps the bus in reset, and the
+follower's gate is let go during the reset (next note).
+
+Test mode read low with the held gate
+-------------------------------------
+
+With the follower's gate held through the reset, the output no longer dips, and the same short run
+gave 3.51 dB in use at tt against 3.19 dB for eight times the test-mode step (0.32 dB apart, and
+0.27 and 0.32 dB at ff and ss). Two causes were found. The trim bank's floating bottom plates
+leaked within each slot, which took 0.1 dB and is entered as R11. The held gate carries about 10 fF
+that does not follow the source, so a read also takes about 1.8 % of the previous sample. In use
+that sample is the same at DC, while in test mode it was the reset level. The gate now stays on the
+tested path's sample through the seven slots with no read (the sequencer's track output), so the
+tester reads the averaged step as it is, and the previous sample on the gate is the same as in use.
+
+Charge left on the held gate
+----------------------------
+
+In the same test-mode run at ss the output crept up by 3 % over the first slot in which the gate
+was held, and stayed there for seven slots, so the reading sat 0.18 dB above use. The gate switch
+leaves half its channel charge on the gate, which grows as the gate's voltage falls, and the pfet
+partner has no channel at the bus's levels (0.05 to 0.65 V) to cancel it. A half-width nfet dummy on
+the gate now takes that charge back. It first missed because its drive led the switch's by one
+gate and drew its charge from the bus, and it is now driven by an inverter after FOLLOW. The run
+then agreed within -0.049, +0.004 and +0.047 dB at tt, ff and ss, with the trim bank's off
+capacitors shorted to the bus in that run.
+
+Stale paths in test mode
+------------------------
+
+In the plan, test mode suppressed the charges of every path but the tested one, so the other
+seven paths kept stale plates. Every path now charges in test mode as in use. This keeps the input
+follower's and VREF's load the same in both modes and makes the first reads after test mode fresh,
+but it did not close the gap between the modes at ss (-0.099 dB before the change and -0.121 dB
+after it, in the short test-mode run); that droop came from the trim bank.
