@@ -28,6 +28,7 @@ set bus_space 2.0
 set channel_margin 0.6
 set cross_pitch 1.6
 set cross_margin 1.4
+set track_overhang 0.5
 set pin_margin 3.0
 
 # the cells are written to the working folder, which must start empty
@@ -499,14 +500,20 @@ foreach {bus column sx} {BUSN -1 1 BUSP 8 -1} {
 }
 lassign $saved n_end p_start
 
-# b1 from each C1 top plate to its C2 strip: metal4 up and down, metal3 along channel M
+# b1 from each C1 top plate to its C2 strip: metal4 up and down, metal3 along channel M.
+# every track runs the whole width of the channel, so that each b1 carries the same length of
+# metal3 between the same shields whatever its columns
 set cross_bottom [expr {$row_y(1) + $plate_y1}]
+set shield_y0 [expr {$cross_bottom + $cross_margin + 0.2}]
+set shield_y1 [expr {$shield_y0 + 16 * $cross_pitch}]
+set shield_x0 [expr {$gap_x(0) - $track_overhang - 1.0}]
+set shield_x1 [expr {$gap_x(8) + $track_overhang + 1.0}]
 set track 0
 foreach side {P N} {
     foreach path {0 1 2 3 4 5 6 7} {
         lassign $c1_at($side$path) row column
         lassign $c2_at($side$path) target_row target_column
-        set y_track [expr {$cross_bottom + $cross_margin + 0.2 + ($track + 0.5) * $cross_pitch}]
+        set y_track [expr {$shield_y0 + ($track + 0.5) * $cross_pitch}]
         incr track
         if {$row == 1} {
             set x_in [expr {$column_x($column) - 4.0}]
@@ -524,7 +531,7 @@ foreach side {P N} {
         } else {
             set x_out [expr {$gap_x($target_column) + 0.8}]
         }
-        paint_box metal3 [expr {min($x_in, $x_out) - 0.25}] [expr {$y_track - 0.2}] [expr {max($x_in, $x_out) + 0.25}] [expr {$y_track + 0.2}]
+        paint_box metal3 [expr {$gap_x(0) - $track_overhang}] [expr {$y_track - 0.2}] [expr {$gap_x(8) + $track_overhang}] [expr {$y_track + 0.2}]
         via via3 $x_in $y_track
         via via3 $x_out $y_track
         set y_end $approach_y($side$path)
@@ -536,10 +543,8 @@ foreach side {P N} {
 
 # VREF shields between the b1 tracks, so that no path couples to another
 set x_vref [expr {($column_x(3) + $column_x(4)) / 2.0}]
-set shield_x0 [expr {$gap_x(0) - 1.5}]
-set shield_x1 [expr {$gap_x(8) + 1.5}]
 for {set shield 0} {$shield <= 16} {incr shield} {
-    set y_shield [expr {$cross_bottom + $cross_margin + 0.2 + $shield * $cross_pitch}]
+    set y_shield [expr {$shield_y0 + $shield * $cross_pitch}]
     paint_box metal3 $shield_x0 [expr {$y_shield - 0.2}] $shield_x1 [expr {$y_shield + 0.2}]
     via via2 $x_vref $y_shield
 }
