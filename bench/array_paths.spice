@@ -67,6 +67,7 @@ cgaten busn 0 160f
 xtrimp vdd 0 busp 0 0 0 0 olatap_trim
 xtrimn vdd 0 busn 0 0 0 0 olatap_trim
 
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8
 .control
 set num_threads=1
 save time v(inp) v(inn) v(vref) v(busp) v(busn)

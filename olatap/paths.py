@@ -41,35 +41,48 @@ def above_reference(data, name, moment):
     return sample(data, name, moment) - sample(data, "v(vref)", moment)
 
 
-def stacked_gains(data):
-    """Bus step over input step of each path, from its low and its high read.
+def steps(data):
+    """Input and bus steps of each path, from its low and its high read.
 
     Both are taken against VREF at their own moment, because the stack is referred to C1's bottom plate
     at the read and the input to VREF at the close of the charge window, and VREF still moves a little.
     """
-    gains = {}
+    result = {}
     for side, (bus, source) in SIDES.items():
         for path in range(PATHS):
             step_in = above_reference(data, source, charge_time(path, HIGH_CYCLE)) - above_reference(data, source, charge_time(path, LOW_CYCLE))
             if abs(step_in) < LEAST_STEP:
                 raise measure.MeasureError(f"the input of side {side} did not step")
             step_out = above_reference(data, bus, read_time(path, HIGH_CYCLE)) - above_reference(data, bus, read_time(path, LOW_CYCLE))
-            gains[f"{side}{path}"] = step_out / step_in
-    return gains
+            result[f"{side}{path}"] = (step_in, step_out)
+    return result
 
 
-def figures(gains):
+def figures(measured):
+    gains = {name: step_out / step_in for name, (step_in, step_out) in measured.items()}
     values = np.array(list(gains.values()))
     if np.any(values <= 0):
         raise measure.MeasureError("a path does not pass the step with its sign")
     mean = values.mean()
-    differential = np.array([(gains[f"p{path}"] + gains[f"n{path}"]) / 2 for path in range(PATHS)])
+
+    # differential gain of each path: P less N at the bus over P less N at the input
+    differential = []
+    for path in range(PATHS):
+        in_p, out_p = measured[f"p{path}"]
+        in_n, out_n = measured[f"n{path}"]
+        differential.append((out_p - out_n) / (in_p - in_n))
+    differential = np.array(differential)
+    if np.any(differential <= 0):
+        raise measure.MeasureError("a path does not pass the differential step with its sign")
+
     result = {
         "stacked_gain": mean,
         "gain_spread_pct": 100 * (values.max() - values.min()) / mean,
+        "differential_gain": differential.mean(),
         "differential_spread_pct": 100 * (differential.max() - differential.min()) / differential.mean(),
     }
     result.update({f"gain_{name}": value for name, value in gains.items()})
+    result.update({f"differential_gain_{path}": value for path, value in enumerate(differential)})
     return result
 
 
@@ -79,7 +92,7 @@ def main(argv):
         if folder is None:
             raise measure.MeasureError("SIGNOFF_DIR is not set")
         data = rawfile.read(os.path.join(folder, "paths.raw"))
-        result = figures(stacked_gains(data))
+        result = figures(steps(data))
     except (measure.MeasureError, rawfile.RawError) as error:
         print(f"olatap.paths: {error}", file=sys.stderr)
         return 1

@@ -92,3 +92,14 @@ def test_short_run_fails(tmp_path, monkeypatch, capsys):
 def test_missing_run_fails(tmp_path, monkeypatch, capsys):
     status, figures = run_post(monkeypatch, capsys, tmp_path)
     assert status == 1 and figures == {}
+
+
+def test_differential_gain_of_one_path(tmp_path, monkeypatch, capsys):
+    gains = equal_gains(1.4)
+    gains["n2"] = 1.4 * 0.96
+    paths_run(tmp_path, gains)
+    status, figures = run_post(monkeypatch, capsys, tmp_path)
+    assert status == 0
+    assert figures["differential_gain_2"] == pytest.approx(1.372, rel=1e-4)
+    assert figures["differential_gain_5"] == pytest.approx(1.4, rel=1e-4)
+    assert figures["differential_spread_pct"] == pytest.approx(100 * 0.028 / (1.4 - 0.028 / 8), rel=1e-3)
