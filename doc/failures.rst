@@ -80,3 +80,17 @@ its own reset gate in a dummy column, and every bus track keeps 2 um from its ne
 now carries 44 to 48 fF, the stacked gain is 1.33 and the same tone run gives 1.57 dB. In the
 same step VREF shields were put between the b1 tracks, which had coupled neighbouring paths by up
 to 13 fF.
+
+Unequal b1 wiring of the first drawn array
+------------------------------------------
+
+On the first drawn array each b1 track in the channel between the two halves ran only from its
+C1's column to its C2's, so b1 carried 65 to 113 fF from path to path. The array bench read a
+spread of the sixteen stacked gains of 2.8 % (tt) to 4.4 % (ff), and the whole-tap tone run at ss
+(delay code 7) read HD3 at -46.0 dBc, because HD3 of a 5 MHz tone falls on the first path-rate
+image at 15 MHz. Every b1 track now runs the whole width of the channel, which leaves b1 within
+1.3 fF inside each of the two groups of paths (C1 in the outer or the inner row) and 12 fF apart
+between them. Part of the first spread was the simulator's. At the default relative tolerance of
+1e-3 single paths moved by up to 0.6 % on the array bench's 100 mV step, so the bench now runs at
+1e-5. The spread of the eight differential gains is 0.68 to 0.90 % against the array's own limit
+of 0.5 %, and stays open (signoff/pending).

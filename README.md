@@ -105,9 +105,10 @@ of a path sit in a strip beside its C2, with the pfets in an n-well tapped to VD
 beside a substrate tap to VSS. The strips of the two upper rows face one channel, which carries
 the switch drives, INP, INN, VREF and the buses, and each bus ends at its reset gate in a dummy
 column. C1's top plate b1 reaches the strip of its C2 on metal4 and metal3 through a channel
-between the two halves, where VREF shields lie between the sixteen b1 tracks. The MIM bottom
-plates (metal3) are VREF for C1 and a2 for C2. Every port is labelled on metal1 at the left
-edge, except the buses, whose labels are at their reset gates.
+between the two halves. Each of the sixteen b1 tracks there runs the whole width of the channel
+between VREF shields, whatever the columns that it joins, so that every b1 carries the same length
+of metal3. The MIM bottom plates (metal3) are VREF for C1 and a2 for C2. Every port is labelled on
+metal1 at the left edge, except the buses, whose labels are at their reset gates.
 
 ![Path array layout](doc/array_layout.png)
 
@@ -123,36 +124,51 @@ parallel with the capacitor itself.
 |---|---|---|
 | BUSP | 44.2 | 20.9 |
 | BUSN | 47.9 | 21.2 |
-| VREF | 1495 | 302 |
+| VREF | 1793 | 285 |
 | INP, INN | 135, 125 | 19.8, 13.8 |
-| b1 of each path | 65 to 113 | 5.0 to 15.7 |
-| b2 of each path | 53.9 to 55.0 | 1.5 to 2.3 |
-| a2 of each path | 62.8 to 65.7 | 8.8 to 11.0 |
+| b1, paths with C1 in the outer row (0 to 3) | 118.2 to 119.0 | 13.9 to 15.8 |
+| b1, paths with C1 in the inner row (4 to 7) | 105.7 to 106.8 | 7.0 to 8.6 |
+| b2 of each path | 53.9 to 55.0 | 1.5 to 2.4 |
+| a2 of each path | 62.8 to 65.7 | 8.9 to 11.0 |
+
+The b1 of an outer path rises past the inner row to reach the channel, which the inner paths do
+not, so the two groups differ by about 12 fF. Within a group b1 differs by at most 1.3 fF, from
+the paths beside the dummy column.
 
 signoff/olatap_array.toml signs the array off as a block of kind analog: DRC in the kit's
-KLayout deck and Magic's rules, LVS against spice/olatap_array.spice, and one row from the array
+KLayout deck and Magic's rules, LVS against spice/olatap_array.spice, and two rows from the array
 bench bench/array_paths.spice. That bench drives the switch pins from sources with 100 ps edges
 and the inputs through 200 Ω, loads each bus with 160 fF and a trim bank at code 0, charges every
-path at two DC levels and reads it one slot later. olatap/paths.py takes each path's stacked gain
-as its bus step over its input step, both against VREF. The configuration has no locked limits
-file of its own, so its row limit is its own. A gain error e on one path of eight puts an image
-near 20 log10(e/8) dBc, which reaches the specification's -38 dBc at e = 10 %, so the drawing is
-given half of that and random mismatch the other half. The results below are from
-`signoff run signoff/olatap_array.toml` on the extracted array. It passed DRC with no violation,
-LVS with 196 devices and 41 ports matched, met the row at every corner and caught the planted
-layout fault, and its last line was SIGNOFF PASS.
+path at two DC levels and reads it one slot later. It runs at a relative tolerance of 1e-5,
+because at the default 1e-3 the simulator's error on the 100 mV step alone moved single paths by
+up to 0.6 %. olatap/paths.py takes each path's stacked gain as its bus step over its input step,
+both against VREF, and its differential gain as the P less N bus step over the P less N input
+step. The configuration has no locked limits file of its own, so its row limits are its own. A
+differential gain error e on one path of eight puts an image near 20 log10(e/8) dBc, so the
+spread of the eight differential gains is held to 0.5 % (-64 dBc), which leaves HD3 at 15 MHz,
+on the first image of a 5 MHz tone, to the circuit. The stacked spread of the sixteen single-ended
+gains also moves with the common mode and is held only to 5 %. The results below are from
+`signoff run signoff/olatap_array.toml` on the extracted array. It passed DRC with no violation
+and LVS, met the stacked row and caught the planted layout fault, but missed the differential
+row at every corner, so its last line was SIGNOFF OPEN with that row in signoff/pending.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Spread of the sixteen stacked gains (%) | at most 5 | 2.78 | 1.58 | 4.41 |
-| Spread of the eight differential gains (%) | | 0.94 | 0.96 | 1.33 |
-| Mean stacked gain | | 1.333 | 1.375 | 1.296 |
+| Spread of the eight differential gains (%) | at most 0.5 | 0.73 | 0.68 | 0.90 |
+| Spread of the sixteen stacked gains (%) | at most 5 | 1.48 | 1.40 | 1.33 |
+| Mean differential gain | | 1.338 | 1.381 | 1.299 |
 
-On the schematic, which has no wire loads, the same bench gives a mean stacked gain of 1.407 at tt
-and 1.371 at ff with a spread of 0.65 % and 0.05 %. One whole-tap tone run on the extracted array
-(`signoff sim signoff/olatap.toml tone --corner tt --at code=4`) gave a gain of 1.57 dB against
-about 2.0 dB on the schematic, with HD3 at -49.1 dBc and 2.44 mW. No other corner or bench has been
-run on the extracted array.
+On the schematic, which has no wire loads, the same bench gives a mean stacked gain of 1.401 at tt
+with a differential spread of 0.18 %, which is the bench's own floor (VREF still settles over the
+run). On the extracted array the paths whose C1 lies in the outer row read within 0.15 % of one
+another, the inner paths 4 to 6 read 0.1 to 0.4 % lower, and path 7 reads 0.7 to 0.9 % lower than path 3
+at every corner. The cause of path 7's deficit has not been found.
+
+One whole-tap tone run on this extracted array (`signoff sim signoff/olatap.toml tone --corner ss
+--at code=7`) gave a gain of 3.13 dB and HD3 at -45.99 dBc against the specification's -46 dBc,
+with 2.03 mW. HD3 was -46.0 dBc at the same setting before the b1 tracks were made equal, so the
+wiring spread of b1 does not set it, and its source on the extracted array is still open. No other
+corner or bench has been run on this drawing.
 
 ## Running it
 
