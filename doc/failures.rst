@@ -136,3 +136,17 @@ seven paths kept stale plates. Every path now charges in test mode as in use. Th
 follower's and VREF's load the same in both modes and makes the first reads after test mode fresh,
 but it did not close the gap between the modes at ss (-0.099 dB before the change and -0.121 dB
 after it, in the short test-mode run); that droop came from the trim bank.
+
+Unequal b1 wiring of the first drawn array
+------------------------------------------
+
+On the first drawn array each b1 track in the channel between the two halves ran only from its
+C1's column to its C2's, so b1 carried 65 to 113 fF from path to path. The array bench read a
+spread of the sixteen stacked gains of 2.8 % (tt) to 4.4 % (ff), and the whole-tap tone run at ss
+(delay code 7) read HD3 at -46.0 dBc, because HD3 of a 5 MHz tone falls on the first path-rate
+image at 15 MHz. Every b1 track now runs the whole width of the channel, which leaves b1 within
+1.3 fF inside each of the two groups of paths (C1 in the outer or the inner row) and 12 fF apart
+between them. Part of the first spread was the simulator's. At the default relative tolerance of
+1e-3 single paths moved by up to 0.6 % on the array bench's 100 mV step, so the bench now runs at
+1e-5. The spread of the eight differential gains is 0.68 to 0.90 % against the array's own limit
+of 0.5 %, and stays open (signoff/pending).
