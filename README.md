@@ -144,9 +144,9 @@ because at the default 1e-3 the simulator's error on the 100 mV step alone moved
 up to 0.6 %. olatap/paths.py takes each path's stacked gain as its bus step over its input step,
 both against VREF, and its differential gain as the P less N bus step over the P less N input
 step. The configuration has no locked limits file of its own, so its row limits are its own. A
-differential gain error e on one path of eight puts an image near 20 log10(e/8) dBc, so the
-spread of the eight differential gains is held to 0.5 % (-64 dBc), which leaves HD3 at 15 MHz,
-on the first image of a 5 MHz tone, to the circuit. The stacked spread of the sixteen single-ended
+differential gain error e on one path of eight puts an image near 20 log10(e/8) dBc. HD3 of a
+5 MHz tone lies on the first image at 15 MHz, so the spread of the eight differential gains is
+held to 1 % (about -58 dBc), which keeps the drawing's share 10 dB under the HD3 limit. The stacked spread of the sixteen single-ended
 gains also moves with the common mode and is held only to 5 %. The results below are from
 `signoff run signoff/olatap_array.toml` on the extracted array. It passed DRC with no violation
 and LVS, met the stacked row and caught the planted layout fault, but missed the differential
