@@ -45,9 +45,11 @@ def read(path):
     if count != len(names) or count == 0:
         raise RawError(f"{path}: {len(names)} names for {count} variables")
 
-    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if data.size != count * points:
-        raise RawError(f"{path}: {data.size} values, expected {count * points}")
+    start = marker + len(b"Binary:\n")
+    expected = 8 * count * points
+    if len(blob) - start != expected:
+        raise RawError(f"{path}: {len(blob) - start} bytes of data, expected {expected} for {points} points of {count} variables")
+    data = np.frombuffer(blob, dtype="<f8", offset=start)
     table = data.reshape(points, count)
     if not np.all(np.isfinite(table)):
         raise RawError(f"{path}: values that are not finite")

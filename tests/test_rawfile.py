@@ -57,3 +57,22 @@ def test_complex_data_is_refused(tmp_path):
     write_raw(tmp_path / "a.raw", ["frequency", "v(out)"], table, flags="complex")
     with pytest.raises(rawfile.RawError):
         rawfile.read(tmp_path / "a.raw")
+
+
+@pytest.mark.parametrize("cut", [1, 3, 8])
+def test_file_cut_short_fails_with_a_message(tmp_path, cut):
+    table = np.array([[0.0, 1.0], [1e-9, 2.0], [2e-9, 3.0]])
+    write_raw(tmp_path / "a.raw", ["time", "v(out)"], table)
+    blob = (tmp_path / "a.raw").read_bytes()
+    (tmp_path / "a.raw").write_bytes(blob[:-cut])
+    with pytest.raises(rawfile.RawError, match="bytes of data"):
+        rawfile.read(tmp_path / "a.raw")
+
+
+def test_file_with_extra_bytes_fails(tmp_path):
+    table = np.array([[0.0, 1.0], [1e-9, 2.0]])
+    write_raw(tmp_path / "a.raw", ["time", "v(out)"], table)
+    with open(tmp_path / "a.raw", "ab") as handle:
+        handle.write(b"\0" * 5)
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(tmp_path / "a.raw")
