@@ -1,5 +1,5 @@
 olatap path array and trim bank, stacked gain and trim steps
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
 * ss: .lib ss, .temp -40, vdd=1.62   ff: .lib ff, .temp 85, vdd=1.98

@@ -1,6 +1,6 @@
 olatap followers and bias generator, block testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
 * ss: corner ss, .temp -40, vdd=1.62
