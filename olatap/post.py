@@ -86,16 +86,29 @@ def delay(data, code, vdd):
     bins = [tone_bin(index * stimulus.DELAY_GRID_HZ, span) for index in stimulus.DELAY_BINS]
     frequencies = np.array(stimulus.DELAY_BINS) * stimulus.DELAY_GRID_HZ
     nominal = measure.nominal_delay(code)
-    _, delays = measure.group_delay(frequencies, measure.transfer(vin, vout, bins), nominal)
+    middles, delays = measure.group_delay(frequencies, measure.transfer(vin, vout, bins), nominal)
     return {
         "gd_ripple_ns": 1e9 * measure.ripple(delays),
         "delay_error_ns": 1e9 * (delays.mean() - nominal),
         "gap_margin_ns": gap_margin_ns(data, vdd),
+        **{f"gd_{int(middle // 1e3)}khz_ns": 1e9 * value for middle, value in zip(middles, delays)},
     }
+
+
+def check_sequencer(data, span, vdd, names=("v(xdut.ce0)", "v(xdut.re0)")):
+    """Each enable must rise once a path period, because d_cosim leaves them still if its library did not load."""
+    time = trace(data, "time")
+    inside = (time >= span[0]) & (time <= span[1])
+    periods = int((span[1] - span[0]) / (measure.PATHS * measure.SLOT))
+    for name in names:
+        rises = measure.crossings(time[inside], trace(data, name)[inside], vdd / 2, rising=True)
+        if abs(rises.size - periods) > 1:
+            raise measure.MeasureError(f"{name} rose {rises.size} times in {periods} path periods")
 
 
 def spur(data, code, vdd):
     span = stimulus.SPUR_WINDOW
+    check_sequencer(data, span, vdd)
     vout = differential(data, span, "v(outp)", "v(outn)")
     index = tone_bin(stimulus.SPUR_HZ, span)
     per_path_rate = tone_bin(stimulus.PATH_RATE_HZ, span)

@@ -6,15 +6,16 @@ TONE_WINDOW = (0.3e-6, 0.7e-6)
 SPUR_HZ = 3e6
 SPUR_WINDOW = (0.2e-6, 1.2e-6)
 
-DELAY_GRID_HZ = 312.5e3
-DELAY_WINDOW = (0.3e-6, 3.5e-6)
-DELAY_BINS = (1, 5, 9, 13, 17, 21, 25, 29, 36, 40, 44, 50, 54, 58, 62)
+DELAY_GRID_HZ = 625e3
+DELAY_WINDOW = (0.3e-6, 1.9e-6)
+DELAY_BINS = (1, 5, 9, 13, 20, 26, 30)
 
 PATH_RATE_HZ = 10e6
 
 
 def images(index, grid_per_path_rate, orders=range(1, 8)):
-    return {k * grid_per_path_rate + sign * index for k in orders for sign in (-1, 1)}
+    """Bins of a tone's path-mismatch images, with those below DC folded back."""
+    return {abs(k * grid_per_path_rate + sign * index) for k in orders for sign in (-1, 1)}
 
 
 def closest(bins):

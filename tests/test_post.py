@@ -11,18 +11,27 @@ ROOT = Path(__file__).resolve().parent.parent
 SLOT = 12.5e-9
 
 
+def logic(time, code, vdd):
+    """Clock, window opening and enables of a tap whose enables move 0.7 ns after each clock edge."""
+    phase = np.mod(time, SLOT)
+    slot = np.floor(time / SLOT).astype(int)
+    current_slot = np.where(phase > 0.7e-9, slot, slot - 1)
+    columns = {
+        "v(clk)": np.where(phase < SLOT / 2, vdd, 0.0),
+        "v(xdut.rs)": np.where((phase > 1.2e-9) & (phase < 1.6e-9), vdd, 0.0),
+    }
+    for k in range(8):
+        columns[f"v(xdut.ce{k})"] = np.where(current_slot % 8 == k, vdd, 0.0)
+        columns[f"v(xdut.re{k})"] = np.where((current_slot - code) % 8 == k, vdd, 0.0)
+    return columns
+
+
 def tone_run(folder, gain=1.3, code=4, vdd=1.8, current=-1.5e-3, drop=None, headroom={}):
     """A synthetic run of the tone bench: an ideal held, delayed tone and clean logic edges."""
     step = 20e-12
     time = np.arange(0.15e-6, stimulus.TONE_WINDOW[1] + step / 2, step)
     vin = 0.2 * np.sin(2 * np.pi * stimulus.TONE_HZ * time)
     vout = gain * 0.2 * np.sin(2 * np.pi * stimulus.TONE_HZ * (time - 40e-9))
-    phase = np.mod(time, SLOT)
-    clock = np.where(phase < SLOT / 2, vdd, 0.0)
-    opening = np.where((phase > 1.2e-9) & (phase < 1.6e-9), vdd, 0.0)
-    slot = np.floor(time / SLOT).astype(int)
-    moved = phase > 0.7e-9
-    current_slot = np.where(moved, slot, slot - 1)
     columns = {
         "time": time,
         "v(inp)": 0.9 + vin / 2,
@@ -32,12 +41,8 @@ def tone_run(folder, gain=1.3, code=4, vdd=1.8, current=-1.5e-3, drop=None, head
         "i(vdd)": np.full(time.size, current),
         "v(vdd)": np.full(time.size, vdd),
         "v(code)": np.full(time.size, float(code)),
-        "v(clk)": clock,
-        "v(xdut.rs)": opening,
+        **logic(time, code, vdd),
     }
-    for k in range(8):
-        columns[f"v(xdut.ce{k})"] = np.where(current_slot % 8 == k, vdd, 0.0)
-        columns[f"v(xdut.re{k})"] = np.where((current_slot - code) % 8 == k, vdd, 0.0)
     for name, devices in post.HEADROOM.items():
         for index, device in enumerate(devices):
             floor = headroom.get(device, 0.3)
@@ -107,14 +112,28 @@ def test_delay_deck_matches_the_plan():
 
 def test_delay_tones_avoid_each_others_images():
     per_path_rate = round(stimulus.PATH_RATE_HZ / stimulus.DELAY_GRID_HZ)
+    assert per_path_rate == 16
     assert stimulus.clashes(stimulus.DELAY_BINS, per_path_rate) == []
+    assert stimulus.clashes((1, 15), per_path_rate) != []
     assert stimulus.clashes((1, 31), per_path_rate) != []
+    assert stimulus.clashes((3, 8), per_path_rate) == [(8, 8)]
+    # 12.5 MHz folds to 2.5 MHz about the 10 MHz path rate
+    assert stimulus.clashes((4, 20), per_path_rate) != []
+    assert stimulus.clashes((3, 9), per_path_rate) == [(9, 3)]
 
 
 def test_delay_tones_are_spread():
     # phase noise between neighbours 312.5 kHz apart reads as nanoseconds of group delay
-    assert stimulus.closest(stimulus.DELAY_BINS) >= 4
+    assert stimulus.closest(stimulus.DELAY_BINS) * stimulus.DELAY_GRID_HZ >= 1.25e6
     assert stimulus.closest((1, 5, 6)) == 1
+
+
+def test_delay_tones_span_the_band():
+    frequencies = np.array(stimulus.DELAY_BINS) * stimulus.DELAY_GRID_HZ
+    assert frequencies.min() <= 1e6 and 18e6 <= frequencies.max() <= 20e6
+    record = stimulus.DELAY_WINDOW[1] - stimulus.DELAY_WINDOW[0]
+    assert record * stimulus.DELAY_GRID_HZ == pytest.approx(1.0)
+    assert f"tran 0.5n {stimulus.DELAY_WINDOW[1] * 1e6:g}u" in (ROOT / "bench" / "delay.spice").read_text()
 
 
 def test_tone_and_spur_decks_match_the_plan():
@@ -171,3 +190,157 @@ def test_testmode_deck_matches_the_plan():
     starts = sorted({round(t / (stimulus.TESTMODE_SEGMENT / 2)) for t in times if round(t * 1e9) % 300 == 0})
     assert starts == list(range(0, 18, 2))
     assert "tran 0.5n 5.4u" in text
+
+
+def delay_run(folder, delay, code=4, ripple=0.0, gain=1.3, vdd=1.8):
+    """A synthetic run of the delay bench: the tones delayed by `delay` plus a group-delay ripple of
+    `ripple` x cos(2 pi f / RIPPLE_HZ), which neighbouring tones average over their span."""
+    step = 0.1e-9
+    time = np.arange(0.25e-6, stimulus.DELAY_WINDOW[1] + step / 2, step)
+    frequencies = np.array(stimulus.DELAY_BINS) * stimulus.DELAY_GRID_HZ
+    vin = np.zeros(time.size)
+    vout = np.zeros(time.size)
+    for index, frequency in enumerate(frequencies):
+        start = 2 * np.pi * index * index / len(frequencies)
+        lag = 2 * np.pi * (delay * frequency + ripple * RIPPLE_HZ / (2 * np.pi) * np.sin(2 * np.pi * frequency / RIPPLE_HZ))
+        vin += 0.01 * np.cos(2 * np.pi * frequency * time + start)
+        vout += gain * 0.01 * np.cos(2 * np.pi * frequency * time + start - lag)
+    columns = {
+        "time": time,
+        "v(inp)": 0.9 + vin / 2,
+        "v(inn)": 0.9 - vin / 2,
+        "v(outp)": 1.1 + vout / 2,
+        "v(outn)": 1.1 - vout / 2,
+        "v(vdd)": np.full(time.size, vdd),
+        "v(code)": np.full(time.size, float(code)),
+        **logic(time, code, vdd),
+    }
+    write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
+
+
+RIPPLE_HZ = 40e6
+
+
+def expected_delays(delay, ripple):
+    frequencies = np.array(stimulus.DELAY_BINS) * stimulus.DELAY_GRID_HZ
+    phase = lambda f: delay * f + ripple * RIPPLE_HZ / (2 * np.pi) * np.sin(2 * np.pi * f / RIPPLE_HZ)
+    return np.diff(phase(frequencies)) / np.diff(frequencies)
+
+
+@pytest.mark.parametrize("code", [1, 4, 7])
+def test_delay_of_a_pure_delay(tmp_path, monkeypatch, capsys, code):
+    true_delay = (code - 0.5) * SLOT + 2.8e-9
+    delay_run(tmp_path, true_delay, code=code)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "delay")
+    assert status == 0
+    assert figures["delay_error_ns"] == pytest.approx(2.8, abs=1e-3)
+    assert figures["gd_ripple_ns"] < 1e-3
+    assert figures["gap_margin_ns"] == pytest.approx(0.5, abs=0.03)
+
+
+def test_delay_error_twice_as_large_and_of_either_sign(tmp_path, monkeypatch, capsys):
+    for offset in (5.6e-9, -1.0e-9):
+        delay_run(tmp_path, 3.5 * SLOT + offset)
+        status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "delay")
+        assert status == 0
+        assert figures["delay_error_ns"] == pytest.approx(1e9 * offset, abs=1e-3)
+
+
+def test_delay_ripple_of_a_known_profile(tmp_path, monkeypatch, capsys):
+    for ripple in (0.4e-9, 0.8e-9, -0.8e-9):
+        delay_run(tmp_path, 46.5e-9, ripple=ripple)
+        status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "delay")
+        assert status == 0
+        delays = expected_delays(46.5e-9, ripple)
+        assert figures["gd_ripple_ns"] == pytest.approx(1e9 * np.max(np.abs(delays - delays.mean())), abs=2e-3)
+        assert figures["delay_error_ns"] == pytest.approx(1e9 * (delays.mean() - 3.5 * SLOT), abs=2e-3)
+        printed = [value for name, value in figures.items() if re.fullmatch(r"gd_\d+khz_ns", name)]
+        assert printed == pytest.approx(1e9 * delays, abs=2e-3)
+    assert figures["gd_ripple_ns"] > 0.3
+
+
+def test_delay_with_a_missing_output_fails(tmp_path, monkeypatch, capsys):
+    delay_run(tmp_path, 46.5e-9)
+    data = post.load(tmp_path)
+    del data["v(outp)"]
+    write_raw(tmp_path / "tap.raw", list(data), np.column_stack(list(data.values())))
+    status, figures, error = run_post(monkeypatch, capsys, tmp_path, "delay")
+    assert status != 0 and not figures
+    assert "v(outp)" in error
+
+
+def spur_run(folder, gains=np.ones(8), offsets=np.zeros(8), amplitude=0.2, vdd=1.8, still=None):
+    """A synthetic run of the spur bench: an eight-path sample and hold of the tone, each path with
+    its own gain and offset."""
+    step = 0.1e-9
+    time = np.arange(1500, int(round(stimulus.SPUR_WINDOW[1] / step)) + 1) * step
+    slot = np.round(time / step).astype(int) // int(round(SLOT / step))
+    vout = np.asarray(gains)[slot % 8] * amplitude * np.cos(2 * np.pi * stimulus.SPUR_HZ * slot * SLOT)
+    vout = vout + np.asarray(offsets)[slot % 8]
+    vin = amplitude * np.cos(2 * np.pi * stimulus.SPUR_HZ * time)
+    columns = {
+        "time": time,
+        "v(inp)": 0.9 + vin / 2,
+        "v(inn)": 0.9 - vin / 2,
+        "v(outp)": 1.1 + vout / 2,
+        "v(outn)": 1.1 - vout / 2,
+        "v(vdd)": np.full(time.size, vdd),
+        "v(code)": np.full(time.size, 7.0),
+        **{name: trace for name, trace in logic(time, 7, vdd).items() if name in ("v(xdut.ce0)", "v(xdut.re0)")},
+    }
+    if still:
+        columns[still] = np.zeros(time.size)
+    write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
+
+
+def hold(frequency):
+    return np.sinc(frequency * SLOT)
+
+
+def test_spur_of_equal_paths(tmp_path, monkeypatch, capsys):
+    spur_run(tmp_path)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "spur")
+    assert status == 0
+    assert figures["image_dbc"] < -120
+    assert figures["offset_spur_dbc"] < -120
+
+
+@pytest.mark.parametrize("error", [0.01, 0.02])
+def test_spur_image_of_a_path_gain_error(tmp_path, monkeypatch, capsys, error):
+    gains = np.ones(8)
+    gains[5] = 1 + error
+    spur_run(tmp_path, gains=gains)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "spur")
+    assert status == 0
+    expected = 20 * np.log10(error / 8 * hold(7e6) / hold(3e6) / (1 + error / 8))
+    assert figures["image_dbc"] == pytest.approx(expected, abs=0.05)
+    assert figures["offset_spur_dbc"] < -120
+
+
+@pytest.mark.parametrize("offset", [2e-3, -4e-3])
+def test_spur_of_a_path_offset_is_no_image(tmp_path, monkeypatch, capsys, offset):
+    offsets = np.zeros(8)
+    offsets[2] = offset
+    spur_run(tmp_path, offsets=offsets)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "spur")
+    assert status == 0
+    expected = 20 * np.log10(2 * abs(offset) / 8 * hold(10e6) / (0.2 * hold(3e6)))
+    assert figures["offset_spur_dbc"] == pytest.approx(expected, abs=0.05)
+    assert figures["image_dbc"] < -120
+
+
+def test_cut_raw_file_fails_with_a_message(tmp_path, monkeypatch, capsys):
+    spur_run(tmp_path)
+    blob = (tmp_path / "tap.raw").read_bytes()
+    (tmp_path / "tap.raw").write_bytes(blob[:-3])
+    status, figures, error = run_post(monkeypatch, capsys, tmp_path, "spur")
+    assert status != 0 and not figures
+    assert "tap.raw" in error and "bytes" in error
+
+
+@pytest.mark.parametrize("name", ["v(xdut.ce0)", "v(xdut.re0)"])
+def test_spur_without_a_running_sequencer_fails(tmp_path, monkeypatch, capsys, name):
+    spur_run(tmp_path, still=name)
+    status, figures, error = run_post(monkeypatch, capsys, tmp_path, "spur")
+    assert status != 0 and not figures
+    assert name in error
