@@ -1,8 +1,9 @@
 * pins of the tap as the weighting stage and its drivers see them
 
-* klu and a relaxed reltol run the whole tap about 1.6 times faster, and at tt they moved the tone
-* bench's gain by 0.01 db and its hd3 by 0.8 db against the defaults
-.options klu reltol=2e-3
+* newton converges to a reltol of 1e-4, and every deck sets xtrtol=40 so that the time step follows a
+* truncation tolerance of 4e-3 (trtol x reltol). a reltol of 2e-3 in newton set the tone bench's hd3 at
+* tt (-55 dbc against -72 dbc), and xspice would otherwise force trtol to 1 and triple the time points
+.options klu reltol=1e-4
 
 vdd vdd 0 {vdd}
 vcode code 0 {code}

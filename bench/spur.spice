@@ -13,7 +13,13 @@ vsign sign 0 sin(0.9 -0.1 3meg)
 
 .control
 set num_threads=1
-save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code)
+set xtrtol=40
+
+* the sequencer's library, built once under a lock when runs start together
+shell mkdir -p $ROOT/build
+shell flock $ROOT/build/rtl.lock make -s -C $ROOT rtl
+
+save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code) v(xdut.ce0) v(xdut.re0)
 tran 0.5n 1.2u 0.15u
 set filetype=binary
 write tap.raw

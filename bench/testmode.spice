@@ -19,6 +19,12 @@ vtpath0 tpath0 0 pwl(0n 0 1199n 0 1200n {vdd} 1799n {vdd} 1800n 0 2399n 0 2400n 
 
 .control
 set num_threads=1
+set xtrtol=40
+
+* the sequencer's library, built once under a lock when runs start together
+shell mkdir -p $ROOT/build
+shell flock $ROOT/build/rtl.lock make -s -C $ROOT rtl
+
 save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code)
 tran 0.5n 5.4u 0.15u
 set filetype=binary

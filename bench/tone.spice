@@ -13,6 +13,12 @@ vsign sign 0 sin(0.9 -0.1 5meg)
 
 .control
 set num_threads=1
+set xtrtol=40
+
+* the sequencer's library, built once under a lock when runs start together
+shell mkdir -p $ROOT/build
+shell flock $ROOT/build/rtl.lock make -s -C $ROOT rtl
+
 save time v(inp) v(inn) v(outp) v(outn) i(vdd) v(vdd) v(code) v(clk) v(xdut.rs)
 + v(xdut.ce0) v(xdut.ce1) v(xdut.ce2) v(xdut.ce3) v(xdut.ce4) v(xdut.ce5) v(xdut.ce6) v(xdut.ce7)
 + v(xdut.re0) v(xdut.re1) v(xdut.re2) v(xdut.re3) v(xdut.re4) v(xdut.re5) v(xdut.re6) v(xdut.re7)
