@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim testmode test check signoff clean
+.PHONY: all deps sim delay testmode test check signoff clean
 
 all: rtl
 
@@ -15,8 +15,10 @@ build/deps.stamp: requirements.txt
 
 sim: deps rtl
 	signoff sim signoff/olatap.toml tone --corner tt --at code=4
-	signoff sim signoff/olatap.toml delay --corner tt --at code=4
 	$(PYTHON) -m olatap.plot waveform $$(ls -d build/signoff/olatap.sim.tone/spec/tone/tt*/ | head -n 1) build/sim/tone.png
+
+delay: deps rtl
+	signoff sim signoff/olatap.toml delay --corner tt --at code=4
 
 testmode: deps rtl
 	signoff sim signoff/olatap.toml testmode --corner tt
