@@ -53,7 +53,9 @@ commit 19e4636 (ngspice 45, sky130A). Every figure comes from the schematic netl
 estimated wire, junction and MIM bottom-plate loads. The path array is not drawn yet, so no
 figure is extracted, and the rows that name the model, the sequencer's bench or its flow are not
 measured because those parts are not built yet (signoff/pending). The last line of that run was
-SIGNOFF OPEN, which is not a sign-off.
+SIGNOFF OPEN, which is not a sign-off. The delay bench and the solver settings of every transient
+bench changed after that run (Benches, and doc/failures.rst for the figures that moved), and the
+whole sign-off run has not been repeated since.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -95,7 +97,8 @@ packages that the project imports (requirements.txt) on first use.
 
 | Command | What it does |
 |---|---|
-| `make sim` | The main job: builds the sequencer, runs the tone and delay benches at tt with delay code 4, prints the gain and delay figures, and writes build/sim/tone.png (output against input). |
+| `make sim` | The main job: builds the sequencer, runs the tone bench at tt with delay code 4, prints its figures, and writes build/sim/tone.png (output against input). |
+| `make delay` | The delay bench at tt with delay code 4, which prints the group delay of each tone pair, the ripple and the delay error. |
 | `make check` | The tests (`pytest`) and then `signoff run` on each configuration in signoff/. |
 
 `.ci/run` installs what the machine lacks, calls `make check`, prints signoff/pending, and fails
@@ -104,7 +107,9 @@ on SIGNOFF FAIL or ERROR.
 Other targets: `make rtl` (the Verilator library of the sequencer for ngspice's d_cosim, in
 build/rtl), `make testmode` (the test-mode agreement run at tt, 5.4 us, outside CI), `make clean`.
 While designing, one bench runs at one corner with
-`signoff sim signoff/olatap.toml BENCH --corner tt --at code=4`.
+`signoff sim signoff/olatap.toml BENCH --corner tt --at code=4`. A bench that runs the sequencer
+calls `make rtl` itself before its analysis, under a lock on build/rtl.lock, so that it also
+works in a fresh clone and when several runs start together.
 
 ## Tools
 
@@ -121,12 +126,15 @@ While designing, one bench runs at one corner with
 Benches are plain ngspice decks in bench/ that include the top cell spice/olatap.spice and the
 harness bench/harness.spice. The harness feeds each input through 100 Ω, the clock through 50 Ω
 with 100 ps edges, 20 µA into IBIAS, the codes as static pins, and loads each output with
-0.5 pF. The Python post scripts in olatap/ read the run's waveforms and print the figures.
+0.5 pF. Its Newton iterations converge to a relative tolerance of 1e-4, and each deck sets
+xtrtol=40, so that the time step follows a truncation tolerance of 4e-3 (trtol × reltol) rather
+than the trtol of 1 that XSPICE forces by default. The Python post scripts in olatap/ read the
+run's waveforms and print the figures.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| tone | 5 MHz, 400 mVpp differential, 0.4 µs coherent window after 0.2 µs | gain_db, hd3_dbc, power_mw, gap_margin_ns |
-| delay | 15 tones of 20 mVpp on a 312.5 kHz grid to 20 MHz, none on another's 10 MHz image, 3.2 µs window after 0.3 µs | gd_ripple_ns, delay_error_ns, gap_margin_ns |
+| tone | 5 MHz, 400 mVpp differential, 0.4 µs coherent window after 0.3 µs | gain_db, hd3_dbc, power_mw, gap_margin_ns |
+| delay | 7 tones of 20 mVpp on a 625 kHz grid from 0.625 to 18.75 MHz, at least 2.5 MHz apart and none on another's 10 MHz image, 1.6 µs window after 0.3 µs | gd_ripple_ns, delay_error_ns, gap_margin_ns, and the group delay of each pair of neighbouring tones (gd_1875khz_ns and so on) |
 | spur | 3 MHz, 400 mVpp, 1 µs window after 0.2 µs, mismatch samples | image_dbc, offset_spur_dbc |
 | noise | static .noise of the track and read configurations | noise_nv and its parts |
 | testmode | two DC levels in use and then with each path alone | in_use_gain_db, testmode_error_db |
@@ -140,20 +148,25 @@ in ngspice, and their power is not in that figure.
 
 ### Run time
 
-Each run is one single-threaded ngspice. The times below are the wall times of single runs
-during the sign-off run of .ci/run on 8 cores, with eight runs sharing the machine, so they stand
-for CPU minutes.
+Each run is one single-threaded ngspice. The table gives the CPU minutes of single runs of
+`signoff sim` on the shared 8-core machine, while other work ran beside them.
 
-| Bench | Simulated | tt (min) | ss (min) | ff (min) |
-|---|---|---|---|---|
-| tone | 0.7 µs | 2.8 to 3.6 | 2.8 | 3.8 to 4.5 |
-| delay | 3.5 µs | 15.1 to 16.4 | 14.2 to 14.7 | 17.9 to 19.2 |
-| spur (per mismatch sample) | 1.2 µs | 4.6 to 6.8 | | |
+| Bench | Simulated | tt (CPU min) | ss (CPU min) |
+|---|---|---|---|
+| tone | 0.7 µs | 0.8 (code 4) | 0.7 (code 7) |
+| delay | 1.9 µs | 1.9 (code 4) | 1.5 (code 1) |
+| spur (per mismatch sample) | 1.2 µs | 1.2 (code 7) | not run, the spur row runs at tt only |
 
-The whole tap simulates at about 0.24 µs per CPU minute at ss, a third of the 0.7 µs that the
-plan counted on, so `.ci/run` took 38 minutes on 8 cores against the 30-minute aim. The time
-is spent in the sign-off run (11 tone, 11 delay and 10 spur runs, the noise runs and the planted
-fault's reruns).
+A delay run at ff, code 1, took 2.5 CPU minutes. With the benches and solver settings of the
+last sign-off run, the same kind of single runs took 1.5 minutes (tone, tt, code 4), 0.8
+(tone, ss, code 7), 7.1 (delay, ff, code 1) and 1.4 to 1.9 (spur, tt). In that sign-off run
+itself, with eight runs sharing the machine, the tone runs took 2.8 to 4.5 minutes, the delay
+runs 14.2 to 19.2 and the spur runs 4.6 to 6.8, and `.ci/run` took 38 minutes on 8 cores.
+
+A sign-off run makes 11 tone, 11 delay and 10 spur runs, the noise runs and the planted fault's
+6 tone reruns. From the table that is about 50 CPU minutes of single runs, against about
+100 before. The whole sign-off run has not been repeated with these benches, so its wall
+time on 8 cores is not measured.
 
 Block decks in bench/blocks/ exercise one block with ideal neighbours. They are run by hand with
 plain ngspice from the project's root (`ngspice -b bench/blocks/array.spice`) and are not part of
