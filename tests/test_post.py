@@ -192,6 +192,9 @@ def test_testmode_deck_matches_the_plan():
     assert "tran 0.5n 5.4u" in text
 
 
+RIPPLE_HZ = 40e6
+
+
 def delay_run(folder, delay, code=4, ripple=0.0, gain=1.3, vdd=1.8):
     """A synthetic run of the delay bench: the tones delayed by `delay` plus a group-delay ripple of
     `ripple` x cos(2 pi f / RIPPLE_HZ), which neighbouring tones average over their span."""
@@ -216,9 +219,6 @@ def delay_run(folder, delay, code=4, ripple=0.0, gain=1.3, vdd=1.8):
         **logic(time, code, vdd),
     }
     write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
-
-
-RIPPLE_HZ = 40e6
 
 
 def expected_delays(delay, ripple):
