@@ -21,6 +21,25 @@ save time v(inp) v(inn) v(outp) v(outn) i(vdd) v(vdd) v(code) v(clk) v(xdut.rs)
 + @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xoutbufp.xpullup.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xoutbufp.xpullup.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xoutbufn.xpullup.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xoutbufn.xpullup.msky130_fd_pr__pfet_01v8[vdsat]
+* floating plates of every path, under their extracted names (xp0_b2) and their schematic ones (xp0.b2).
+* ngspice skips a saved node that does not exist without a word, so the post script fails unless it
+* finds each plate under one of the two.
+save v(xdut.xarray.xp0_b1) v(xdut.xarray.xp0.b1) v(xdut.xarray.xp0_b2) v(xdut.xarray.xp0.b2) v(xdut.xarray.xp0_a2) v(xdut.xarray.xp0.a2)
+save v(xdut.xarray.xp1_b1) v(xdut.xarray.xp1.b1) v(xdut.xarray.xp1_b2) v(xdut.xarray.xp1.b2) v(xdut.xarray.xp1_a2) v(xdut.xarray.xp1.a2)
+save v(xdut.xarray.xp2_b1) v(xdut.xarray.xp2.b1) v(xdut.xarray.xp2_b2) v(xdut.xarray.xp2.b2) v(xdut.xarray.xp2_a2) v(xdut.xarray.xp2.a2)
+save v(xdut.xarray.xp3_b1) v(xdut.xarray.xp3.b1) v(xdut.xarray.xp3_b2) v(xdut.xarray.xp3.b2) v(xdut.xarray.xp3_a2) v(xdut.xarray.xp3.a2)
+save v(xdut.xarray.xp4_b1) v(xdut.xarray.xp4.b1) v(xdut.xarray.xp4_b2) v(xdut.xarray.xp4.b2) v(xdut.xarray.xp4_a2) v(xdut.xarray.xp4.a2)
+save v(xdut.xarray.xp5_b1) v(xdut.xarray.xp5.b1) v(xdut.xarray.xp5_b2) v(xdut.xarray.xp5.b2) v(xdut.xarray.xp5_a2) v(xdut.xarray.xp5.a2)
+save v(xdut.xarray.xp6_b1) v(xdut.xarray.xp6.b1) v(xdut.xarray.xp6_b2) v(xdut.xarray.xp6.b2) v(xdut.xarray.xp6_a2) v(xdut.xarray.xp6.a2)
+save v(xdut.xarray.xp7_b1) v(xdut.xarray.xp7.b1) v(xdut.xarray.xp7_b2) v(xdut.xarray.xp7.b2) v(xdut.xarray.xp7_a2) v(xdut.xarray.xp7.a2)
+save v(xdut.xarray.xn0_b1) v(xdut.xarray.xn0.b1) v(xdut.xarray.xn0_b2) v(xdut.xarray.xn0.b2) v(xdut.xarray.xn0_a2) v(xdut.xarray.xn0.a2)
+save v(xdut.xarray.xn1_b1) v(xdut.xarray.xn1.b1) v(xdut.xarray.xn1_b2) v(xdut.xarray.xn1.b2) v(xdut.xarray.xn1_a2) v(xdut.xarray.xn1.a2)
+save v(xdut.xarray.xn2_b1) v(xdut.xarray.xn2.b1) v(xdut.xarray.xn2_b2) v(xdut.xarray.xn2.b2) v(xdut.xarray.xn2_a2) v(xdut.xarray.xn2.a2)
+save v(xdut.xarray.xn3_b1) v(xdut.xarray.xn3.b1) v(xdut.xarray.xn3_b2) v(xdut.xarray.xn3.b2) v(xdut.xarray.xn3_a2) v(xdut.xarray.xn3.a2)
+save v(xdut.xarray.xn4_b1) v(xdut.xarray.xn4.b1) v(xdut.xarray.xn4_b2) v(xdut.xarray.xn4.b2) v(xdut.xarray.xn4_a2) v(xdut.xarray.xn4.a2)
+save v(xdut.xarray.xn5_b1) v(xdut.xarray.xn5.b1) v(xdut.xarray.xn5_b2) v(xdut.xarray.xn5.b2) v(xdut.xarray.xn5_a2) v(xdut.xarray.xn5.a2)
+save v(xdut.xarray.xn6_b1) v(xdut.xarray.xn6.b1) v(xdut.xarray.xn6_b2) v(xdut.xarray.xn6.b2) v(xdut.xarray.xn6_a2) v(xdut.xarray.xn6.a2)
+save v(xdut.xarray.xn7_b1) v(xdut.xarray.xn7.b1) v(xdut.xarray.xn7_b2) v(xdut.xarray.xn7.b2) v(xdut.xarray.xn7_a2) v(xdut.xarray.xn7.a2)
 tran 0.5n 0.7u 0.25u
 set filetype=binary
 write tap.raw

@@ -65,6 +65,27 @@ def headroom_mv(data, span, devices):
     return 1e3 * float(min(least))
 
 
+PLATES = [f"x{side}{path}{node}" for side in "pn" for path in range(8) for node in ("b1", "b2", "a2")]
+
+
+def plate_trace(data, plate):
+    """A floating plate of the array under its extracted name (xp0_b2) or, failing that, its schematic one (xp0.b2)."""
+    instance, node = plate[:3], plate[3:]
+    for name in (f"v(xdut.xarray.{instance}_{node})", f"v(xdut.xarray.{instance}.{node})"):
+        if name in data:
+            return data[name]
+    raise measure.MeasureError(f"the run saved neither v(xdut.xarray.{instance}_{node}) nor v(xdut.xarray.{instance}.{node})")
+
+
+def held_plate_mv(data, span):
+    """Least voltage of any path's floating plates over the window, in mV."""
+    time = trace(data, "time")
+    inside = (time >= span[0]) & (time <= span[1])
+    if not np.any(inside):
+        raise measure.MeasureError("no time point in the plate window")
+    return 1e3 * float(min(np.min(plate_trace(data, plate)[inside]) for plate in PLATES))
+
+
 def tone(data, code, vdd):
     span = stimulus.TONE_WINDOW
     vin = differential(data, span, "v(inp)", "v(inn)")
@@ -75,6 +96,7 @@ def tone(data, code, vdd):
         "hd3_dbc": measure.harmonic_dbc(vout, index, 3),
         "power_mw": measure.mean_power_mw(trace(data, "time"), trace(data, "i(vdd)"), vdd, *span),
         "gap_margin_ns": gap_margin_ns(data, vdd),
+        "held_plate_mv": held_plate_mv(data, span),
         **{name: headroom_mv(data, span, devices) for name, devices in HEADROOM.items()},
     }
 
@@ -134,7 +156,60 @@ def testmode(data, code, vdd):
     return figures
 
 
-BENCHES = {"tone": tone, "delay": delay, "spur": spur, "testmode": testmode}
+TONE_WINDOWS = ((0.3e-6, 0.7e-6), (0.7e-6, 1.1e-6))
+
+
+def tone_windows(data, code, vdd):
+    """Gain and HD3 of the tone in an early and a late window of one run, and how far HD3 moved between them."""
+    figures = {}
+    for label, span in zip(("early", "late"), TONE_WINDOWS):
+        vin = differential(data, span, "v(inp)", "v(inn)")
+        vout = differential(data, span, "v(outp)", "v(outn)")
+        index = tone_bin(stimulus.TONE_HZ, span)
+        figures[f"gain_{label}_db"] = measure.gain_db(vin, vout, index)
+        figures[f"hd3_{label}_dbc"] = measure.harmonic_dbc(vout, index, 3)
+    figures["hd3_shift_db"] = abs(figures["hd3_late_dbc"] - figures["hd3_early_dbc"])
+    return figures
+
+
+def gap(data, code, vdd):
+    return {"gap_margin_ns": gap_margin_ns(data, vdd)}
+
+
+SHORT_TESTMODE_PATHS = (2, 5)
+SHORT_TESTMODE_PLATEAU = 250e-9
+SHORT_TESTMODE_SETTLE = 150e-9
+
+
+def short_testmode_windows():
+    """Averaging windows of the high and low levels, in use and then for each path alone, one path period each."""
+    windows = []
+    for pair in range(1 + len(SHORT_TESTMODE_PATHS)):
+        levels = []
+        for level in range(2):
+            start = (2 * pair + level) * SHORT_TESTMODE_PLATEAU + SHORT_TESTMODE_SETTLE
+            levels.append((start, start + measure.PATHS * measure.SLOT))
+        windows.append(tuple(levels))
+    return windows
+
+
+def testmode_short(data, code, vdd):
+    windows = short_testmode_windows()
+    in_use = step_gain(data, *windows[0])
+    if in_use <= 0:
+        raise measure.MeasureError("the tap does not pass a dc step")
+    figures = {"in_use_gain_db": 20 * np.log10(in_use)}
+    for path, (high, low) in zip(SHORT_TESTMODE_PATHS, windows[1:]):
+        reading = measure.PATHS * step_gain(data, high, low)
+        if reading <= 0:
+            raise measure.MeasureError(f"path {path} gives no step in test mode")
+        figures[f"path{path}_gain_db"] = 20 * np.log10(reading)
+    errors = [figures[f"path{path}_gain_db"] - figures["in_use_gain_db"] for path in SHORT_TESTMODE_PATHS]
+    figures["testmode_error_db"] = max(abs(error) for error in errors)
+    return figures
+
+
+BENCHES = {"tone": tone, "delay": delay, "spur": spur, "testmode": testmode, "testmode_short": testmode_short, "gap": gap, "tone_windows": tone_windows}
 
 
 def setting(data, name):

@@ -1,0 +1,21 @@
+olatap tone windows bench: 5 MHz, 400 mVpp differential, two windows of one long run
+
+.param code=7 trim=0
+.param tseq={1.8*tlogic}
+.model olatap_seq_cosim d_cosim(simulation="$ROOT/build/rtl/olatap_seq_cosim.so" delay={tseq})
+.include $ROOT/spice/olatap.spice
+.include $ROOT/spice/olatap_seq.spice
+.include $ROOT/bench/harness.spice
+.include $ROOT/bench/in_use.spice
+
+vsigp sigp 0 sin(0.9 0.1 5meg)
+vsign sign 0 sin(0.9 -0.1 5meg)
+
+.control
+set num_threads=1
+save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code)
+tran 0.5n 1.1u 0.25u
+set filetype=binary
+write tap.raw
+.endc
+.end
