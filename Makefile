@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim testmode test check signoff clean
+.PHONY: all deps sim testmode corners windows test check signoff clean
 
 all: rtl
 
@@ -20,6 +20,27 @@ sim: deps rtl
 
 testmode: deps rtl
 	signoff sim signoff/olatap.toml testmode --corner tt
+
+# crossed corners: the block decks in plain ngspice and the tone bench at delay code 7, one run at a time
+CROSSED := ss_n40C_1v98 ff_85C_1v62 ss_85C_1v62 ss_rc_low ff_rc_high
+BLOCK_DECKS := array array_switch clkdrv followers
+
+corners: deps rtl
+	@set -e; for corner in $(CROSSED); do \
+	  mkdir -p build/corners/$$corner; \
+	  for deck in $(BLOCK_DECKS); do \
+	    sed 's|^\.lib bench/blocks/corners\.lib tt$$|.lib bench/blocks/corners.lib '$$corner'|' bench/blocks/$$deck.spice > build/corners/$$corner/$$deck.spice; \
+	    grep -q "^\.lib bench/blocks/corners\.lib $$corner$$" build/corners/$$corner/$$deck.spice; \
+	    echo "$$corner $$deck"; \
+	    ngspice -b build/corners/$$corner/$$deck.spice > build/corners/$$corner/$$deck.log 2>&1; \
+	    if grep -Eq "^(Error|ERROR)|[Ee]rror:" build/corners/$$corner/$$deck.log; then cat build/corners/$$corner/$$deck.log; exit 1; fi; \
+	  done; \
+	  signoff sim bench/crossed.toml tone --corner $$corner --at code=7 > build/corners/$$corner/tone.log 2>&1 || { cat build/corners/$$corner/tone.log; exit 1; }; \
+	  cat build/corners/$$corner/tone.log; \
+	done
+
+windows: deps rtl
+	signoff sim signoff/olatap.toml tone_windows --corner ss --at code=7
 
 test: deps
 	$(PYTHON) -m pytest -q tests

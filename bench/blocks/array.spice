@@ -1,8 +1,6 @@
 olatap path array and trim bank, stacked gain and trim steps
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-* ss: .lib ss, .temp -40, vdd=1.62   ff: .lib ff, .temp 85, vdd=1.98
+* corner from bench/blocks/corners.lib, tt unless make corners names another
+.lib bench/blocks/corners.lib tt
 
 .include spice/olatap_array.spice
 .include spice/olatap_trim.spice

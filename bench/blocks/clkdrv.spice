@@ -1,15 +1,7 @@
 olatap clock drivers with the sequencer stand-in
 
-* corner, with tlogic the kit's dfrtp_1 clock-to-output there
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8 tlogic=0.35n
-*.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-*.temp -40
-*.param vdd=1.62 tlogic=0.75n
-*.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-*.temp 85
-*.param vdd=1.98 tlogic=0.24n
+* corner from bench/blocks/corners.lib, tt unless make corners names another
+.lib bench/blocks/corners.lib tt
 
 * routed sequencer with its clock tree and output buffers
 .param tseq={1.8*tlogic}
@@ -18,7 +10,7 @@ olatap clock drivers with the sequencer stand-in
 .csparam tslot={tslot}
 .csparam tfirst={tfirst}
 
-.model olatap_seq_cosim d_cosim(simulation="/work/main/build/rtl/olatap_seq_cosim.so" delay={tseq})
+.model olatap_seq_cosim d_cosim(simulation="build/rtl/olatap_seq_cosim.so" delay={tseq})
 
 .include spice/olatap_seq.spice
 .include spice/olatap_clkdrv.spice

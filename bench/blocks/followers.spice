@@ -1,14 +1,11 @@
 olatap followers and bias generator, block testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-* ss: corner ss, .temp -40, vdd=1.62
-* ff: corner ff, .temp 85, vdd=1.98
+* corner from bench/blocks/corners.lib, tt unless make corners names another
+.lib bench/blocks/corners.lib tt
 
-.include ../../spice/olatap_inbuf.spice
-.include ../../spice/olatap_outbuf.spice
-.include ../../spice/olatap_bias.spice
+.include spice/olatap_inbuf.spice
+.include spice/olatap_outbuf.spice
+.include spice/olatap_bias.spice
 
 .csparam vdd={vdd}
 .param fsig=5e6 aside=0.1 vcm=0.9 slot=12.5n t2=1.2n tclose=12.7n busstep=0.2 busamp=0.19
