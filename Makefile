@@ -26,18 +26,21 @@ CROSSED := ss_n40C_1v98 ff_85C_1v62 ss_85C_1v62 ss_rc_low ff_rc_high
 BLOCK_DECKS := array array_switch clkdrv followers
 
 corners: deps rtl
-	@set -e; for corner in $(CROSSED); do \
+	@failed=""; for corner in $(CROSSED); do \
 	  mkdir -p build/corners/$$corner; \
 	  for deck in $(BLOCK_DECKS); do \
 	    sed 's|^\.lib bench/blocks/corners\.lib tt$$|.lib bench/blocks/corners.lib '$$corner'|' bench/blocks/$$deck.spice > build/corners/$$corner/$$deck.spice; \
-	    grep -q "^\.lib bench/blocks/corners\.lib $$corner$$" build/corners/$$corner/$$deck.spice; \
+	    grep -q "^\.lib bench/blocks/corners\.lib $$corner$$" build/corners/$$corner/$$deck.spice || exit 1; \
 	    echo "$$corner $$deck"; \
-	    ngspice -b build/corners/$$corner/$$deck.spice > build/corners/$$corner/$$deck.log 2>&1; \
-	    if grep -Eq "^(Error|ERROR)|[Ee]rror:" build/corners/$$corner/$$deck.log; then cat build/corners/$$corner/$$deck.log; exit 1; fi; \
+	    if ! ngspice -b build/corners/$$corner/$$deck.spice > build/corners/$$corner/$$deck.log 2>&1 \
+	      || grep -Eq "^(Error|ERROR)|[Ee]rror:|simulation\(s\) aborted" build/corners/$$corner/$$deck.log; then \
+	      failed="$$failed $$corner/$$deck"; fi; \
 	  done; \
-	  signoff sim bench/crossed.toml tone --corner $$corner --at code=7 > build/corners/$$corner/tone.log 2>&1 || { cat build/corners/$$corner/tone.log; exit 1; }; \
+	  echo "$$corner tone"; \
+	  signoff sim bench/crossed.toml tone --corner $$corner --at code=7 > build/corners/$$corner/tone.log 2>&1 || failed="$$failed $$corner/tone"; \
 	  cat build/corners/$$corner/tone.log; \
-	done
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 windows: deps rtl
 	signoff sim signoff/olatap.toml tone_windows --corner ss --at code=7

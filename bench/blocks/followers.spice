@@ -26,35 +26,33 @@ xinbufp VDD VSS INP BUFP NBIAS olatap_inbuf
 xinbufn VDD VSS INN BUFN NBIAS olatap_inbuf
 
 * path array stand-in
-* each side charges eight 2 pF paths in turn between the buffer and VREF through 200 ohm.
+* each side charges eight 2 pF paths in turn between the buffer and VREF through half a charge gate.
 * a path keeps its sample for 100 ns, half a tone period, so every charge window starts
 * from an old sample of the opposite sign.
-.model chargeswitch aswitch(cntl_off=0 cntl_on=1 r_off=1e10 r_on=200 log=true)
-.model forceswitch aswitch(cntl_off=0 cntl_on=1 r_off=1e10 r_on=10 log=true)
-vch0 ch0 0 pulse(0 1 {t2+0*slot} 100p 100p {tclose-t2-100p} {8*slot})
-vch1 ch1 0 pulse(0 1 {t2+1*slot} 100p 100p {tclose-t2-100p} {8*slot})
-vch2 ch2 0 pulse(0 1 {t2+2*slot} 100p 100p {tclose-t2-100p} {8*slot})
-vch3 ch3 0 pulse(0 1 {t2+3*slot} 100p 100p {tclose-t2-100p} {8*slot})
-vch4 ch4 0 pulse(0 1 {t2+4*slot} 100p 100p {tclose-t2-100p} {8*slot})
-vch5 ch5 0 pulse(0 1 {t2+5*slot} 100p 100p {tclose-t2-100p} {8*slot})
-vch6 ch6 0 pulse(0 1 {t2+6*slot} 100p 100p {tclose-t2-100p} {8*slot})
-vch7 ch7 0 pulse(0 1 {t2+7*slot} 100p 100p {tclose-t2-100p} {8*slot})
-asp0 ch0 (BUFP pp0) chargeswitch
-asp1 ch1 (BUFP pp1) chargeswitch
-asp2 ch2 (BUFP pp2) chargeswitch
-asp3 ch3 (BUFP pp3) chargeswitch
-asp4 ch4 (BUFP pp4) chargeswitch
-asp5 ch5 (BUFP pp5) chargeswitch
-asp6 ch6 (BUFP pp6) chargeswitch
-asp7 ch7 (BUFP pp7) chargeswitch
-asn0 ch0 (BUFN pn0) chargeswitch
-asn1 ch1 (BUFN pn1) chargeswitch
-asn2 ch2 (BUFN pn2) chargeswitch
-asn3 ch3 (BUFN pn3) chargeswitch
-asn4 ch4 (BUFN pn4) chargeswitch
-asn5 ch5 (BUFN pn5) chargeswitch
-asn6 ch6 (BUFN pn6) chargeswitch
-asn7 ch7 (BUFN pn7) chargeswitch
+vch0 ch0 0 pulse(0 {vdd} {t2+0*slot} 100p 100p {tclose-t2-100p} {8*slot})
+vch1 ch1 0 pulse(0 {vdd} {t2+1*slot} 100p 100p {tclose-t2-100p} {8*slot})
+vch2 ch2 0 pulse(0 {vdd} {t2+2*slot} 100p 100p {tclose-t2-100p} {8*slot})
+vch3 ch3 0 pulse(0 {vdd} {t2+3*slot} 100p 100p {tclose-t2-100p} {8*slot})
+vch4 ch4 0 pulse(0 {vdd} {t2+4*slot} 100p 100p {tclose-t2-100p} {8*slot})
+vch5 ch5 0 pulse(0 {vdd} {t2+5*slot} 100p 100p {tclose-t2-100p} {8*slot})
+vch6 ch6 0 pulse(0 {vdd} {t2+6*slot} 100p 100p {tclose-t2-100p} {8*slot})
+vch7 ch7 0 pulse(0 {vdd} {t2+7*slot} 100p 100p {tclose-t2-100p} {8*slot})
+xsp0 BUFP ch0 pp0 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsp1 BUFP ch1 pp1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsp2 BUFP ch2 pp2 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsp3 BUFP ch3 pp3 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsp4 BUFP ch4 pp4 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsp5 BUFP ch5 pp5 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsp6 BUFP ch6 pp6 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsp7 BUFP ch7 pp7 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsn0 BUFN ch0 pn0 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsn1 BUFN ch1 pn1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsn2 BUFN ch2 pn2 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsn3 BUFN ch3 pn3 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsn4 BUFN ch4 pn4 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsn5 BUFN ch5 pn5 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsn6 BUFN ch6 pn6 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsn7 BUFN ch7 pn7 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cp0 pp0 VREF 2p
 cp1 pp1 VREF 2p
 cp2 pp2 VREF 2p
@@ -93,10 +91,10 @@ vdds VDDS 0 {vdd}
 vins INS 0 {vcm}
 xinbufs VDDS VSS INS BUFS nbiasquiet olatap_inbuf
 vold oldlevel vrefquiet pulse({busstep} {-busstep} 0.1n 50p 50p {slot-50p} {2*slot})
-vhold hold 0 pulse(1 0 {t2-100p} 100p 100p {tclose-t2} {slot})
-ass ch0s (BUFS caps) chargeswitch
-vch0s ch0s 0 pulse(0 1 {t2} 100p 100p {tclose-t2-100p} {slot})
-asold hold (oldlevel caps) forceswitch
+vhold hold 0 pulse({vdd} 0 {t2-100p} 100p 100p {tclose-t2} {slot})
+xss BUFS ch0s caps VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+vch0s ch0s 0 pulse(0 {vdd} {t2} 100p 100p {tclose-t2-100p} {slot})
+xsold oldlevel hold caps VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 cs caps VSS 2p
 
 * bus stand-in for the output buffers
@@ -271,8 +269,8 @@ echo "tran: output settling from the read edge to 1 % and 0.1 %, settled step ga
 print settle_out_rise_1pc settle_out_fall_1pc settle_out_rise_01pc settle_out_fall_01pc gain_outbufp_step_db
 
 * sampled gain of the input followers at 5 MHz, from the 64 path samples in the window
-let heldp = v(pp0)*v(ch0) + v(pp1)*v(ch1) + v(pp2)*v(ch2) + v(pp3)*v(ch3) + v(pp4)*v(ch4) + v(pp5)*v(ch5) + v(pp6)*v(ch6) + v(pp7)*v(ch7)
-let heldn = v(pn0)*v(ch0) + v(pn1)*v(ch1) + v(pn2)*v(ch2) + v(pn3)*v(ch3) + v(pn4)*v(ch4) + v(pn5)*v(ch5) + v(pn6)*v(ch6) + v(pn7)*v(ch7)
+let heldp = (v(pp0)*v(ch0) + v(pp1)*v(ch1) + v(pp2)*v(ch2) + v(pp3)*v(ch3) + v(pp4)*v(ch4) + v(pp5)*v(ch5) + v(pp6)*v(ch6) + v(pp7)*v(ch7))/vdd
+let heldn = (v(pn0)*v(ch0) + v(pn1)*v(ch1) + v(pn2)*v(ch2) + v(pn3)*v(ch3) + v(pn4)*v(ch4) + v(pn5)*v(ch5) + v(pn6)*v(ch6) + v(pn7)*v(ch7))/vdd
 let idd_tran = i(vdd)
 linearize v(INP) v(INN) v(VREF) heldp heldn idd_tran
 let n = 15
