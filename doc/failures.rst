@@ -66,3 +66,41 @@ the grid). A phase error of 3 mrad between such neighbours reads as 1.5 ns of gr
 tones are now at least 1.25 MHz apart (1, 5, 9, 13, 17, 21, 25, 29, 36, 40, 44, 50, 54, 58 and 62
 times 312.5 kHz) and still clear of one another's 10 MHz images. The tone plan changed in the
 same step as the bus reset, so its own share of the earlier ripple was not measured apart.
+
+Floating trim bottom plates
+---------------------------
+
+With every trim bit off, the bottom plates of the trim capacitors had no DC path. They followed
+the bus below ground (-0.2 to -0.44 V at ss), where the off switches to VSS conducted, and they
+recharged over microseconds. The gain therefore drifted through the tone window. In one 1.1 us
+tone run at ss, delay code 7, HD3 read -45.6 dBc in the window 0.2 to 0.6 us, -51.1 dBc in 0.3 to
+0.7 us and -55.6 dBc in 0.7 to 1.1 us, with spurs at 2.5, 7.5 and 12.5 MHz of about the size of
+HD3 in the earliest window. An unused capacitor is now shorted onto the bus by a small nfet
+driven from its inverted bit, so its bottom plate follows the bus. The same run then reads
+-60.1, -63.3 and -62.0 dBc, and the spurs at 2.5 and 7.5 MHz fall below -66 dBc. The shorted
+plates add their parasitics to the bus, which costs about 0.1 to 0.2 dB of gain (Crossed corners).
+
+Held pair below ground
+----------------------
+
+After the sampling edge the pair b2, a2 of a path floated with only a few tens of fF to ground,
+so the channel charge of its two charge gates pulled both plates down by about 0.27 V. At the
+negative peak of the 400 mVpp tone b2 reached 4 mV at tt and -59 mV at ss (1.1 us tone run,
+delay code 7), where the off nfets on it, whose gates sit at VSS, begin to conduct. The middle
+node a2 is now held on VREF by xcn3 from the charge until the read, because xcn3 is driven by
+the read drive's complement RDB, which falls one inverter ahead of the read itself. Only the
+sampling gate of b2 then injects, into the held 1 pF, and the least plate voltage over the
+window is now the bus itself during the read: 47 mV at ss, 154 mV at tt and 287 mV at ff
+(held_plate_mv of the tone bench, delay code 7).
+
+Test-mode echo at the fast corner
+---------------------------------
+
+The short test-mode bench reads paths 2 and 5 at 1.45 and 1.43 dB at ff against 1.56 dB in use
+(testmode_error_db 0.127 dB, over the 0.1 dB row), while tt and ss stay within 0.06 dB. The
+same run with the earlier path array and trim bank gives 0.125 dB, so neither change caused it.
+In the slot after the tested path's read no path is read, and once the bus reset ends the
+output follower's gate pulls the floating bus by -1.4 % of the reading for the rest of that
+slot. In use the next path's stack sits on the bus and takes most of that charge, so the echo
+is far smaller there and the two modes differ. The cause lies in the output follower and in the
+reset timing of the clock drivers, and the row stays pending.

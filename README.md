@@ -79,7 +79,10 @@ SIGNOFF OPEN, which is not a sign-off.
 | Least time from an enable's mid-rail to the window opening of its slot, with the routed sequencer's allowance | at least 0.2 | 0.40658 | ns | ff code=7 | 0.40658 | 0.47399 | met on the schematic |
 
 The noise figure is an estimate (see Benches). The project's own row (the last one) holds the
-gap between the sequencer's enables and the window opening.
+gap between the sequencer's enables and the window opening. The project's rows added since that
+run (the gap with slow transistors at 85 C and at 1.98 V, the least held-plate voltage and the
+short test-mode agreement) are not in that table, and the path array and trim bank have changed
+since (doc/failures.rst).
 
 ![5 MHz tone at tt, delay code 4](doc/tone_tt.png)
 
@@ -102,7 +105,9 @@ packages that the project imports (requirements.txt) on first use.
 on SIGNOFF FAIL or ERROR.
 
 Other targets: `make rtl` (the Verilator library of the sequencer for ngspice's d_cosim, in
-build/rtl), `make testmode` (the test-mode agreement run at tt, 5.4 us, outside CI), `make clean`.
+build/rtl), `make testmode` (the test-mode agreement run at tt, 5.4 us, outside CI), `make corners`
+(the block decks and the tone bench at the crossed corners, outside CI, results in doc/corners.rst),
+`make windows` (HD3 in two windows of one 1.1 us tone run at ss, delay code 7), `make clean`.
 While designing, one bench runs at one corner with
 `signoff sim signoff/olatap.toml BENCH --corner tt --at code=4`.
 
@@ -125,11 +130,14 @@ with 100 ps edges, 20 µA into IBIAS, the codes as static pins, and loads each o
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| tone | 5 MHz, 400 mVpp differential, 0.4 µs coherent window after 0.2 µs | gain_db, hd3_dbc, power_mw, gap_margin_ns |
+| tone | 5 MHz, 400 mVpp differential, 0.4 µs coherent window after 0.3 µs | gain_db, hd3_dbc, power_mw, gap_margin_ns, held_plate_mv |
 | delay | 15 tones of 20 mVpp on a 312.5 kHz grid to 20 MHz, none on another's 10 MHz image, 3.2 µs window after 0.3 µs | gd_ripple_ns, delay_error_ns, gap_margin_ns |
 | spur | 3 MHz, 400 mVpp, 1 µs window after 0.2 µs, mismatch samples | image_dbc, offset_spur_dbc |
 | noise | static .noise of the track and read configurations | noise_nv and its parts |
-| testmode | two DC levels in use and then with each path alone | in_use_gain_db, testmode_error_db |
+| testmode | two DC levels in use and then with each path alone, 5.4 µs | in_use_gain_db, testmode_error_db |
+| testmode_short | two DC levels in use and then with paths 2 and 5 alone, 250 ns a level, 1.5 µs | in_use_gain_db, path2_gain_db, path5_gain_db, testmode_error_db |
+| gap | the 5 MHz tone for 0.2 µs, enables and bus reset only | gap_margin_ns |
+| tone_windows | the 5 MHz tone for 1.1 µs, windows 0.3 to 0.7 µs and 0.7 to 1.1 µs | gain_early_db, hd3_early_dbc, gain_late_db, hd3_late_dbc, hd3_shift_db |
 
 The noise figure is an estimate from `.noise` plus sampled kT/C noise, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The noise bench holds the
@@ -157,7 +165,16 @@ fault's reruns).
 
 Block decks in bench/blocks/ exercise one block with ideal neighbours. They are run by hand with
 plain ngspice from the project's root (`ngspice -b bench/blocks/array.spice`) and are not part of
-the sign-off run.
+the sign-off run. Each takes its corner from bench/blocks/corners.lib, tt unless its `.lib` line
+names another section, and `make corners` runs them at the crossed corners.
+
+The tone bench probes the floating plates of every path under the names that extraction gives
+them (xp0_b2 for the net b2 of instance xp0) and under their schematic names (xp0.b2). ngspice
+saves whichever exists and skips the other without a word, so the post script fails unless it
+finds each of the 48 plates under one of the two. The names were checked with one tone run at tt, delay
+code 7, on a copy of the array netlist flattened and renamed the way extraction names it: every
+plate was saved under its extracted name only, and the figures equalled those of the schematic
+run.
 
 ## Documents
 
