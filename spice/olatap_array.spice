@@ -9,11 +9,14 @@ xcn1 IN CH b1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.
 xcp1 IN CHB b1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; off below 0.6 v, sized to cancel the nfet overlap step
 xcn2 IN CH b2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; as xcn1
 xcp2 IN CHB b2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xcp1
-* the middle node stays on VREF from the charge until the read, because left floating after the
-* sampling edge the pair b2, a2 took the charge of both its gates into a few tens of ff and fell by
-* about 0.27 V, which put b2 below ground at the negative peak.
-xcn3 VREF RDB a2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; opens on the read drive's first edge, ahead of xrn1
-xcp3 VREF RD a2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; overlap partner on the complementary drive
+xcn3 VREF CH a2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; as xcn1
+xcp3 VREF CHB a2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xcp1
+
+* middle node keeper
+* a keeper holds the middle node on VREF from the charge until the read. left floating after the
+* sampling edge, the pair b2, a2 took the charge of both its gates into a few tens of ff and fell
+* by about 0.27 V, which put b2 below ground at the negative peak.
+xcn4 VREF RDB a2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2 kohm, weak so that it steals little of b1 while the read gates open
 
 * read gates
 xrn1 b1 RD a2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series with the stack into about 55 ff, so 0.5 kohm settles in 0.3 ns

@@ -33,10 +33,10 @@ set num_threads=1
 let vsup = @vsupply[dc]
 
 * charge gate from in to bus (charge plus read) and in to vref (two charge plus read)
-* rdb stays high, because it also drives the middle node's gate xcn3, so the read pfets stay off
 alter vcharge $&vsup
 alter vchargeb 0
 alter vread $&vsup
+alter vreadb 0
 foreach level 0.25 0.3 0.35 0.4 0.45 0.5 0.55
   alter vreference $level
   alter vinput dc = $level
