@@ -82,44 +82,44 @@ Whole tap, tone bench at delay code 7 (``signoff sim bench/crossed.toml tone``):
      - pullup_headroom_mv
      - power_mw
    * - ss_n40C_1v98
-     - 2.46
-     - -62.5
-     - **-0.095**
-     - 75
-     - 76
-     - 677
-     - 2.61
+     - 2.58
+     - -78.1
+     - **-0.100**
+     - 33
+     - 74
+     - 671
+     - 2.62
    * - ff_85C_1v62
-     - 1.13
-     - -66.0
-     - 0.704
-     - 255
-     - 238
-     - 496
+     - 1.16
+     - -73.6
+     - 0.709
+     - 200
+     - 236
+     - 492
      - 2.13
    * - ss_85C_1v62
-     - 1.37
-     - -70.0
+     - 1.48
+     - -65.7
      - **0.185**
-     - 128
-     - 99
-     - 414
+     - 82
+     - 97
+     - 411
      - 2.07
    * - ss_rc_low
-     - 1.57
-     - -66.7
-     - 0.448
-     - 45
-     - 68
-     - 356
+     - 1.72
+     - -61.6
+     - 0.450
+     - 36
+     - 66
+     - 353
      - 1.97
    * - ff_rc_high
-     - 1.80
-     - -74.9
-     - 0.405
-     - 292
-     - 263
-     - 799
+     - 1.83
+     - -64.9
+     - 0.404
+     - 218
+     - 260
+     - 795
      - 2.76
 
 Block decks (``make corners``, plain ngspice). The array deck reads the stacked step gain at trim
@@ -141,31 +141,31 @@ Vds - Vdsat of the input tails and the output pull-ups.
      - overdrive (mV)
      - tail, pull-up margin (mV)
    * - ss_n40C_1v98
-     - -1.17
-     - 3.52
+     - -1.22
+     - 3.51
      - 68, 289, 102
      - **0.155**
      - 0, two paths charge in test mode
      - 80
      - 99, 637
    * - ff_85C_1v62
-     - -1.40
-     - 3.20
-     - 136, 548, 204
+     - -1.44
+     - 3.21
+     - 136, 547, 204
      - 0.711
      - 0
      - not run
      - not run
    * - ss_85C_1v62
-     - -1.24
+     - -1.27
      - 3.26
      - 183, 769, 276
      - 0.244
      - 0
-     - 140
-     - 120, 377
+     - 134
+     - 115, 374
    * - ss_rc_low
-     - -1.49
+     - -1.52
      - 3.18
      - 123, 557, 185
      - 0.467
@@ -173,7 +173,7 @@ Vds - Vdsat of the input tails and the output pull-ups.
      - 76
      - 83, 307
    * - ff_rc_high
-     - -1.11
+     - -1.14
      - 3.53
      - 86, 339, 130
      - 0.409
@@ -189,23 +189,23 @@ again late in the window (11.0 ns for the falling step at tt), which was not tra
 Findings
 --------
 
-Every crossing samples, holds and reads, and HD3 stays below -62 dBc. The findings are the
+Every crossing samples, holds and reads, and HD3 stays at -61.6 dBc or below. The findings are the
 following.
 
 - The gap between the sequencer's enables and the window opening shrinks when slow transistors
-  run at the highest supply or hot. The whole tap reads -0.095 ns at ss_n40C_1v98, so the enables
+  run at the highest supply or hot. The whole tap reads -0.100 ns at ss_n40C_1v98, so the enables
   move after the window has opened, and 0.185 ns at ss_85C_1v62 against the 0.2 ns of the
   project's gap row. The clock-driver deck agrees in direction, and at ss_n40C_1v98 it sees a
   second path charge in test mode. The gap timer of the clock drivers speeds up with supply and
   temperature more than the logic does. Both cases are rows of the project's own
-  (gap_margin_slow_high_supply and gap_margin_slow_hot, on the short gap bench) and stand in the
-  pending list. Lengthening the gap ramp's pfet from 1.25 to 2 um in a copy of the clock drivers
-  gave 0.253 ns at ss_n40C_1v98, but moved t2 by about 0.75 ns at the locked slow corner, which
-  the delay row's latency can't bear, so the timer itself must track the supply.
-- Fast transistors at the lowest supply give the least gain of any corner, 1.13 dB at delay
-  code 7 against the 1 dB row. Shorting the unused trim capacitors onto the bus and holding the
-  middle node on VREF cost about 0.1 dB of it (1.61 to 1.51 dB at ff, delay code 7).
-- Low resistors and capacitors at the slow corner give the least plate voltage, 45 mV, still
-  above ground.
+  (gap_margin_slow_high_supply and gap_margin_slow_hot, on the short gap bench, -0.089 and
+  0.191 ns) and stand in the pending list. Lengthening the gap ramp's pfet from 1.25 to 2 um in a
+  trial copy of the clock drivers gave 0.253 ns at ss_n40C_1v98, but moved t2 by about 0.75 ns at
+  the locked slow corner, which the delay row's latency can't bear, so the timer itself must
+  track the supply.
+- Fast transistors at the lowest supply give the least gain of any corner, 1.16 dB at delay
+  code 7 against the 1 dB row. Shorting the unused trim capacitors onto the bus and the keeper on
+  the middle node cost 0.08 dB of gain at ff (1.61 to 1.53 dB at delay code 7).
+- The least plate voltage, 33 mV at ss_n40C_1v98 and 36 mV at ss_rc_low, stays above ground.
 - The input follower's overdrive reaches the plan's 80 mV at ss_n40C_1v98 and exceeds it only
-  where the transistors are hot or fast, where the tails keep at least 120 mV of margin.
+  where the transistors are hot or fast, where the tails keep at least 115 mV of margin.

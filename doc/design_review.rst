@@ -97,9 +97,11 @@ R8. Results are from schematic simulations of the whole tap with the sequencer i
      - A short test-mode bench (in use, then paths 2 and 5 alone, 250 ns a level, 1.5 us) runs
        in CI at tt, ss and ff under the project's own row testmode_error (at most 0.1 dB).
      - testmode_error row, testmode_short bench
-     - met at tt (0.060 dB) and ss (0.035 dB), missed at ff (0.127 dB) with the readings 1.4 %
-       low (`signoff sim`, schematic). The echo onto the unread bus after the tested path's read
-       causes it (Design failures, Test-mode echo at the fast corner), and the row is pending
+     - met at tt (0.052 dB) and ss (0.005 dB), missed at ff (0.175 dB, the readings 1.5 to 2 %
+       low) in `signoff sim` runs on the schematic. The path array and trim bank of the first
+       cut give 0.125 dB there too. The echo onto the unread bus after the tested path's read
+       takes part in it (Design failures, Test-mode echo at the fast corner), and the row is
+       pending
    * - R11
      - Moving the tone window from 0.2 to 0.3 us took HD3 at ss, delay code 7 from -45.6 to
        -51.1 dBc, with spurs of equal size at 2.5, 7.5 and 12.5 MHz: a gain still drifting, not
@@ -110,22 +112,22 @@ R8. Results are from schematic simulations of the whole tap with the sequencer i
        the bus.
      - tone_windows bench (`make windows`): HD3 in 0.3 to 0.7 us and 0.7 to 1.1 us of one run at
        ss, delay code 7, within 1 dB
-     - the drift is gone (gain 1.854 and 1.854 dB in the two windows, no spur at 2.5 MHz above
-       -69 dBc), but HD3 reads -63.3 and -62.0 dBc, 1.3 dB apart. At a relative tolerance of
-       5e-4 the same run reads -61.8 and -59.3 dBc and at 1e-4 -60.6 and -62.5 dBc, so the
-       difference changes sign with the tolerance and lies within the simulator's accuracy at
-       this level. Pending
+     - met: -60.6 and -61.1 dBc, 0.42 dB apart, gain 2.013 and 2.010 dB (`make windows`,
+       schematic). At this level HD3 is near the simulator's accuracy: with an earlier variant
+       of the R13 fix the same run read -63.3 and -62.0 dBc at the benches' relative tolerance
+       of 2e-3, -61.8 and -59.3 dBc at 5e-4 and -60.6 and -62.5 dBc at 1e-4
    * - R13
      - At the sampling edge the floating pair b2, a2 dropped by about 0.27 V, so b2 reached about
        4 mV at tt and -59 mV at ss at the negative peak, where the off nfets on it begin to
        conduct.
      - medium
-     - The middle node a2 stays on VREF from the charge until the read, through xcn3 driven by
-       the read drive's complement. Only b2's own gate injects, into the held 1 pF.
+     - A 1 um keeper driven from RDB holds the middle node a2 on VREF from the charge until the
+       read. Only b2's own gate then injects, into the held 1 pF.
      - held_plate row (tone bench, at least 0 mV, every corner, delay codes 1 and 7), with the
        plates probed under their extracted names
-     - met at code 7: 154 mV at tt, 47 mV at ss and 287 mV at ff (`signoff sim`, schematic), and
-       45 mV or more at the crossed corners (Crossed corners)
+     - met: 109 mV at tt, 38 mV at ss and 216 mV at ff at delay code 7, 38 mV at ss and 216 mV at
+       ff at code 1 (`signoff sim`, schematic), and 32.7 mV or more at the crossed corners (Crossed
+       corners)
 
 Changes to the plan
 -------------------
@@ -144,10 +146,9 @@ The architecture changed in the following points, each for the reason given.
   carried -0.39 of each slot into the next (doc/failures.rst). The longer dip costs 0.3 to
   0.8 dB of gain and adds about 0.5 ns (tt) to 1.2 ns (ss) of latency, which the gain and delay
   rows still hold.
-- The middle node of each path's stacked pair is held on VREF by its charge gate from the charge
-  until the read, which that gate's drive RDB ends one inverter ahead of the read gates (R13).
-  Unused trim capacitors are shorted onto the bus rather than left floating (R11). Together
-  they cost about 0.1 dB of gain at tt and ff and 0.2 dB at ss.
+- A keeper holds the middle node of each path's stacked pair on VREF from the charge until the
+  read (R13), and unused trim capacitors are shorted onto the bus rather than left floating
+  (R11). Together they cost about 0.04 dB of gain at ss and 0.08 dB at ff (delay code 7).
 - The switches are nfet_01v8_lvt, which need half the width of nfet_01v8 for the same
   resistance at ss. The pfets of the transmission gates stay off at the buffered signal's levels
   (0.25 to 0.55 V) and cancel the nfets' overlap feedthrough on complementary drives.

@@ -76,9 +76,10 @@ recharged over microseconds. The gain therefore drifted through the tone window.
 tone run at ss, delay code 7, HD3 read -45.6 dBc in the window 0.2 to 0.6 us, -51.1 dBc in 0.3 to
 0.7 us and -55.6 dBc in 0.7 to 1.1 us, with spurs at 2.5, 7.5 and 12.5 MHz of about the size of
 HD3 in the earliest window. An unused capacitor is now shorted onto the bus by a small nfet
-driven from its inverted bit, so its bottom plate follows the bus. The same run then reads
--60.1, -63.3 and -62.0 dBc, and the spurs at 2.5 and 7.5 MHz fall below -66 dBc. The shorted
-plates add their parasitics to the bus, which costs about 0.1 to 0.2 dB of gain (Crossed corners).
+driven from its inverted bit, so its bottom plate follows the bus. With that and the keeper of
+the next section the same run reads -62.5, -60.6 and -61.1 dBc, the spurs at 2.5 and 7.5 MHz
+stay below -72 dBc, and the gain is 2.01 dB in every window. The shorted plates add their
+parasitics to the bus, which costs 0.02 dB of gain at ss, delay code 1.
 
 Held pair below ground
 ----------------------
@@ -86,21 +87,28 @@ Held pair below ground
 After the sampling edge the pair b2, a2 of a path floated with only a few tens of fF to ground,
 so the channel charge of its two charge gates pulled both plates down by about 0.27 V. At the
 negative peak of the 400 mVpp tone b2 reached 4 mV at tt and -59 mV at ss (1.1 us tone run,
-delay code 7), where the off nfets on it, whose gates sit at VSS, begin to conduct. The middle
-node a2 is now held on VREF by xcn3 from the charge until the read, because xcn3 is driven by
-the read drive's complement RDB, which falls one inverter ahead of the read itself. Only the
-sampling gate of b2 then injects, into the held 1 pF, and the least plate voltage over the
-window is now the bus itself during the read: 47 mV at ss, 154 mV at tt and 287 mV at ff
-(held_plate_mv of the tone bench, delay code 7).
+delay code 7), where the off nfets on it, whose gates sit at VSS, begin to conduct.
+
+Driving the middle node's own charge gate xcn3 from RDB, so that it held a2 on VREF until the
+read, kept every plate above ground (47 mV at ss) but cost 0.19 dB of gain at ss, delay code 1
+(2.04 against 1.85 dB with the new trim bank in both runs). Its 12 um channel was still
+conducting while the read gates opened. A keeper of 1 um (xcn4, driven from RDB) now holds a2
+on VREF from the charge until the read instead, and xcn3 is driven from CH as before. The same
+run then gives 2.01 dB, and the least plate voltage over the window is 109 mV at tt, 38 mV at ss
+and 216 mV at ff, delay code 7 (held_plate_mv of the tone bench). At ss that least value is b2 at
+the start of a read at the negative peak, once a2 has joined b1 and before b2 has shared its
+charge with the bus.
 
 Test-mode echo at the fast corner
 ---------------------------------
 
-The short test-mode bench reads paths 2 and 5 at 1.45 and 1.43 dB at ff against 1.56 dB in use
-(testmode_error_db 0.127 dB, over the 0.1 dB row), while tt and ss stay within 0.06 dB. The
-same run with the earlier path array and trim bank gives 0.125 dB, so neither change caused it.
-In the slot after the tested path's read no path is read, and once the bus reset ends the
-output follower's gate pulls the floating bus by -1.4 % of the reading for the rest of that
-slot. In use the next path's stack sits on the bus and takes most of that charge, so the echo
-is far smaller there and the two modes differ. The cause lies in the output follower and in the
-reset timing of the clock drivers, and the row stays pending.
+The short test-mode bench reads paths 2 and 5 at 1.41 and 1.45 dB at ff against 1.58 dB in use
+(testmode_error_db 0.175 dB, over the 0.1 dB row), while tt and ss stay within 0.06 dB. The
+first cut's path array and trim bank give 0.125 dB there, so the cause is older than either
+change. In the slot after the tested path's read no path is read, and once the bus reset ends
+the output follower's gate pulls the floating bus by about -1.5 % of the reading for the rest of
+that slot. In use the next path's stack sits on the bus and takes most of that charge, so the
+echo is far smaller there and the two modes differ. A trial copy of the clock drivers that holds
+the bus reset through every slot without a read (RS held high while no read enable is asserted)
+brought ff to 0.088 dB, at a cost of 0.02 dB of gain in use. That change belongs to the clock
+drivers and is not in this revision, so the row stays pending.

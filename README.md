@@ -158,6 +158,10 @@ for CPU minutes.
 | delay | 3.5 µs | 15.1 to 16.4 | 14.2 to 14.7 | 17.9 to 19.2 |
 | spur (per mismatch sample) | 1.2 µs | 4.6 to 6.8 | | |
 
+The benches added after that run were timed in single `signoff sim` runs on the shared machine:
+the gap bench takes about 20 s at ss, testmode_short about 3 minutes at tt and 4 at ff, and
+tone_windows about 1.5 minutes at ss.
+
 The whole tap simulates at about 0.24 µs per CPU minute at ss, a third of the 0.7 µs that the
 plan counted on, so `.ci/run` took 38 minutes on 8 cores against the 30-minute aim. The time
 is spent in the sign-off run (11 tone, 11 delay and 10 spur runs, the noise runs and the planted
