@@ -175,8 +175,8 @@ names another section, and `make corners` runs them at the crossed corners.
 The tone bench probes the floating plates of every path under the names that extraction gives
 them (xp0_b2 for the net b2 of instance xp0) and under their schematic names (xp0.b2). ngspice
 saves whichever exists and skips the other without a word, so the post script fails unless it
-finds each of the 48 plates under one of the two. The names were checked with one tone run at tt, delay
-code 7, on a copy of the array netlist flattened and renamed the way extraction names it: every
+finds each of the 48 plates under one of the two. The names were checked with one tone run at
+tt, delay code 7, on a copy of the array netlist flattened and renamed the way extraction names it: every
 plate was saved under its extracted name only, and the figures equalled those of the schematic
 run.
 
@@ -184,4 +184,5 @@ run.
 
 - doc/design_review.rst: the design review's findings and what covers each
 - doc/failures.rst: design failures met on the way, with cause and fix
+- doc/corners.rst: the crossed corners of supply, temperature, transistors and passives, with their results
 - signoff/pending: every row or part of the specification that is not met or not built yet
