@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim delay testmode test check signoff clean
+.PHONY: all deps sim delay testmode corners windows test check signoff clean
 
 all: rtl layout
 
@@ -23,6 +23,30 @@ delay: deps rtl layout
 
 testmode: deps rtl layout
 	signoff sim signoff/olatap.toml testmode --corner tt
+
+# crossed corners: the block decks in plain ngspice and the tone bench at delay code 7, one run at a time
+CROSSED := ss_n40C_1v98 ff_85C_1v62 ss_85C_1v62 ss_rc_low ff_rc_high
+BLOCK_DECKS := array array_switch clkdrv followers
+
+corners: deps rtl
+	@failed=""; for corner in $(CROSSED); do \
+	  mkdir -p build/corners/$$corner; \
+	  for deck in $(BLOCK_DECKS); do \
+	    sed 's|^\.lib bench/blocks/corners\.lib tt$$|.lib bench/blocks/corners.lib '$$corner'|' bench/blocks/$$deck.spice > build/corners/$$corner/$$deck.spice; \
+	    grep -q "^\.lib bench/blocks/corners\.lib $$corner$$" build/corners/$$corner/$$deck.spice || exit 1; \
+	    echo "$$corner $$deck"; \
+	    if ! ngspice -b build/corners/$$corner/$$deck.spice > build/corners/$$corner/$$deck.log 2>&1 \
+	      || grep -Eq "^(Error|ERROR)|[Ee]rror:|simulation\(s\) aborted" build/corners/$$corner/$$deck.log; then \
+	      failed="$$failed $$corner/$$deck"; fi; \
+	  done; \
+	  echo "$$corner tone"; \
+	  signoff sim bench/crossed.toml tone --corner $$corner --at code=7 > build/corners/$$corner/tone.log 2>&1 || failed="$$failed $$corner/tone"; \
+	  cat build/corners/$$corner/tone.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+
+windows: deps rtl
+	signoff sim signoff/olatap.toml tone_windows --corner ss --at code=7
 
 test: deps
 	$(PYTHON) -m pytest -q tests
