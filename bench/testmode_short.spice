@@ -1,6 +1,6 @@
 olatap short test-mode bench: two dc levels in use, then paths 2 and 5 alone
 
-.param code=4 trim=0
+.param code=1 trim=0
 .param tseq={1.8*tlogic}
 .model olatap_seq_cosim d_cosim(simulation="$ROOT/build/rtl/olatap_seq_cosim.so" delay={tseq})
 .include $ROOT/spice/olatap.spice

@@ -6,7 +6,7 @@ module olatap_seq (
     input  logic [2:0] tpath,
     output logic [7:0] charge,
     output logic [7:0] read,
-    output logic       idle,
+    output logic       mute,
     output logic       track
 );
 
@@ -49,20 +49,24 @@ module olatap_seq (
 
     assign read_next = (delay_held == 3'd0) ? 8'h00 : (8'(1) << read_slot) & mask;
 
-    // idle holds the bus reset through a slot with no read. in test mode the output follower keeps the
-    // tested path's sample through the other seven slots (track low), so a test reading sees the same
-    // previous sample on the follower's gate as use does at dc. code 0 tracks the reset bus.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             charge <= '0;
             read   <= '0;
-            idle   <= 1'b1;
-            track  <= 1'b1;
+            mute   <= 1'b1;
         end else begin
             charge <= 8'(1) << slot;
             read   <= read_next;
-            idle   <= read_next == 8'h00;
-            track  <= !(test_held && delay_held != 3'd0 && read_next == 8'h00);
+            mute   <= delay_held == 3'd0;
         end
+
+    // track is low through a test-mode slot with no read, in which the bus keeps the tested path's
+    // sample and is not reset. the clock drivers use it from the clock edge on, before the other
+    // outputs have moved, so it is set half a slot early, on the falling edge.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            track <= 1'b1;
+        else
+            track <= !(test_held && delay_held != 3'd0 && read_next == 8'h00);
 
 endmodule

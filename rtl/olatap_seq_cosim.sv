@@ -1,4 +1,4 @@
-// d_cosim instance order: [rst_n d2 d1 d0 test p2 p1 p0 sclk] [track idle ce7..ce0 re7..re0]
+// d_cosim instance order: [rst_n d2 d1 d0 test p2 p1 p0 sclk] [track mute ce7..ce0 re7..re0]
 module olatap_seq_cosim (
     input  logic [8:0]  in,
     output logic [17:0] out
@@ -12,7 +12,7 @@ module olatap_seq_cosim (
         .tpath  (in[3:1]),
         .charge (out[15:8]),
         .read   (out[7:0]),
-        .idle   (out[16]),
+        .mute   (out[16]),
         .track  (out[17])
     );
 

@@ -23,7 +23,7 @@ cwire_rd RD VSS 15f ; estimate
 cwire_rdb RDB VSS 15f ; estimate
 .ends olatap_clkdrv_path
 
-.subckt olatap_clkdrv VDD VSS CLK SCLK CE0 CE1 CE2 CE3 CE4 CE5 CE6 CE7 RE0 RE1 RE2 RE3 RE4 RE5 RE6 RE7 IDLE TRACK
+.subckt olatap_clkdrv VDD VSS CLK SCLK CE0 CE1 CE2 CE3 CE4 CE5 CE6 CE7 RE0 RE1 RE2 RE3 RE4 RE5 RE6 RE7 MUTE TRACK
 + CH0 CH1 CH2 CH3 CH4 CH5 CH6 CH7 CHB0 CHB1 CHB2 CHB3 CHB4 CHB5 CHB6 CHB7
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RDB0 RDB1 RDB2 RDB3 RDB4 RDB5 RDB6 RDB7 RS RSB FOLLOW FOLLOWB
 
@@ -34,13 +34,19 @@ xsclkn SCLK clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xsclkp SCLK clkb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
 
 * gap timer
-* one wide ramp sets t2 in place of a chain. A narrow ramp would do the same with less current, but its
-* high-impedance node costs the simulator far more newton iterations.
-xgap_rampp gap_ramp clkb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=1.8 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; long channel sets the gap and slows down at ss like the logic
-xgap_rampn gap_ramp clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clears the ramp after the clock falls
-xgap_sensedn gap_sensed gap_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; loads the ramp, sets t2 with the pfet
-xgap_sensedp gap_sensed gap_ramp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the nfet, threshold near mid-rail
-xgap_donen gap_done gap_sensed VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hold and one inverter
+* one ramp sets t2 in place of a chain, so that the simulator steps through one slow node rather than
+* many fast ones. A long lvt nfet discharges it, whose current grows with the supply about as the
+* logic's speed does; a pfet ramp, whose threshold lies near 1 V at ss and -40 C, doubled its speed
+* from 1.62 to 1.98 V and left the enables behind.
+xgap_startn gap_start clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the ramp gates apart from the windows
+xgap_startp gap_start clkb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
+xgap_rampn gap_ramp gap_start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=9 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; long lvt channel sets the gap
+xgap_rampp gap_ramp gap_start VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; precharges the ramp while the clock is low
+xgap_risen gap_rise gap_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; loads the ramp, sets t2 with the pfet
+xgap_risep gap_rise gap_ramp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the nfet, threshold near mid-rail
+xgap_sensedn gap_sensed gap_rise VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one inverter
+xgap_sensedp gap_sensed gap_rise VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the nfet
+xgap_donen gap_done gap_sensed VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one inverter
 xgap_donep gap_done gap_sensed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
 xgap_pendingn gap_pending gap_done VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; charge window, reset and read gates
 xgap_pendingp gap_pending gap_done VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; twice the nfet
@@ -63,38 +69,42 @@ xwindow_readnb window_read_x read_pending VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=
 xwindow_readpa wread CLK VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; opens into eight path gates
 xwindow_readpb wread read_pending VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as the other pfet
 
-* bus reset, from the clock edge to t2, or the whole slot when no path is read
+* bus reset, from the clock edge to t2, through every slot of a muted tap, and never in a test-mode
+* slot with no read (TRACK low), where the bus keeps the tested path's sample
 * the clock reaches the reset three gates after the windows and the follower switches, so the reset starts
-* once the sampling edge has passed and the follower's gate has been let go. an idle slot keeps the bus on
-* VREF, so the bus never floats without a path on it.
+* once the sampling edge has passed and the follower's gate has been let go.
 xclock_laten clock_late clock_mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the reset off until the windows and the gate switches have shut
 xclock_latep clock_late clock_mid VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
 xclock_midn clock_mid clock_early VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; delay stage
 xclock_midp clock_mid clock_early VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
 xclock_earlyn clock_early clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; delay stage
 xclock_earlyp clock_early clkb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
-xresetna RSB clock_late reset_x VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; and-or-invert, series pair into two reset pfets
-xresetnb reset_x gap_pending VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the upper nfet
-xresetnc RSB IDLE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; idle slot, not timing critical
-xresetpa reset_y IDLE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series with either pfet below
+xresetna RSB clock_late reset_x VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; and-or-invert, series three into two reset pfets
+xresetnb reset_x gap_pending reset_w VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as the upper nfet
+xresetnd reset_w TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as the upper nfet
+xresetnc RSB MUTE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; muted tap, not timing critical
+xresetpa reset_y MUTE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series with any pfet below
 xresetpb RSB clock_late reset_y VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; ends the reset through the upper pfet
-xresetpc RSB gap_pending reset_y VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as the other pfet
+xresetpc RSB gap_pending reset_y VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as the other pfets
+xresetpd RSB TRACK reset_y VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as the other pfets
 xresetn RS RSB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; two reset gates
 xresetp RS RSB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two reset gates
 
 * output follower gate switches, shut from the clock edge until the paths' read gates have opened
-* wread opens at the same time in an idle slot, so code 0 holds the reset level as long as use holds a
-* sample. TRACK low keeps them shut through a test-mode slot with no read.
+* wread opens at the same time in a slot with no read, so a muted tap holds the reset level as long as use
+* holds a sample. in a test-mode slot with no read (TRACK low) they stay on, and the gate rides the bus.
+xtrackbn trackb TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one and-or-invert input
+xtrackbp trackb TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
 xfollow_delayn follow_delay wread VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two long stages let the path read gates open first
 xfollow_delayp follow_delay wread VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
 xfollow_laten follow_late follow_delay VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; second stage
 xfollow_latep follow_late follow_delay VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
-xfollowbna follow_n wread follow_x VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series three, nand into the follow inverter
-xfollowbnb follow_x follow_late follow_y VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the upper nfet
-xfollowbnc follow_y TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the upper nfet
-xfollowbpa follow_n wread VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shuts the gates at the clock edge, ahead of the read gates
-xfollowbpb follow_n follow_late VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the other pfets
-xfollowbpc follow_n TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the other pfets
+xfollowbna follow_n wread follow_x VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; and-or-invert, series pair into the follow inverter
+xfollowbnb follow_x follow_late VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the upper nfet
+xfollowbnc follow_n trackb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; test-mode slot, not timing critical
+xfollowbpc follow_y trackb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series with either pfet below
+xfollowbpa follow_n wread follow_y VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shuts the gates at the clock edge, ahead of the read gates
+xfollowbpb follow_n follow_late follow_y VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as the other pfet
 xfollown FOLLOW follow_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two small switch gates and an inverter
 xfollowp FOLLOW follow_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
 xfollowbn FOLLOWB FOLLOW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dummy gates, after FOLLOW so that they turn on once the switches are off

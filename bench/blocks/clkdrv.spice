@@ -29,9 +29,9 @@ vtpath1 P1 0 0
 vtpath0 P0 0 0
 
 xsequencer VDD 0 SCLK RST_N D2 D1 D0 TEST P2 P1 P0
-+ CE0 CE1 CE2 CE3 CE4 CE5 CE6 CE7 RE0 RE1 RE2 RE3 RE4 RE5 RE6 RE7 IDLE TRACK olatap_seq
++ CE0 CE1 CE2 CE3 CE4 CE5 CE6 CE7 RE0 RE1 RE2 RE3 RE4 RE5 RE6 RE7 MUTE TRACK olatap_seq
 
-xdrivers VDD 0 CLK SCLK CE0 CE1 CE2 CE3 CE4 CE5 CE6 CE7 RE0 RE1 RE2 RE3 RE4 RE5 RE6 RE7 IDLE TRACK
+xdrivers VDD 0 CLK SCLK CE0 CE1 CE2 CE3 CE4 CE5 CE6 CE7 RE0 RE1 RE2 RE3 RE4 RE5 RE6 RE7 MUTE TRACK
 + CH0 CH1 CH2 CH3 CH4 CH5 CH6 CH7 CHB0 CHB1 CHB2 CHB3 CHB4 CHB5 CHB6 CHB7
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RDB0 RDB1 RDB2 RDB3 RDB4 RDB5 RDB6 RDB7 RS RSB FOLLOW FOLLOWB olatap_clkdrv
 
