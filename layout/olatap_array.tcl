@@ -6,6 +6,7 @@ set charge_nw 12
 set charge_pw 4
 set read_nw 3
 set read_pw 1
+set keeper_nw 1
 set reset_nw 8
 set reset_pw 3
 
@@ -203,6 +204,7 @@ draw_mos olatap_array_ncharge sky130_fd_pr__nfet_01v8_lvt $charge_nw
 draw_mos olatap_array_pcharge sky130_fd_pr__pfet_01v8 $charge_pw
 draw_mos olatap_array_nread sky130_fd_pr__nfet_01v8_lvt $read_nw
 draw_mos olatap_array_pread sky130_fd_pr__pfet_01v8 $read_pw
+draw_mos olatap_array_nkeeper sky130_fd_pr__nfet_01v8_lvt $keeper_nw
 draw_mos olatap_array_nreset sky130_fd_pr__nfet_01v8_lvt $reset_nw
 draw_mos olatap_array_preset sky130_fd_pr__pfet_01v8 $reset_pw
 
@@ -345,8 +347,19 @@ set u_a2 [expr {$p_start + $read_pw / 2.0}]
 set tap_u0 [expr {$u_chb + 0.55}]
 set tap_u1 [expr {$tap_u0 + 0.5}]
 
+# the keeper sits in row r1 beside the read nfet, its gate dropping to RDB between the IN and VSS
+# drops, its source strapped up to the VREF stripe of row c3 and its drain joined on metal2 to the
+# a2 stripe of the read nfet
+set u_keeper [expr {$n_end - $read_nw - 2.0}]
+set u_keeper_gate [expr {$u_keeper - $keeper_nw - [lindex $device_info(olatap_array_nkeeper) 2] - 0.25}]
+set u_keeper_drain [expr {$u_keeper - 0.25}]
+set u_a2_read [expr {$n_end - $read_nw + 0.4}]
+
 if {$u_vss + 0.6 > $u_rd || $u_b2 < $top_x0 + 0.3 || $tap_u1 + 0.5 - $u_ch > $pitch_x - 4.0} {
     error "switch sizes do not fit the strip"
+}
+if {$keeper_nw < 0.6 || $u_keeper_gate < $u_in + 0.6 || abs($u_keeper_gate - $u_vss) < 0.6} {
+    error "keeper size does not fit the strip"
 }
 
 proc tap {type u0 v0 u1 v1} {
@@ -393,6 +406,7 @@ proc c2_tile {side path row column} {
     global frame column_x row_y plate_y0 plate_y1 strip_height top_y0 top_y1
     global row_r2 row_r1 row_c3 row_c2 row_c1 charge_nw charge_pw read_nw read_pw
     global u_ch u_chb u_rd u_rdb u_vref u_in u_vss u_bus u_b1 u_b2 u_a2 tap_u0 tap_u1
+    global keeper_nw u_keeper u_keeper_gate u_keeper_drain u_a2_read
     global n_end p_start tap_band b1_approach approach_y approach_u
 
     if {$row == 3} {
@@ -449,6 +463,17 @@ proc c2_tile {side path row column} {
     local_box metal3 [expr {$u_a2 - 0.2}] [expr {[lower $row_r1] - 0.25}] [expr {$u_a2 + 0.2}] [expr {$strip_height + 0.5}]
     local_stack $u_a2 [lower $row_r1] 1 3
     local_stack $u_a2 [upper $row_c3] 1 3
+
+    # middle node keeper
+    set sx [lindex $frame 2]
+    place_mos olatap_array_nkeeper [expr {$sx > 0 ? 270 : 90}] [fx [expr {$u_keeper - $keeper_nw}]] [fx $u_keeper] [fy $row_r1]
+    gate_strap $u_keeper_gate 0.2 [list $row_r1]
+    local_via via1 $u_keeper_gate $row_r1
+    drop_to_track $u_keeper_gate $row_r1 RDB$path
+    local_box metal1 [expr {$u_keeper - 0.3}] [upper $row_r1] $u_keeper [lower $row_c3]
+    local_via via1 $u_keeper_drain [lower $row_r1]
+    local_via via1 $u_a2_read [lower $row_r1]
+    local_box metal2 $u_keeper_drain [expr {[lower $row_r1] - 0.15}] $u_a2_read [expr {[lower $row_r1] + 0.15}]
 
     # b1 arrives on metal4 along the approach line
     local_box metal4 [expr {$u_b1 - 0.2}] [expr {[upper $row_r1] - 0.25}] [expr {$u_b1 + 0.2}] [expr {$b1_approach + 0.2}]
