@@ -2,7 +2,7 @@ olatap path array alone: stacked gain of every path from two dc levels
 
 .param vcm=0.4 step=0.05
 .param tslot=12.5n edge=100p topen=1.2n tclose={tslot+0.2n} tresetend=2.7n treadopen=3.0n
-.param tlevel={24*tslot+0.6n}
+.param tlevel={28*tslot+0.6n}
 
 * supply and reference, as the replica follower and its decoupling would give
 vsupply vdd 0 {vdd}
@@ -10,7 +10,9 @@ vreference vrefsrc 0 {vcm}
 rreference vrefsrc vref 1k
 creference vref 0 5p
 
-* buffered inputs through 200 ohm, three cycles low and then two high
+* buffered inputs through 200 ohm, low until the middle of cycle 3 and then high. the step falls
+* between the low readings of cycle 2 and the high ones of cycle 4, so that it reaches no held sample
+* that is measured
 vinp inpsrc 0 pwl(0 {vcm-step} {tlevel} {vcm-step} {tlevel+edge} {vcm+step})
 vinn innsrc 0 pwl(0 {vcm+step} {tlevel} {vcm+step} {tlevel+edge} {vcm-step})
 rinp inpsrc inp 200

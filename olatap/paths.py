@@ -17,6 +17,10 @@ READ_LEAD = 0.1e-9
 CHARGE_LAG = 0.1e-9
 LEAST_STEP = 1e-3
 
+# an input that moves between a path's sample and its read reaches the held stack through the off
+# charge switches, so every reading used must see a still input
+STILL = 0.05
+
 
 def read_time(path, cycle):
     return (cycle * PATHS + path + 2) * SLOT - READ_LEAD
@@ -53,6 +57,10 @@ def steps(data):
             step_in = above_reference(data, source, charge_time(path, HIGH_CYCLE)) - above_reference(data, source, charge_time(path, LOW_CYCLE))
             if abs(step_in) < LEAST_STEP:
                 raise measure.MeasureError(f"the input of side {side} did not step")
+            for cycle in (LOW_CYCLE, HIGH_CYCLE):
+                moved = above_reference(data, source, read_time(path, cycle)) - above_reference(data, source, charge_time(path, cycle))
+                if abs(moved) > STILL * abs(step_in):
+                    raise measure.MeasureError(f"the input of side {side} moved between the sample and the read of path {path} in cycle {cycle}")
             step_out = above_reference(data, bus, read_time(path, HIGH_CYCLE)) - above_reference(data, bus, read_time(path, LOW_CYCLE))
             result[f"{side}{path}"] = (step_in, step_out)
     return result

@@ -8,20 +8,24 @@ from test_rawfile import write_raw
 
 VREF = 0.4
 STEP = 0.05
+STEP_SLOT = 28
 
 
-def paths_run(folder, gains, offset=0.02, reference_drift=0.0, drop=None, stop=None):
+def paths_run(folder, gains, offset=0.02, reference_drift=0.0, drop=None, stop=None, leak=0.0, step_slot=STEP_SLOT):
     """A synthetic run of the array bench: each bus holds gain times the input of the path just read."""
     slots = (paths.HIGH_CYCLE + 1) * paths.PATHS + 2
     stop = slots * paths.SLOT if stop is None else stop
     time = np.arange(0.0, stop, 0.05e-9)
     slot = np.floor(time / paths.SLOT).astype(int)
-    level = np.where(time >= (paths.HIGH_CYCLE - 1) * paths.PATHS * paths.SLOT + 0.6e-9, STEP, -STEP)
+    level = np.where(time >= step_slot * paths.SLOT + 0.6e-9, STEP, -STEP)
     reference = VREF + reference_drift * time / stop
     columns = {"time": time, "v(vref)": reference, "v(inp)": reference + level, "v(inn)": reference - level}
     read_path = (slot - 1) % paths.PATHS
     charged = slot - 1
-    held = np.where(charged >= paths.HIGH_CYCLE * paths.PATHS - paths.PATHS, STEP, -STEP)
+    held = np.where(charged >= step_slot, STEP, -STEP)
+
+    # the path read in the slot of the step holds a share of it
+    held = held + np.where(slot == step_slot, 2 * STEP * leak, 0.0)
     for side, sign in (("p", 1), ("n", -1)):
         gain = np.array([gains[f"{side}{path}"] for path in range(paths.PATHS)])[read_path]
         columns[f"v(bus{side})"] = reference + offset + sign * gain * held
@@ -103,3 +107,17 @@ def test_differential_gain_of_one_path(tmp_path, monkeypatch, capsys):
     assert figures["differential_gain_2"] == pytest.approx(1.372, rel=1e-4)
     assert figures["differential_gain_5"] == pytest.approx(1.4, rel=1e-4)
     assert figures["differential_spread_pct"] == pytest.approx(100 * 0.028 / (1.4 - 0.028 / 8), rel=1e-3)
+
+
+def test_step_between_sample_and_read_is_not_counted(tmp_path, monkeypatch, capsys):
+    paths_run(tmp_path, equal_gains(1.4), leak=0.005)
+    status, figures = run_post(monkeypatch, capsys, tmp_path)
+    assert status == 0
+    assert figures["differential_gain_3"] == pytest.approx(1.4, rel=1e-4)
+    assert figures["differential_spread_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_step_before_a_used_read_fails(tmp_path, monkeypatch, capsys):
+    paths_run(tmp_path, equal_gains(1.4), step_slot=24)
+    status, figures = run_post(monkeypatch, capsys, tmp_path)
+    assert status == 1 and figures == {}
