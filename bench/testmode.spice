@@ -25,7 +25,7 @@ set xtrtol=40
 shell mkdir -p $ROOT/build
 shell flock $ROOT/build/rtl.lock make -s -C $ROOT rtl
 
-save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code)
+save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code) v(clk) v(xdut.re0) v(xdut.re1) v(xdut.re2) v(xdut.re3) v(xdut.re4) v(xdut.re5) v(xdut.re6) v(xdut.re7)
 tran 0.5n 5.4u 0.15u
 set filetype=binary
 write tap.raw

@@ -26,7 +26,7 @@ set xtrtol=40
 shell mkdir -p $ROOT/build
 shell flock $ROOT/build/rtl.lock make -s -C $ROOT rtl
 
-save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code)
+save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code) v(clk) v(xdut.re2) v(xdut.re5)
 tran 0.5n 1.5u 0.1u
 set filetype=binary
 write tap.raw

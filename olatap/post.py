@@ -152,26 +152,68 @@ def step_gain(data, high, low):
     return output / inputs
 
 
-def test_readings(data, windows, paths):
-    """In-use DC gain and each tested path's reading, with the largest difference between them.
+HELD_FROM = 5e-9
 
-    The output holds the tested path's sample through all eight slots, so a reading is the step as it is.
+
+def held_level(data, span, path, vdd):
+    """Differential output and input over the slots of a window in which the path's sample is held in use.
+
+    A path's sample is on the output in the slot whose read enable is its own, from the read until the
+    next one, so the late part of each such slot (from HELD_FROM after the clock edge) is averaged, for
+    every slot whose late part is centred in the window.
+    """
+    time = trace(data, "time")
+    edges = measure.crossings(time, trace(data, "v(clk)"), vdd / 2, rising=True)
+    enable = trace(data, f"v(xdut.re{path})")
+    output = trace(data, "v(outp)") - trace(data, "v(outn)")
+    inputs = trace(data, "v(inp)") - trace(data, "v(inn)")
+    outputs, levels = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        middle = 0.5 * (start + HELD_FROM + stop)
+        if not span[0] <= middle <= span[1] or np.interp(start + HELD_FROM, time, enable) < vdd / 2:
+            continue
+        grid = np.linspace(start + HELD_FROM, stop, 40, endpoint=False)
+        outputs.append(np.interp(grid, time, output).mean())
+        levels.append(np.interp(grid, time, inputs).mean())
+    if not outputs:
+        raise measure.MeasureError(f"path {path} is never read in the window {span[0]:.3g}..{span[1]:.3g} s")
+    return float(np.mean(outputs)), float(np.mean(levels))
+
+
+def path_in_use_gain(data, high, low, path, vdd):
+    out_high, in_high = held_level(data, high, path, vdd)
+    out_low, in_low = held_level(data, low, path, vdd)
+    if abs(in_high - in_low) < 1e-3:
+        raise measure.MeasureError("the input levels did not step")
+    return (out_high - out_low) / (in_high - in_low)
+
+
+def test_readings(data, windows, paths, vdd):
+    """In-use DC gain, and each tested path's test-mode reading against its own gain in use.
+
+    The output holds the tested path's sample through all eight slots, so a reading is the averaged step
+    as it is. In use the same path's sample is held in one slot of eight, so the difference between the
+    two is the error of the reading alone, whatever the paths' mismatch.
     """
     in_use = step_gain(data, *windows[0])
     if in_use <= 0:
         raise measure.MeasureError("the tap does not pass a dc step")
     figures = {"in_use_gain_db": 20 * np.log10(in_use)}
+    errors = []
     for path, (high, low) in zip(paths, windows[1:]):
         reading = step_gain(data, high, low)
-        if reading <= 0:
-            raise measure.MeasureError(f"path {path} gives no step in test mode")
+        own = path_in_use_gain(data, *windows[0], path, vdd)
+        if reading <= 0 or own <= 0:
+            raise measure.MeasureError(f"path {path} gives no step in test mode or in use")
         figures[f"path{path}_gain_db"] = 20 * np.log10(reading)
-    figures["testmode_error_db"] = max(abs(figures[f"path{path}_gain_db"] - figures["in_use_gain_db"]) for path in paths)
+        figures[f"path{path}_in_use_db"] = 20 * np.log10(own)
+        errors.append(figures[f"path{path}_gain_db"] - figures[f"path{path}_in_use_db"])
+    figures["testmode_error_db"] = max(abs(error) for error in errors)
     return figures
 
 
 def testmode(data, code, vdd):
-    return test_readings(data, stimulus.testmode_windows(), range(measure.PATHS))
+    return test_readings(data, stimulus.testmode_windows(), range(measure.PATHS), vdd)
 
 
 TONE_WINDOWS = ((0.3e-6, 0.7e-6), (0.7e-6, 1.1e-6))
@@ -212,7 +254,7 @@ def short_testmode_windows():
 
 
 def testmode_short(data, code, vdd):
-    return test_readings(data, short_testmode_windows(), SHORT_TESTMODE_PATHS)
+    return test_readings(data, short_testmode_windows(), SHORT_TESTMODE_PATHS, vdd)
 
 
 BENCHES = {"tone": tone, "delay": delay, "spur": spur, "testmode": testmode, "testmode_short": testmode_short, "gap": gap, "tone_windows": tone_windows}

@@ -176,7 +176,21 @@ def test_tone_and_spur_decks_match_the_plan():
     assert re.search(r"sin\(0\.9 0\.1 3meg\)", spur) and stimulus.SPUR_HZ == 3e6
 
 
-def synthetic_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8):
+def held_in_use(time, vin, vout, use, path_use_gains, vdd, code=1):
+    """Clock and read enables of a run, and in the in-use span a held output that carries each path's
+    own gain in the slot where that path is read (its read enable high), moving at 2 ns into the slot."""
+    phase = np.mod(time, SLOT)
+    slot = np.floor(time / SLOT).astype(int)
+    enable_slot = np.where(phase > 0.8e-9, slot, slot - 1)
+    held_slot = np.where(phase > 2e-9, slot, slot - 1)
+    columns = {"v(clk)": np.where(phase < SLOT / 2, vdd, 0.0)}
+    for k in range(8):
+        columns[f"v(xdut.re{k})"] = np.where(enable_slot % 8 == k, vdd, 0.0)
+    gains = np.asarray(path_use_gains)[held_slot % 8]
+    return columns, np.where(use, gains * vin, vout)
+
+
+def synthetic_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8, path_use_gains=None):
     """A synthetic test-mode run: ideal levels, the output averaging to gain x step, in use and with each path alone."""
     step = 1e-9
     time = np.arange(0.15e-6, 5.4e-6 + step / 2, step)
@@ -185,6 +199,7 @@ def synthetic_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8):
     vin = np.where(upper, stimulus.TESTMODE_LEVEL, -stimulus.TESTMODE_LEVEL)
     gains = np.array([in_use_gain] + list(path_gains))
     vout = gains[segment] * vin
+    logic, vout = held_in_use(time, vin, vout, segment == 0, path_use_gains or [in_use_gain] * 8, vdd)
     columns = {
         "time": time,
         "v(inp)": 0.9 + vin / 2,
@@ -193,6 +208,7 @@ def synthetic_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8):
         "v(outn)": 1.1 - vout / 2,
         "v(vdd)": np.full(time.size, vdd),
         "v(code)": np.full(time.size, 4.0),
+        **logic,
     }
     write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
 
@@ -225,14 +241,15 @@ def test_testmode_deck_matches_the_plan():
     assert "tran 0.5n 5.4u" in text
 
 
-def synthetic_short_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8, offset=0.02):
+def synthetic_short_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8, offset=0.02, path_use_gains=None):
     """A synthetic short test-mode run: the output averages to gain x level, in use and with each path alone, on an offset."""
     step = 1e-9
     time = np.arange(0.1e-6, 1.5e-6 + step / 2, step)
     plateau = np.minimum((time // post.SHORT_TESTMODE_PLATEAU).astype(int), 5)
     vin = np.where(plateau % 2 == 0, 0.1, -0.1)
     gains = np.array([in_use_gain] + list(path_gains))[plateau // 2]
-    vout = offset + gains * vin
+    logic, held = held_in_use(time, vin, gains * vin, plateau < 2, path_use_gains or [in_use_gain] * 8, vdd)
+    vout = offset + held
     columns = {
         "time": time,
         "v(inp)": 0.9 + vin / 2,
@@ -241,6 +258,7 @@ def synthetic_short_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8, offs
         "v(outn)": 1.1 - vout / 2,
         "v(vdd)": np.full(time.size, vdd),
         "v(code)": np.full(time.size, 4.0),
+        **logic,
     }
     write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
 
@@ -260,6 +278,19 @@ def test_short_testmode_error_is_the_worst_path_in_either_order(tmp_path, monkey
         status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "testmode_short")
         assert status == 0
         assert figures["testmode_error_db"] == pytest.approx(20 * np.log10(1.02), abs=1e-4)
+
+
+def test_short_testmode_compares_each_path_with_its_own_gain_in_use(tmp_path, monkeypatch, capsys):
+    # mismatched paths that read their own gain in use show no error, while the tap's gain is their mean
+    use = [1.25] * 8
+    use[2], use[5] = 1.25 * 1.03, 1.25 * 0.98
+    for error in (0.0, 0.01):
+        synthetic_short_testmode(tmp_path, [use[2] * (1 + error), use[5]], path_use_gains=use)
+        status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "testmode_short")
+        assert status == 0
+        assert figures["in_use_gain_db"] == pytest.approx(20 * np.log10(np.mean(use)), abs=5e-3)
+        assert figures["path2_in_use_db"] == pytest.approx(20 * np.log10(use[2]), abs=1e-3)
+        assert figures["testmode_error_db"] == pytest.approx(20 * np.log10(1 + error), abs=1e-3)
 
 
 def test_short_testmode_reading_is_the_held_step(tmp_path, monkeypatch, capsys):
