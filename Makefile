@@ -28,7 +28,7 @@ testmode: deps rtl layout
 CROSSED := ss_n40C_1v98 ff_85C_1v62 ss_85C_1v62 ss_rc_low ff_rc_high
 BLOCK_DECKS := array array_switch clkdrv followers
 
-corners: deps rtl
+corners: deps rtl layout
 	@failed=""; for corner in $(CROSSED); do \
 	  mkdir -p build/corners/$$corner; \
 	  for deck in $(BLOCK_DECKS); do \

@@ -299,10 +299,13 @@ foreach run 0 1 2 3
     meas tran isup avg i(vsup) from=$&x to=$&y
     let x = -1e6*isup
     echo "supply_ua $&x"
-    let x = (mean(close_all[first,last]) + mean(open_all[first,last]))/2
-    set tgapmid = "$&x"
-    let x = (mean(rs_on_all[first,last]) + mean(rs_off_all[first,last]))/2
-    set tresetmid = "$&x"
+    * a muted tap holds the reset through the slot, so only runs that read set the check times
+    if code gt 0
+      let x = (mean(close_all[first,last]) + mean(open_all[first,last]))/2
+      set tgapmid = "$&x"
+      let x = (mean(rs_on_all[first,last]) + mean(rs_off_all[first,last]))/2
+      set tresetmid = "$&x"
+    end
   end
 
   * levels in the window, the gap and the reset of every slot from slot 2 on
@@ -326,12 +329,23 @@ foreach run 0 1 2 3
     let resetmid = floor((tedge + $tresetmid)/step + 0.5)
     let now = n - 8*floor(n/8)
     let reading = n - code + 8 - 8*floor((n - code + 8)/8)
-    let bad = (v(RS)[resetmid] lt half) or (v(RSB)[resetmid] gt half) or (v(RS)[window] gt half) or (v(RSB)[window] lt half)
+    * a muted tap holds the reset, and a test-mode slot with no read has none
+    let muted = 0
+    if code eq 0
+      let muted = 1
+    end
+    let unread = 0
+    if (test eq 1) and (code gt 0) and (reading ne tpath)
+      let unread = 1
+    end
+    let want_mid = 1 - unread*(1 - muted)
+    let bad = ((v(RS)[resetmid] gt half) ne want_mid) or ((v(RSB)[resetmid] lt half) ne want_mid)
+    let bad = bad or ((v(RS)[window] gt half) ne muted) or ((v(RSB)[window] lt half) ne muted)
     let reset_errors = reset_errors + bad
     let k = 0
     while k lt 8
       let used = (test eq 0) or (k eq tpath)
-      let want = (k eq now) and used
+      let want = k eq now
       let got = v(CH$&k)[window] gt half
       let gotb = v(CHB$&k)[window] lt half
       let charge_errors = charge_errors + (got ne want) + (gotb ne want)

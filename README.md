@@ -33,14 +33,21 @@ slot of the 80 MHz clock, with passive gain from the stacking.
 | CLK | input | 80 MHz, 50 % duty |
 | IBIAS | input | 20 µA into a diode-connected nfet |
 | DELAY2..0 | input | delay code d: 1 to 7 give (d - 1/2) x 12.5 ns plus the analog latency, 0 mutes the output |
-| TRIM3..0 | input | gain trim, 0 gives the highest gain, each code lowers it by about 0.25 dB |
-| TEST, TPATH2..0 | input | production test: only path TPATH charges and reads, everything else runs as in use |
+| TRIM3..0 | input | gain trim, 0 gives the highest gain, each code lowers it by about 0.23 dB (3.2 to 3.5 dB over the 15 codes in the array's block deck) |
+| TEST, TPATH2..0 | input | production test: only path TPATH is read, and the output holds its sample through all eight slots; every path still charges as in use |
 | RST_N | input | sequencer reset, active low |
 
 Static pins pass two flip-flops in the sequencer and take effect at a slot boundary. In test mode
-the output carries the tested path's value in one slot of eight and rests at its zero level in
-the others, so a tester that applies two DC levels and averages the output over whole path
-periods reads the path's gain as eight times the averaged step.
+the bus is not reset in the seven slots without a read, so the output holds the tested path's
+sample through the whole path period. A tester that applies two DC levels and averages the output
+over whole path periods reads the path's gain as the averaged step, and its offset as the
+averaged level less the level that DELAY = 0 gives. With DELAY = 0 the bus is held at VREF and the
+output rests at its zero level.
+
+Each output follower has a switch at its gate that lets the gate go at the clock edge, before the
+paths' read gates shut, and takes it back just after the next read gates open. The bus is reset to
+VREF in between, so it carries no memory of the last sample, while the output holds that sample
+until the next one is on the bus and never dips to the reset level.
 
 The top cell spice/olatap.spice only wires the leaf cells in spice/ (one block a file) and the
 sequencer's stand-in spice/olatap_seq.spice, which runs rtl/olatap_seq.sv through d_cosim with
