@@ -121,7 +121,7 @@ they say schematic, the array is its schematic too.
      - The test-mode agreement of R1 was run at tt alone, in a 5.4 us run outside CI, so a corner
        where a path's reading departs from the gain in use would pass unseen.
      - medium
-     - A short test-mode bench (code 1, in use, then paths 2 and 5 alone, 250 ns a level, 1.5 us)
+     - A short test-mode bench (code 1, in use, then paths 2 and 5 alone, 350 ns a level, 2.1 us)
        runs in CI at tt, ss and ff under the project's row testmode_error (at most 0.1 dB). The
        reading of each tested path is compared with that path's own held level in use, taken
        from the slots where its read enable is high, because the drawn array's paths differ

@@ -237,8 +237,8 @@ def gap(data, code, vdd):
 
 
 SHORT_TESTMODE_PATHS = (2, 5)
-SHORT_TESTMODE_PLATEAU = 250e-9
-SHORT_TESTMODE_SETTLE = 150e-9
+SHORT_TESTMODE_PLATEAU = 350e-9
+SHORT_TESTMODE_SETTLE = 240e-9
 
 
 def short_testmode_windows():

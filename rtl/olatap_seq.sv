@@ -39,15 +39,22 @@ module olatap_seq (
             slot <= slot + 3'd1;
 
     logic [2:0] read_slot;
-    logic [7:0] mask;
+    logic       testing;
 
     assign read_slot = slot - delay_held;
-    // test mode reads one path, and every path still charges as in use
-    assign mask = test_held ? 8'(1) << tpath_held : 8'hff;
+    assign testing = test_held && delay_held != 3'd0;
 
+    // test mode reads TPATH in every slot but its own charge slot, whatever the delay code, and
+    // every path still charges as in use
     logic [7:0] read_next;
 
-    assign read_next = (delay_held == 3'd0) ? 8'h00 : (8'(1) << read_slot) & mask;
+    always_comb
+        if (delay_held == 3'd0)
+            read_next = 8'h00;
+        else if (test_held)
+            read_next = (slot == tpath_held) ? 8'h00 : 8'(1) << tpath_held;
+        else
+            read_next = 8'(1) << read_slot;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -60,13 +67,14 @@ module olatap_seq (
             mute   <= delay_held == 3'd0;
         end
 
-    // track is low through a test-mode slot with no read, in which the bus keeps the tested path's
-    // sample and is not reset. the clock drivers use it from the clock edge on, before the other
+    // in test mode only the first read after TPATH's charge resets the bus, as use does; in the other
+    // slots the read stays on across the clock edge, or in the charge slot the bus floats, and the bus
+    // keeps TPATH's sample. the clock drivers use track from the clock edge on, before the other
     // outputs have moved, so it is set half a slot early, on the falling edge.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)
             track <= 1'b1;
         else
-            track <= !(test_held && delay_held != 3'd0 && read_next == 8'h00);
+            track <= !testing || slot == tpath_held + 3'd1;
 
 endmodule

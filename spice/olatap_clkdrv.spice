@@ -57,16 +57,19 @@ xwindow_chargenb window_charge_x gap_pending VSS VSS sky130_fd_pr__nfet_01v8 w=8
 xwindow_chargepa wcharge CLK VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; opens into eight path gates
 xwindow_chargepb wcharge gap_pending VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as the other pfet
 
-* read window, low from the clock edge until two gates after the reset ends
+* read window, low from the clock edge until two gates after the reset ends, and open through a
+* test-mode slot without a reset (TRACK low)
 * the output follower's gate is let go during the reset, so the reset need only clear the bus, which
 * the gap allows.
 xread_delayn read_delay gap_pending VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps the read clear of the reset's end
 xread_delayp read_delay gap_pending VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
 xread_pendingn read_pending read_delay VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; read window gate
 xread_pendingp read_pending read_delay VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the nfet
-xwindow_readna wread CLK window_read_x VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series pair, closes with the charge window
-xwindow_readnb window_read_x read_pending VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as the upper nfet
+xwindow_readna wread CLK window_read_x VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; series three, closes with the charge window
+xwindow_readnb window_read_x read_pending window_read_y VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as the upper nfet
+xwindow_readnc window_read_y TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as the upper nfet
 xwindow_readpa wread CLK VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; opens into eight path gates
+xwindow_readpc wread TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds the window open across the clock edge in test mode
 xwindow_readpb wread read_pending VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as the other pfet
 
 * bus reset, from the clock edge to t2, through every slot of a muted tap, and never in a test-mode

@@ -244,7 +244,7 @@ def test_testmode_deck_matches_the_plan():
 def synthetic_short_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8, offset=0.02, path_use_gains=None):
     """A synthetic short test-mode run: the output averages to gain x level, in use and with each path alone, on an offset."""
     step = 1e-9
-    time = np.arange(0.1e-6, 1.5e-6 + step / 2, step)
+    time = np.arange(0.1e-6, 2.1e-6 + step / 2, step)
     plateau = np.minimum((time // post.SHORT_TESTMODE_PLATEAU).astype(int), 5)
     vin = np.where(plateau % 2 == 0, 0.1, -0.1)
     gains = np.array([in_use_gain] + list(path_gains))[plateau // 2]
@@ -325,9 +325,9 @@ def test_short_testmode_deck_matches_the_plan():
     changes = [float(t[:-1]) * 1e-9 for t, _ in zip(levels[::2], levels[1::2])][1:-1:2]
     assert changes == pytest.approx([n * post.SHORT_TESTMODE_PLATEAU for n in range(1, 6)])
     windows = post.short_testmode_windows()
-    assert windows[-1][1][1] == pytest.approx(1.5e-6)
+    assert 2.0e-6 < windows[-1][1][1] <= 2.1e-6
     assert all(stop - start == pytest.approx(8 * SLOT) for pair in windows for start, stop in pair)
-    assert "tran 0.5n 1.5u" in text
+    assert "tran 0.5n 2.1u" in text
     test = re.search(r"^vtest test 0 pwl\(0 0 (\d+)n", text, re.M).group(1)
     assert float(test) * 1e-9 == pytest.approx(2 * post.SHORT_TESTMODE_PLATEAU)
 

@@ -334,8 +334,11 @@ foreach run 0 1 2 3
     if code eq 0
       let muted = 1
     end
+    * in test mode only the slot after TPATH's charge resets the bus, and TPATH is read in every slot
+    * but its charge slot
     let unread = 0
-    if (test eq 1) and (code gt 0) and (reading ne tpath)
+    let first = tpath + 1 - 8*floor((tpath + 1)/8)
+    if (test eq 1) and (code gt 0) and (now ne first)
       let unread = 1
     end
     let want_mid = 1 - unread*(1 - muted)
@@ -344,16 +347,21 @@ foreach run 0 1 2 3
     let reset_errors = reset_errors + bad
     let k = 0
     while k lt 8
-      let used = (test eq 0) or (k eq tpath)
       let want = k eq now
       let got = v(CH$&k)[window] gt half
       let gotb = v(CHB$&k)[window] lt half
       let charge_errors = charge_errors + (got ne want) + (gotb ne want)
-      let want = (code gt 0) and (k eq reading) and used
+      let want = (code gt 0) and (k eq reading) and (test eq 0)
+      if (test eq 1) and (code gt 0)
+        let want = (k eq tpath) and (now ne tpath)
+      end
       let got = v(RD$&k)[window] gt half
       let gotb = v(RDB$&k)[window] lt half
       let read_errors = read_errors + (got ne want) + (gotb ne want)
-      let open = (v(CH$&k)[gapmid] gt half) or (v(CHB$&k)[gapmid] lt half) or (v(RD$&k)[gapmid] gt half) or (v(RDB$&k)[gapmid] lt half)
+      * TPATH's read stays on across the clock edge in a test-mode slot without a reset
+      let held = (k eq tpath) and (unread eq 1)
+      let open = (v(CH$&k)[gapmid] gt half) or (v(CHB$&k)[gapmid] lt half)
+      let open = open or (((v(RD$&k)[gapmid] gt half) or (v(RDB$&k)[gapmid] lt half)) and (held eq 0))
       let gap_errors = gap_errors + open
       let k = k + 1
     end
