@@ -128,8 +128,8 @@ foreach run 0 1 2 3
   set tpath = "$&tpath"
   tran 20p $tstop 0 100p
 
-  * edges of every slot in use from slot 3 on
-  if $test eq 0
+  * edges of every slot in use from slot 3 on, in the runs that read
+  if ($test eq 0) and ($code gt 0)
     let code = $code
     let first = 3
     let last = nslot - 1

@@ -245,7 +245,7 @@ run's waveforms and print the figures.
 | noise | static .noise of the track and read configurations | noise_nv and its parts |
 | testmode | two DC levels in use and then with each path alone, 5.4 µs | in_use_gain_db, testmode_error_db |
 | testmode_short | two DC levels in use and then with paths 2 and 5 alone, 350 ns a level, 2.1 µs, delay code 1 | in_use_gain_db, path2_gain_db, path2_in_use_db, path5_gain_db, path5_in_use_db, testmode_error_db |
-| gap | the 5 MHz tone for 0.2 µs, enables and bus reset only | gap_margin_ns |
+| gap | the 5 MHz tone for 0.2 µs, saving only the clock, the enables and the charge window drive | gap_margin_ns |
 | tone_windows | the 5 MHz tone for 1.1 µs, windows 0.3 to 0.7 µs and 0.7 to 1.1 µs | gain_early_db, hd3_early_dbc, gain_late_db, hd3_late_dbc, hd3_shift_db |
 
 The noise figure is an estimate from `.noise` plus sampled kT/C noise, because ngspice has no
