@@ -41,7 +41,8 @@ they say schematic, the array is its schematic too.
        bench at the two crossings of R14's corners
      - the first cut measured the margin to the reset's rise and reported 0.47, 0.45 and 0.40 ns
        while the windows opened earlier (doc/failures.rst). Final design, tone bench, extracted
-       array: 0.87 ns at tt, 0.62 ns at ss, 0.93 ns at ff (codes 1 and 7)
+       array, sign-off run of commit 1c365e1: at least 0.622 ns (ss, code 1); gap bench at ss,
+       85 C 0.743 ns and at ss, 1.98 V 0.245 ns
    * - R3
      - Image bins at 10k ± 3 MHz for every k counted the held output's own sampling images near
        80 MHz, which fail the image row with no mismatch at all.
@@ -58,8 +59,8 @@ they say schematic, the array is its schematic too.
        delay bench holds seven tones in 1.6 us, and the solver follows a truncation tolerance of
        4e-3 at a Newton tolerance of 1e-4 (doc/failures.rst).
      - the README's run-time table and the wall time of .ci/run
-     - the README gives the measured CPU minutes of single runs and the wall time of the final
-       .ci/run
+     - met: .ci/run took 1154 s (19.2 minutes) on 8 cores on a clean clone of commit 1c365e1, about
+       100 CPU minutes, no run over 4.5 minutes (README, Run time)
    * - R5
      - Closing corners, drawing and extracting the array in one piece of work took three whole
        sign-off runs.
@@ -68,7 +69,7 @@ they say schematic, the array is its schematic too.
        script parameters, and the whole configuration runs once at the end.
      - the plan of work
      - the array was drawn by layout/olatap_array.tcl in three passes while the circuits changed,
-       and the whole configuration ran once, in the final .ci/run
+       and both configurations ran once, in the .ci/run of commit 1c365e1
    * - R6
      - At ss, 1.62 V, -40 C a follower overdrive of 0.12 V left the input tail 40 mV short of
        saturation at the 0.8 V trough, and the pull-up had been checked at the wrong peak.
@@ -89,9 +90,9 @@ they say schematic, the array is its schematic too.
      - Input follower at 300 uA, charge switches at most 200 Ω at ss, latency at most 3.6 ns
        at ss.
      - the delay and delay_all_codes rows (0 to 4 ns) and the gd_ripple rows (at most 1 ns)
-     - delay bench, extracted array: delay error 2.74 ns (ff, code 1), 3.25 ns (ss, code 1) and
-       2.90 ns (tt, code 4), ripple 0.32, 0.33 and 0.65 ns. The latency grew by the later t2 of
-       R14's gap timer and fell by the earlier read, and stays under 3.6 ns at ss
+     - met: sign-off run of commit 1c365e1, extracted array: delay error 2.78 to 3.39 ns (worst at
+       ss, code 7), under the plan's 3.6 ns at ss; ripple 0.15 to 0.99 ns (R12). The latency grew
+       with the later t2 of the new gap timer and fell with the earlier read
    * - R8
      - The gap was sized for one bare flip-flop. A routed sequencer adds clock-tree and output
        buffers (about 0.6 ns at ss), which would move its enables past t2, while every bench,
@@ -115,8 +116,9 @@ they say schematic, the array is its schematic too.
        the dip is gone (about +1.1 dB).
      - gain and gain_all_delays rows on the extracted array at every corner; the aim is at least
        1.8 dB
-     - tone bench, extracted array: 2.83 dB (tt, code 7), 3.16 and 3.20 dB (ss, codes 7 and 1),
-       2.38 and 2.45 dB (ff, codes 7 and 1); the sign-off run's figures are in the README
+     - met: sign-off run of commit 1c365e1, extracted array: 2.38 dB at worst (ff, code 7), 2.85 to
+       2.90 dB over the seven codes at tt, and 3.15 dB at ss, which also meets the stretch row
+       gain_slow (3 dB)
    * - R10
      - The test-mode agreement of R1 was run at tt alone, in a 5.4 us run outside CI, so a corner
        where a path's reading departs from the gain in use would pass unseen.
@@ -127,9 +129,11 @@ they say schematic, the array is its schematic too.
        from the slots where its read enable is high, because the drawn array's paths differ
        from one another in the whole tap by more than the row allows.
      - testmode_error row, testmode_short bench
-     - extracted array: 0.068 dB at tt, 0.052 dB at ss and 0.161 dB at ff (`signoff sim`). At
-       ff the bus, which floats with the tested sample in the slots with no read, is stepped by
-       about 2 mV a slot by the drawn array's switching lines. The row is pending at ff
+     - met: 0.054, 0.048 and 0.090 dB at tt, ss and ff (sign-off run of commit 1c365e1, extracted
+       array). With the bus floating through the seven slots the first design read 0.161 dB at ff,
+       because the drawn array's switching lines stepped it by about 2 mV a slot. Test mode now
+       reads TPATH in every slot but its charge slot, so the path's stack holds the bus
+       (doc/failures.rst)
    * - R11
      - Moving the tone window from 0.2 to 0.3 us took HD3 at ss, delay code 7 from -45.6 to
        -51.1 dBc, with spurs of equal size at 2.5, 7.5 and 12.5 MHz: a gain still drifting, not
@@ -154,7 +158,10 @@ they say schematic, the array is its schematic too.
      - old bench: 0.680 ns at 2e-3 and 1.005 ns at 1e-4. The group delay zigzagged across single
        tones, a phase error of about 5 mrad on one tone read over a 1.25 MHz span; its source
        was not isolated. New bench, first cut: 0.200 ns. HD3 at tt had been the solver's (-54.9
-       against -72.0 dBc at a tight reference)
+       against -72.0 dBc at a tight reference). Final design, sign-off run of commit 1c365e1,
+       extracted array: 0.992 ns at ff, code 1, again a zigzag between neighbouring tone pairs
+       (0.46 ns with the array's schematic), met by 0.008 ns and listed as ripple_margin in
+       signoff/pending
    * - R13
      - At the sampling edge the floating pair b2, a2 dropped by about 0.27 V, so b2 reached about
        4 mV at tt and -59 mV at ss at the negative peak, where the off nfets on it begin to
@@ -164,8 +171,8 @@ they say schematic, the array is its schematic too.
        read. Only b2's own gate then injects, into the held 1 pF.
      - held_plate row (tone bench, at least 0 mV, every corner, delay codes 1 and 7), with the
        plates probed under their extracted names
-     - tone bench, extracted array: 154 mV (tt, code 7), 67 mV (ss, code 1), 266 mV (ff, code 1);
-       68 mV at ss_n40C_1v98 (doc/corners.rst). HD3 at ss, code 7 on the extracted array went
+     - met: at least 68.8 mV (ss, code 1) in the sign-off run of commit 1c365e1, extracted array;
+       67 mV or more at the crossed corners (doc/corners.rst). HD3 at ss, code 7 on the extracted array went
        from -46.0 to -53.9 dBc with the keeper
    * - R14
      - Newcomer trial and measurement tests: post.delay and post.spur had no tests, a cut raw
@@ -201,14 +208,19 @@ The architecture changed in the following points, each for the reason given.
   the bus and never dips to the reset level, which won about 1.1 dB. The gate keeps about 10 fF
   that does not follow the source, so a read also takes about 1.8 % of the previous sample,
   which is the same in use and in test mode at DC.
-- Test mode reads only TPATH, and every path still charges as in use, so the input follower and
-  VREF see the same load and the first reads after test mode are fresh. In a slot with no read
-  the bus is not reset and the follower's gate stays on it, so the output holds TPATH's sample
-  through all eight slots. A tester reads the path's gain as the averaged step and its offset as
-  the averaged level less the level that DELAY = 0 gives, with no factor of eight.
+- Test mode reads TPATH in every slot but its own charge slot, whatever the delay code, and every
+  path still charges as in use, so the input follower and VREF see the same load and the first
+  reads after test mode are fresh. Only the first read after TPATH's charge follows a bus reset,
+  as every read in use does. In the other slots the read gate stays on across the clock edge and
+  the path's stack holds the bus, and in the charge slot the bus floats with the sample. The
+  output therefore carries TPATH's sample through the whole path period. A tester reads the
+  path's gain as the averaged step and its offset as the averaged level less the level that
+  DELAY = 0 gives, with no factor of eight, and allows two path periods after a step of the input.
 - The sequencer has two more outputs: mute (delay code 0, on the rising edge with the enables) and
-  track (low in a test-mode slot with no read). track is set on the falling edge, half a slot
-  early, because the clock drivers use it from the clock edge on, before the other outputs move.
+  track (low in every test-mode slot but the first read after TPATH's charge). track is set on the
+  falling edge, half a slot early, because the clock drivers use it from the clock edge on,
+  before the other outputs move. With track low the clock drivers neither reset the bus nor shut
+  the read window or the follower switches at the clock edge.
 - A keeper holds the middle node of each path's stacked pair on VREF from the charge until the
   read (R13), and unused trim capacitors are shorted onto the bus rather than left floating
   (R11).
@@ -219,5 +231,4 @@ The architecture changed in the following points, each for the reason given.
   0.2 us, and a start-up offset that lasts about 0.25 us at ss stays out of it. The delay bench
   holds seven tones on a 625 kHz grid in 1.6 us after 0.3 us (R12).
 - The planted circuit fault moved from the array, which is now simulated from its layout, to the
-  clock drivers: the follower switches lose their track input, and the testmode_error row must
-  catch it.
+  clock drivers: the bus reset loses its track input, and the testmode_error row must catch it.

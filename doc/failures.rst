@@ -341,3 +341,16 @@ echo is far smaller there and the two modes differ. A trial copy of the clock dr
 the bus reset through every slot without a read (RS held high while no read enable is asserted)
 brought ff to 0.088 dB, at a cost of 0.02 dB of gain in use. That change belongs to the clock
 drivers and is not in this revision, so the row stays pending.
+
+Floating bus in test mode at the fast corner
+--------------------------------------------
+
+In the first version of the held output, test mode skipped the reset in the seven slots without a
+read and left the bus floating with the tested sample on about 70 fF. On the extracted array the
+short test-mode bench read path 2 0.161 dB above its own gain in use at ff (0.068 and 0.052 dB at
+tt and ss), because the drawn array's switching lines stepped the floating bus by about 2 mV at
+slot boundaries. Test mode now reads TPATH in every slot but its charge slot, so the path's 0.5 pF
+stack holds the bus, and only the first read after the charge follows a reset. The same bench
+then read 0.054, 0.048 and 0.090 dB, after its levels were lengthened to 350 ns, because the first
+read after a step of the input carries about 1.8 % of the previous level on the held gate, which
+test mode then keeps for a whole path period.

@@ -34,15 +34,16 @@ slot of the 80 MHz clock, with passive gain from the stacking.
 | IBIAS | input | 20 µA into a diode-connected nfet |
 | DELAY2..0 | input | delay code d: 1 to 7 give (d - 1/2) x 12.5 ns plus the analog latency, 0 mutes the output |
 | TRIM3..0 | input | gain trim, 0 gives the highest gain, each code lowers it by about 0.23 dB (3.2 to 3.5 dB over the 15 codes in the array's block deck) |
-| TEST, TPATH2..0 | input | production test: only path TPATH is read, and the output holds its sample through all eight slots; every path still charges as in use |
+| TEST, TPATH2..0 | input | production test: only path TPATH is read, and the output holds its sample through the whole path period; every path still charges as in use |
 | RST_N | input | sequencer reset, active low |
 
 Static pins pass two flip-flops in the sequencer and take effect at a slot boundary. In test mode
-the bus is not reset in the seven slots without a read, so the output holds the tested path's
-sample through the whole path period. A tester that applies two DC levels and averages the output
-over whole path periods reads the path's gain as the averaged step, and its offset as the
-averaged level less the level that DELAY = 0 gives. With DELAY = 0 the bus is held at VREF and the
-output rests at its zero level.
+TPATH is read in every slot but its own charge slot, and only its first read after the charge
+follows a bus reset, so the output holds TPATH's sample through the whole path period. A tester
+that applies two DC levels, waits two path periods and averages the output over whole path
+periods reads the path's gain as the averaged step, and its offset as the averaged level less the
+level that DELAY = 0 gives. With DELAY = 0 the bus is held at VREF and the output rests at its
+zero level.
 
 Each output follower has a switch at its gate that lets the gate go at the clock edge, before the
 paths' read gates shut, and takes it back just after the next read gates open. The bus is reset to
@@ -56,48 +57,53 @@ adc_bridge and dac_bridge elements.
 ## Results
 
 The table is signoff's spec/table.md from the sign-off run of `.ci/run` on a clean clone of
-commit 19e4636 (ngspice 45, sky130A). Every figure comes from the schematic netlists with
-estimated wire, junction and MIM bottom-plate loads. The path array is not drawn yet, so no
-figure is extracted, and the rows that name the model, the sequencer's bench or its flow are not
-measured because those parts are not built yet (signoff/pending). The last line of that run was
-SIGNOFF OPEN, which is not a sign-off. The circuits, the solver settings and the delay bench have
-changed since, and the array is now simulated from its layout, so the table is being renewed.
+commit 1c365e1 with an empty HOME (ngspice 45, sky130A). The path array is simulated from its
+extracted layout (capacitance only), and every other block from its schematic netlist with
+estimated wire and junction loads. signoff's Status column says "on the schematic" because those
+blocks have no layout. The rows that name the model, the sequencer's bench or its flow are not
+measured, because those parts are not built yet (signoff/pending). The last line of that run was
+SIGNOFF OPEN for olatap, which is not a sign-off, and SIGNOFF PASS for the array's own
+configuration (Path array layout). Both planted faults were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 5 MHz, trim code 0, shortest and longest delay | at least 1 | 1.6122 | dB | ff code=7 | 1.6122 | 2.0658 | met on the schematic |
-| Gain at 5 MHz, trim code 0, all seven delays | at least 1 | 2.0017 | dB | tt code=7 | 2.0017 | 2.0128 | met on the schematic |
-| Group-delay ripple from DC to 20 MHz about its mean, shortest and longest delay | at most 1 | 0.6802 | ns | ff code=1 | 0.30068 | 0.6802 | met on the schematic |
-| Group-delay ripple from DC to 20 MHz about its mean, all seven delays | at most 1 | 0.45291 | ns | tt code=7 | 0.27083 | 0.45291 | met on the schematic |
-| HD3 of a 400 mVpp differential 5 MHz tone | at most -46 | -51.127 | dBc | ss code=7 | -79.103 | -51.127 | met on the schematic |
-| Worst path-mismatch image of a 3 MHz input, before trim, over the mismatch samples | at most -38 | -56.586 | dBc | tt code=7 sample 7 | -60.546 | -56.586 | met on the schematic |
-| Supply power at 1.8 V, 27 C | at most 4 | 2.3401 | mW | tt code=1 | 2.3401 | 2.3401 | met on the schematic |
+| Gain at 5 MHz, trim code 0, shortest and longest delay | at least 1 | 2.3834 | dB | ff code=7 | 2.3834 | 3.2043 | met on the schematic |
+| Gain at 5 MHz, trim code 0, all seven delays | at least 1 | 2.8502 | dB | tt code=7 | 2.8502 | 2.9049 | met on the schematic |
+| Group-delay ripple from DC to 20 MHz about its mean, shortest and longest delay | at most 1 | 0.99179 | ns | ff code=1 | 0.14756 | 0.99179 | met on the schematic |
+| Group-delay ripple from DC to 20 MHz about its mean, all seven delays | at most 1 | 0.76462 | ns | tt code=6 | 0.15393 | 0.76462 | met on the schematic |
+| HD3 of a 400 mVpp differential 5 MHz tone | at most -46 | -52.431 | dBc | ss code=1 | -60.391 | -52.431 | met on the schematic |
+| Worst path-mismatch image of a 3 MHz input, before trim, over the mismatch samples | at most -38 | -54.386 | dBc | tt code=7 sample 8 | -58.446 | -54.386 | met on the schematic |
+| Supply power at 1.8 V, 27 C | at most 4 | 2.4637 | mW | tt code=1 | 2.4586 | 2.4637 | met on the schematic |
 | Tap gain after the trim search on test-mode readings (model) | at least 0.7, at most 1.3 |  | dB |  |  |  | not measured |
 | Magnitude of model less transistor gain at 5 MHz | at most 0.5 |  | dB |  |  |  | not measured |
-| Input-referred noise at 5 MHz, estimated from .noise plus sampled kT/C | at most 30 | 21.515 | nV/rtHz | ff | 13.639 | 21.515 | met on the schematic (stretch) |
-| Gain at 5 MHz at the slow corner | at least 3 | 2.0486 | dB | ss code=7 | 2.0486 | 2.0658 | missed on the schematic (stretch) |
-| Mean group delay less (code - 1/2) x 12.5 ns, all seven delays | at least 0, at most 4 | 2.8424 | ns | tt code=4 | 2.8209 | 2.8424 | met on the schematic |
-| Mean group delay less (code - 1/2) x 12.5 ns, shortest and longest delay | at least 0, at most 4 | 3.6947 | ns | ss code=1 | 2.5321 | 3.6947 | met on the schematic |
+| Input-referred noise at 5 MHz, estimated from .noise plus sampled kT/C | at most 30 | 21.239 | nV/rtHz | ff | 13.678 | 21.239 | met on the schematic (stretch) |
+| Gain at 5 MHz at the slow corner | at least 3 | 3.1531 | dB | ss code=7 | 3.1531 | 3.2043 | met on the schematic (stretch) |
+| Mean group delay less (code - 1/2) x 12.5 ns, all seven delays | at least 0, at most 4 | 2.9278 | ns | tt code=7 | 2.8146 | 2.9278 | met on the schematic |
+| Mean group delay less (code - 1/2) x 12.5 ns, shortest and longest delay | at least 0, at most 4 | 3.3908 | ns | ss code=7 | 2.7779 | 3.3908 | met on the schematic |
 | Failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
 | Checks made by the self-checking sequencer bench | at least 1000 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack of the routed sequencer at ss_n40C_1v60 with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack of the routed sequencer at ff_100C_1v95 with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing, DRC and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Least time from an enable's mid-rail to the window opening of its slot, with the routed sequencer's allowance | at least 0.2 | 0.40658 | ns | ff code=7 | 0.40658 | 0.47399 | met on the schematic |
+| Least time from an enable's mid-rail to the window opening of its slot, with the routed sequencer's allowance | at least 0.2 | 0.62197 | ns | ss code=1 | 0.62197 | 0.93865 | met on the schematic |
+| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 85 C | at least 0.2 | 0.74319 | ns | ss code=7 temp=85 tlogic=7.8e-10 | 0.74319 | 0.74319 | met on the schematic |
+| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 1.98 V | at least 0.2 | 0.24505 | ns | ss code=7 tlogic=5.8e-10 vdd=1.98 | 0.24505 | 0.24505 | met on the schematic |
+| Least voltage of any path's floating plates over the tone window | at least 0 | 68.77 | mV | ss code=1 | 68.77 | 264.84 | met on the schematic |
+| Averaged DC step of paths 2 and 5 in test mode less the DC gain in use | at most 0.1 | 0.089714 | dB | ff | 0.047649 | 0.089714 | met on the schematic |
 
-The noise figure is an estimate (see Benches). The project's own row (the last one) holds the
-gap between the sequencer's enables and the window opening. The project's rows added since that
-run (the gap with slow transistors at 85 C and at 1.98 V, the least held-plate voltage and the
-short test-mode agreement) are not in that table, and the path array and trim bank have changed
-since (doc/failures.rst).
+The noise figure is an estimate (see Benches). The last five rows are the project's own: the gap
+between the sequencer's enables and the window opening, at the locked corners and with slow
+transistors hot or at 1.98 V, the least voltage of any held plate, and the agreement of a test-mode
+reading with the same path's gain in use. The group-delay ripple at ff, delay code 1 meets its
+limit by 0.008 ns only (signoff/pending, ripple_margin).
 
 ![5 MHz tone at tt, delay code 4](doc/tone_tt.png)
 
 The plot is drawn by `python3 -m olatap.plot` (which `make sim` runs) from the tt, delay code 4
-tone run of the same sign-off run, on the schematic. Each slot starts with the bus reset, which
-pulls the output to its zero level for about 3 ns, and then holds the sample read from the path
-charged d slots earlier.
+tone run of the same sign-off run, with the extracted array. Each output holds the sample read
+from the path charged d slots earlier until the next read, about 2 ns into the following slot;
+the bus reset before each read does not reach the output.
 
 ## Path array layout
 
@@ -257,29 +263,22 @@ in ngspice, and their power is not in that figure.
 
 ### Run time
 
-Each run is one single-threaded ngspice. The table gives the CPU minutes of single runs of
-`signoff sim` on the shared 8-core machine, while other work ran beside them.
+Each run is one single-threaded ngspice. The table gives the wall time of each run in the
+sign-off run of `.ci/run` on a clean clone of commit 1c365e1, with eight runs sharing the 8-core
+machine, so the figures stand for CPU minutes under full load.
 
-| Bench | Simulated | tt (CPU min) | ss (CPU min) |
+| Bench | Simulated | Runs | Minutes a run |
 |---|---|---|---|
-| tone | 0.7 µs | 0.8 (code 4) | 0.7 (code 7) |
-| delay | 1.9 µs | 1.9 (code 4) | 1.5 (code 1) |
-| spur (per mismatch sample) | 1.2 µs | 1.2 (code 7) | not run, the spur row runs at tt only |
+| tone | 0.7 µs | 11 | 1.0 to 1.3 |
+| delay | 1.9 µs | 11 | 2.9 to 4.0 |
+| spur (one mismatch sample) | 1.2 µs | 10 | 1.8 to 3.5 |
+| testmode_short | 2.1 µs | 3, and 3 more for the planted fault | 3.1 to 4.5 |
+| gap | 0.2 µs | 2 | 0.4 |
+| noise | .noise | 3 | under 0.1 |
 
-A delay run at ff, code 1, took 2.5 CPU minutes. With the benches and solver settings of the
-last sign-off run, the same kind of single runs took 1.5 minutes (tone, tt, code 4), 0.8
-(tone, ss, code 7), 7.1 (delay, ff, code 1) and 1.4 to 1.9 (spur, tt). In that sign-off run
-itself, with eight runs sharing the machine, the tone runs took 2.8 to 4.5 minutes, the delay
-runs 14.2 to 19.2 and the spur runs 4.6 to 6.8, and `.ci/run` took 38 minutes on 8 cores.
-
-A sign-off run makes 11 tone, 11 delay and 10 spur runs, the noise runs and the planted fault's
-6 tone reruns. From the table that is about 50 CPU minutes of single runs, against about
-100 before. The whole sign-off run has not been repeated with these benches, so its wall
-time on 8 cores is not measured.
-
-The benches added after that run were timed in single `signoff sim` runs on the shared machine:
-the gap bench takes about 20 s at ss, testmode_short about 3 minutes at tt and 4 at ff, and
-tone_windows about 1.5 minutes at ss.
+That is about 100 CPU minutes. `.ci/run` took 1154 s (19.2 minutes) on 8 cores: the olatap
+configuration's spec check 803 s and its fault 278 s, the array's configuration about 90 s, and
+the tests and the builds the rest. On 2 cores the same work would take about 50 minutes.
 
 Block decks in bench/blocks/ exercise one block with ideal neighbours. They are run by hand with
 plain ngspice from the project's root (`ngspice -b bench/blocks/array.spice`) and are not part of
