@@ -31,8 +31,10 @@ microsecond remained after that cap was lifted, each costing about 20 ms for som
 instances. The benches now use a 0.5 ns print step, KLU and a relative tolerance of 2e-3, which
 moved the tone figures by 0.01 dB (gain) and 0.8 dB (HD3) at tt. The clock drivers' 16-stage
 delay chain, which set most of the time points, was replaced by two ramps (202 devices down to
-134), for about 1.5 times more. The whole tap still simulates at only about 0.24 us per CPU
-minute at ss, a third of the plan's figure, and this stays open (README, Run time).
+134), for about 1.5 times more. The whole tap then simulated at only about 0.24 us per CPU
+minute at ss, a third of the plan's figure. A Newton tolerance of 1e-4 with a truncation tolerance
+of 4e-3 and a shorter delay bench later brought the whole sign-off run within 20 minutes on 8
+cores (README, Run time).
 
 Newton tolerance in the tone bench's HD3
 ----------------------------------------
@@ -285,6 +287,12 @@ ripple between settings, about 0.2 ns, is its run-to-run noise. At tt, code 4, t
 a ripple of 0.27 ns and a delay error of 2.81 ns (2.84 ns in the sign-off run), and at ss, code 1,
 0.19 ns and 3.64 ns (3.69 ns).
 
+On the final design with the extracted array the zigzag is back at ff, delay code 1: the sign-off
+run of commit 1c365e1 read pairs of 8.77, 9.78, 8.49, 9.38, 8.04 and 9.71 ns, a ripple of 0.992 ns
+against the 1 ns limit, and the same run with the array's schematic reads 0.46 ns. The drawn
+array's images of the seven tones fall on no tone, so the source of these phase errors is still
+not isolated; the margin stays on signoff/pending (ripple_margin).
+
 Offset spurs and the Newton tolerance
 -------------------------------------
 
@@ -339,8 +347,9 @@ the output follower's gate pulls the floating bus by about -1.5 % of the reading
 that slot. In use the next path's stack sits on the bus and takes most of that charge, so the
 echo is far smaller there and the two modes differ. A trial copy of the clock drivers that holds
 the bus reset through every slot without a read (RS held high while no read enable is asserted)
-brought ff to 0.088 dB, at a cost of 0.02 dB of gain in use. That change belongs to the clock
-drivers and is not in this revision, so the row stays pending.
+brought ff to 0.088 dB, at a cost of 0.02 dB of gain in use. The final design goes further: the
+output follower's gate is let go through the reset, and in test mode the tested path's stack
+holds the bus (next note).
 
 Floating bus in test mode at the fast corner
 --------------------------------------------
