@@ -69,8 +69,11 @@ the schematics.
 Results
 -------
 
-The figures below are from one ``make corners`` run on the final design of this piece of work
-(commit of the gap timer, test-mode read and reset changes), run one deck at a time.
+The figures below are from one ``make corners`` run at commit 7d0ed12, whose circuits are those of
+the sign-off run of commit 1c365e1, one deck at a time. In that run the clock-driver deck still
+timed its muted run, whose failed measures (no reset edge to find) made ``make corners`` end in
+error; the deck times only the runs that read since commit 1c365e1, and its error counts are
+unchanged by that.
 
 Whole tap, tone bench at delay code 7, extracted array (``signoff sim bench/crossed.toml tone``):
 
