@@ -35,7 +35,7 @@ xsclkp SCLK clkb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * gap timer
 * one ramp sets t2 in place of a chain, so that the simulator steps through one slow node rather than
-* many fast ones. A long lvt nfet discharges it, whose current grows with the supply about as the
+* many fast ones. a long lvt nfet discharges it, whose current grows with the supply about as the
 * logic's speed does; a pfet ramp, whose threshold lies near 1 V at ss and -40 C, doubled its speed
 * from 1.62 to 1.98 V and left the enables behind.
 xgap_startn gap_start clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the ramp gates apart from the windows
@@ -72,8 +72,8 @@ xwindow_readpa wread CLK VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2
 xwindow_readpc wread TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds the window open across the clock edge in test mode
 xwindow_readpb wread read_pending VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as the other pfet
 
-* bus reset, from the clock edge to t2, through every slot of a muted tap, and never in a test-mode
-* slot with no read (TRACK low), where the bus keeps the tested path's sample
+* bus reset, from the clock edge to t2, through every slot of a muted tap, and not in a test-mode
+* slot with TRACK low, where the tested path's stack holds the bus
 * the clock reaches the reset three gates after the windows and the follower switches, so the reset starts
 * once the sampling edge has passed and the follower's gate has been let go.
 xclock_laten clock_late clock_mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the reset off until the windows and the gate switches have shut
@@ -95,7 +95,7 @@ xresetp RS RSB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 
 * output follower gate switches, shut from the clock edge until the paths' read gates have opened
 * wread opens at the same time in a slot with no read, so a muted tap holds the reset level as long as use
-* holds a sample. in a test-mode slot with no read (TRACK low) they stay on, and the gate rides the bus.
+* holds a sample. with TRACK low they stay on across the clock edge, and the gate rides the bus.
 xtrackbn trackb TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one and-or-invert input
 xtrackbp trackb TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
 xfollow_delayn follow_delay wread VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two long stages let the path read gates open first
