@@ -1,4 +1,5 @@
 import os
+import sys
 
 
 def run_folder():
@@ -10,3 +11,22 @@ def emit(figures):
     """Print figures in the form the sign-off tool reads: one "name = number" a line."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def report(name, compute, errors):
+    """Print the figures that compute makes from the run's folder, or the error that stops it.
+
+    Returns the script's exit status: 0 with figures, 1 when the folder is not given or compute
+    raises one of errors.
+    """
+    folder = run_folder()
+    if folder is None:
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = compute(folder)
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    emit(figures)
+    return 0

@@ -23,7 +23,7 @@ import sys
 from scipy.constants import k as BOLTZMANN
 from scipy.constants import zero_Celsius
 
-from olatap.figures import emit, run_folder
+from olatap.figures import report
 
 CLOCK_HZ = 80e6
 FIGURES = (
@@ -110,22 +110,16 @@ def estimate(figures):
     }
 
 
-def main():
+def run_log(folder):
     try:
-        folder = run_folder()
-        if folder is None:
-            raise NoiseError("SIGNOFF_DIR is not set")
-        try:
-            with open(os.path.join(folder, "run.log"), errors="replace") as log:
-                text = log.read()
-        except OSError as error:
-            raise NoiseError(f"cannot read the run's log: {error}") from None
-        results = estimate(parse(text))
-    except NoiseError as error:
-        print(f"olatap.noise: {error}", file=sys.stderr)
-        return 1
-    emit(results)
-    return 0
+        with open(os.path.join(folder, "run.log"), errors="replace") as log:
+            return log.read()
+    except OSError as error:
+        raise NoiseError(f"cannot read the run's log: {error}") from None
+
+
+def main():
+    return report("olatap.noise", lambda folder: estimate(parse(run_log(folder))), (NoiseError,))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from olatap import measure, rawfile
-from olatap.figures import emit, run_folder
+from olatap.figures import report
 
 SLOT = 12.5e-9
 PATHS = 8
@@ -95,17 +95,8 @@ def figures(measured):
 
 
 def main(argv):
-    try:
-        folder = run_folder()
-        if folder is None:
-            raise measure.MeasureError("SIGNOFF_DIR is not set")
-        data = rawfile.read(os.path.join(folder, "paths.raw"))
-        result = figures(steps(data))
-    except (measure.MeasureError, rawfile.RawError) as error:
-        print(f"olatap.paths: {error}", file=sys.stderr)
-        return 1
-    emit(result)
-    return 0
+    return report("olatap.paths", lambda folder: figures(steps(rawfile.read(os.path.join(folder, "paths.raw")))),
+                  (measure.MeasureError, rawfile.RawError))
 
 
 if __name__ == "__main__":

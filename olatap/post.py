@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from olatap import measure, rawfile, stimulus
-from olatap.figures import emit, run_folder
+from olatap.figures import report
 
 ENABLES = [f"v(xdut.ce{k})" for k in range(8)] + [f"v(xdut.re{k})" for k in range(8)]
 RESAMPLE_STEP = 0.1e-9
@@ -268,23 +268,19 @@ def setting(data, name):
     return float(values[0])
 
 
+def figures_of(bench, folder):
+    data = load(folder)
+    code = int(round(setting(data, "v(code)")))
+    vdd = setting(data, "v(vdd)")
+    return BENCHES[bench](data, code, vdd)
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m olatap.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        folder = run_folder()
-        if folder is None:
-            raise measure.MeasureError("SIGNOFF_DIR is not set")
-        data = load(folder)
-        code = int(round(setting(data, "v(code)")))
-        vdd = setting(data, "v(vdd)")
-        figures = BENCHES[argv[1]](data, code, vdd)
-    except (measure.MeasureError, rawfile.RawError) as error:
-        print(f"olatap.post {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    emit(figures)
-    return 0
+    bench = argv[1]
+    return report(f"olatap.post {bench}", lambda folder: figures_of(bench, folder), (measure.MeasureError, rawfile.RawError))
 
 
 if __name__ == "__main__":
