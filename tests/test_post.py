@@ -190,16 +190,8 @@ def held_in_use(time, vin, vout, use, path_use_gains, vdd, code=1):
     return columns, np.where(use, gains * vin, vout)
 
 
-def synthetic_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8, path_use_gains=None):
-    """A synthetic test-mode run: ideal levels, the output averaging to gain x step, in use and with each path alone."""
-    step = 1e-9
-    time = np.arange(0.15e-6, 5.4e-6 + step / 2, step)
-    segment = np.minimum((time // stimulus.TESTMODE_SEGMENT).astype(int), 8)
-    upper = (time % stimulus.TESTMODE_SEGMENT) < stimulus.TESTMODE_SEGMENT / 2
-    vin = np.where(upper, stimulus.TESTMODE_LEVEL, -stimulus.TESTMODE_LEVEL)
-    gains = np.array([in_use_gain] + list(path_gains))
-    vout = gains[segment] * vin
-    logic, vout = held_in_use(time, vin, vout, segment == 0, path_use_gains or [in_use_gain] * 8, vdd)
+def write_levels(folder, time, vin, vout, vdd, logic):
+    """A run of DC levels: the differential input and output about their common modes, and the logic."""
     columns = {
         "time": time,
         "v(inp)": 0.9 + vin / 2,
@@ -211,6 +203,19 @@ def synthetic_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8, path_use_g
         **logic,
     }
     write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
+
+
+def synthetic_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8, path_use_gains=None):
+    """A synthetic test-mode run: ideal levels, the output averaging to gain x step, in use and with each path alone."""
+    step = 1e-9
+    time = np.arange(0.15e-6, 5.4e-6 + step / 2, step)
+    segment = np.minimum((time // stimulus.TESTMODE_SEGMENT).astype(int), 8)
+    upper = (time % stimulus.TESTMODE_SEGMENT) < stimulus.TESTMODE_SEGMENT / 2
+    vin = np.where(upper, stimulus.TESTMODE_LEVEL, -stimulus.TESTMODE_LEVEL)
+    gains = np.array([in_use_gain] + list(path_gains))
+    vout = gains[segment] * vin
+    logic, vout = held_in_use(time, vin, vout, segment == 0, path_use_gains or [in_use_gain] * 8, vdd)
+    write_levels(folder, time, vin, vout, vdd, logic)
 
 
 def test_testmode_agrees_for_equal_paths(tmp_path, monkeypatch, capsys):
@@ -250,17 +255,7 @@ def synthetic_short_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8, offs
     gains = np.array([in_use_gain] + list(path_gains))[plateau // 2]
     logic, held = held_in_use(time, vin, gains * vin, plateau < 2, path_use_gains or [in_use_gain] * 8, vdd)
     vout = offset + held
-    columns = {
-        "time": time,
-        "v(inp)": 0.9 + vin / 2,
-        "v(inn)": 0.9 - vin / 2,
-        "v(outp)": 1.1 + vout / 2,
-        "v(outn)": 1.1 - vout / 2,
-        "v(vdd)": np.full(time.size, vdd),
-        "v(code)": np.full(time.size, 4.0),
-        **logic,
-    }
-    write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
+    write_levels(folder, time, vin, vout, vdd, logic)
 
 
 def test_short_testmode_agrees_for_equal_paths(tmp_path, monkeypatch, capsys):
