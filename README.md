@@ -288,10 +288,10 @@ names another section, and `make corners` runs them at the crossed corners.
 The tone bench probes the floating plates of every path under the names that extraction gives
 them (xp0_b2 for the net b2 of instance xp0) and under their schematic names (xp0.b2). ngspice
 saves whichever exists and skips the other without a word, so the post script fails unless it
-finds each of the 48 plates under one of the two. The names were checked with one tone run at
-tt, delay code 7, on a copy of the array netlist flattened and renamed the way extraction names it: every
-plate was saved under its extracted name only, and the figures equalled those of the schematic
-run.
+finds each of the 48 plates under one of the two. signoff also rewrites a deck's schematic names
+of the array's inner nets into the extracted ones when it simulates the layout (the noise bench's
+probes of xp0.b1, xp0.b2 and xp0.a2 reach the extracted nets that way, as its run.sp shows), and
+the sign-off run read every plate.
 
 ## Documents
 
