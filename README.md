@@ -208,8 +208,10 @@ packages that the project imports (requirements.txt) on first use.
 | `make delay` | The delay bench at tt with delay code 4, which prints the group delay of each tone pair, the ripple and the delay error. |
 | `make check` | The tests (`pytest`) and then `signoff run` on each configuration in signoff/. |
 
-`.ci/run` installs what the machine lacks, calls `make check`, prints signoff/pending, and fails
-on SIGNOFF FAIL or ERROR.
+`.ci/run` installs make and g++ from Debian's packages when they are missing, checks that ngspice,
+Verilator, Magic and signoff are on the machine (it stops with "missing tool" otherwise), and calls
+`make check`, which installs the Python packages of requirements.txt on first use. It then prints
+signoff/pending and fails on SIGNOFF FAIL or ERROR.
 
 Other targets: `make rtl` (the Verilator library of the sequencer for ngspice's d_cosim, in
 build/rtl), `make layout` (the array's GDS, in build/gds), `make layout-plot` (doc/array_layout.png),
