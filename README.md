@@ -195,7 +195,8 @@ gap between the sample and the read of path 7, which alone picked up the step, a
 One whole-tap tone run on this extracted array (`signoff sim signoff/olatap.toml tone --corner ss
 --at code=7`) gave a gain of 3.16 dB, HD3 at -53.9 dBc against the specification's -46 dBc, 2.03
 mW and a held-plate margin of 68.6 mV. The same run read HD3 at -46.0 dBc on the drawing before
-the keeper. No other corner or bench has been run on this drawing.
+the keeper. Every row of the Results table above comes from this drawing, extracted, in the
+sign-off run of commit 1c365e1.
 
 ## Running it
 
