@@ -62,10 +62,12 @@ xarray vdd 0 inp inn vref busp busn ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7
 + chb0 chb1 chb2 chb3 chb4 chb5 chb6 chb7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7
 + rdb0 rdb1 rdb2 rdb3 rdb4 rdb5 rdb6 rdb7 rs rsb olatap_array
 
-* each bus sees the output follower's gate and its trim bank at code 0
+* each bus sees the output follower's gate and its trim bank at code 0. the gate sits behind its
+* switch and is bootstrapped by the follower, so a settled read sees about 10 fF of it, and 20 fF
+* stands for that and the switch's junctions
 .include $ROOT/spice/olatap_trim.spice
-cgatep busp 0 160f
-cgaten busn 0 160f
+cgatep busp 0 20f
+cgaten busn 0 20f
 xtrimp vdd 0 busp 0 0 0 0 olatap_trim
 xtrimn vdd 0 busn 0 0 0 0 olatap_trim
 

@@ -12,7 +12,7 @@ olatap delay bench: 7 tones of 20 mVpp differential on a 625 kHz grid to 20 MHz
 vcmp cmp 0 0.9
 vcmn cmn 0 0.9
 
-* tones in schroeder phase, 1.25 MHz or more apart, none on another's 10 MHz image
+* tones in schroeder phase, 2.5 MHz or more apart, none on another's 10 MHz image
 vtonep1 sigp tonep1 sin(0 5m 625k 0 0 0)
 vtonen1 sign tonen1 sin(0 -5m 625k 0 0 0)
 vtonep2 tonep1 tonep2 sin(0 5m 3125k 0 0 309)

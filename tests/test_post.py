@@ -32,17 +32,7 @@ def tone_run(folder, gain=1.3, code=4, vdd=1.8, current=-1.5e-3, drop=None, head
     time = np.arange(0.15e-6, stimulus.TONE_WINDOW[1] + step / 2, step)
     vin = 0.2 * np.sin(2 * np.pi * stimulus.TONE_HZ * time)
     vout = gain * 0.2 * np.sin(2 * np.pi * stimulus.TONE_HZ * (time - 40e-9))
-    columns = {
-        "time": time,
-        "v(inp)": 0.9 + vin / 2,
-        "v(inn)": 0.9 - vin / 2,
-        "v(outp)": 1.1 + vout / 2,
-        "v(outn)": 1.1 - vout / 2,
-        "i(vdd)": np.full(time.size, current),
-        "v(vdd)": np.full(time.size, vdd),
-        "v(code)": np.full(time.size, float(code)),
-        **logic(time, code, vdd),
-    }
+    columns = tap_columns(time, vin, vout, vdd, code, **{"i(vdd)": np.full(time.size, current)}, **logic(time, code, vdd))
     for name, devices in post.HEADROOM.items():
         for index, device in enumerate(devices):
             floor = headroom.get(device, 0.3)
@@ -54,7 +44,7 @@ def tone_run(folder, gain=1.3, code=4, vdd=1.8, current=-1.5e-3, drop=None, head
         columns[name] = plates.get(plate, 0.2) + 0.1 + 0.1 * np.sin(2 * np.pi * 5e6 * time)
     if drop:
         del columns[drop]
-    write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
+    write_columns(folder, columns)
 
 
 def run_post(monkeypatch, capsys, folder, bench):
@@ -190,18 +180,22 @@ def held_in_use(time, vin, vout, use, path_use_gains, vdd, code=1):
     return columns, np.where(use, gains * vin, vout)
 
 
-def write_levels(folder, time, vin, vout, vdd, logic):
-    """A run of DC levels: the differential input and output about their common modes, and the logic."""
-    columns = {
+def tap_columns(time, vin, vout, vdd, code, **extra):
+    """The traces of a synthetic run: the differential input and output about their common modes,
+    the supply and code settings, and any further traces."""
+    return {
         "time": time,
         "v(inp)": 0.9 + vin / 2,
         "v(inn)": 0.9 - vin / 2,
         "v(outp)": 1.1 + vout / 2,
         "v(outn)": 1.1 - vout / 2,
         "v(vdd)": np.full(time.size, vdd),
-        "v(code)": np.full(time.size, 4.0),
-        **logic,
+        "v(code)": np.full(time.size, float(code)),
+        **extra,
     }
+
+
+def write_columns(folder, columns):
     write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
 
 
@@ -215,7 +209,7 @@ def synthetic_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8, path_use_g
     gains = np.array([in_use_gain] + list(path_gains))
     vout = gains[segment] * vin
     logic, vout = held_in_use(time, vin, vout, segment == 0, path_use_gains or [in_use_gain] * 8, vdd)
-    write_levels(folder, time, vin, vout, vdd, logic)
+    write_columns(folder, tap_columns(time, vin, vout, vdd, 4, **logic))
 
 
 def test_testmode_agrees_for_equal_paths(tmp_path, monkeypatch, capsys):
@@ -255,7 +249,7 @@ def synthetic_short_testmode(folder, path_gains, in_use_gain=1.25, vdd=1.8, offs
     gains = np.array([in_use_gain] + list(path_gains))[plateau // 2]
     logic, held = held_in_use(time, vin, gains * vin, plateau < 2, path_use_gains or [in_use_gain] * 8, vdd)
     vout = offset + held
-    write_levels(folder, time, vin, vout, vdd, logic)
+    write_columns(folder, tap_columns(time, vin, vout, vdd, 4, **logic))
 
 
 def test_short_testmode_agrees_for_equal_paths(tmp_path, monkeypatch, capsys):
@@ -394,17 +388,7 @@ def delay_run(folder, delay, code=4, ripple=0.0, gain=1.3, vdd=1.8):
         lag = 2 * np.pi * (delay * frequency + ripple * RIPPLE_HZ / (2 * np.pi) * np.sin(2 * np.pi * frequency / RIPPLE_HZ))
         vin += 0.01 * np.cos(2 * np.pi * frequency * time + start)
         vout += gain * 0.01 * np.cos(2 * np.pi * frequency * time + start - lag)
-    columns = {
-        "time": time,
-        "v(inp)": 0.9 + vin / 2,
-        "v(inn)": 0.9 - vin / 2,
-        "v(outp)": 1.1 + vout / 2,
-        "v(outn)": 1.1 - vout / 2,
-        "v(vdd)": np.full(time.size, vdd),
-        "v(code)": np.full(time.size, float(code)),
-        **logic(time, code, vdd),
-    }
-    write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
+    write_columns(folder, tap_columns(time, vin, vout, vdd, code, **logic(time, code, vdd)))
 
 
 def expected_delays(delay, ripple):
@@ -464,19 +448,11 @@ def spur_run(folder, gains=np.ones(8), offsets=np.zeros(8), amplitude=0.2, vdd=1
     vout = np.asarray(gains)[slot % 8] * amplitude * np.cos(2 * np.pi * stimulus.SPUR_HZ * slot * SLOT)
     vout = vout + np.asarray(offsets)[slot % 8]
     vin = amplitude * np.cos(2 * np.pi * stimulus.SPUR_HZ * time)
-    columns = {
-        "time": time,
-        "v(inp)": 0.9 + vin / 2,
-        "v(inn)": 0.9 - vin / 2,
-        "v(outp)": 1.1 + vout / 2,
-        "v(outn)": 1.1 - vout / 2,
-        "v(vdd)": np.full(time.size, vdd),
-        "v(code)": np.full(time.size, 7.0),
-        **{name: trace for name, trace in logic(time, 7, vdd).items() if name in ("v(xdut.ce0)", "v(xdut.re0)")},
-    }
+    enables = {name: trace for name, trace in logic(time, 7, vdd).items() if name in ("v(xdut.ce0)", "v(xdut.re0)")}
+    columns = tap_columns(time, vin, vout, vdd, 7, **enables)
     if still:
         columns[still] = np.zeros(time.size)
-    write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
+    write_columns(folder, columns)
 
 
 def hold(frequency):

@@ -156,7 +156,7 @@ the paths beside the dummy column.
 signoff/olatap_array.toml signs the array off as a block of kind analog: DRC in the kit's KLayout
 deck and Magic's rules, LVS against spice/olatap_array.spice, and two rows from the array bench
 bench/array_paths.spice. That bench drives the switch pins from sources with 100 ps edges and the
-inputs through 200 Ω, loads each bus with 160 fF and a trim bank at code 0, charges every path at
+inputs through 200 Ω, loads each bus with 20 fF and a trim bank at code 0, charges every path at
 two DC levels and reads it one slot later. The low readings are taken in the third cycle and the
 high ones in the fifth, and the input steps in the middle of the fourth, where it reaches no sample
 that is measured. It runs at a relative tolerance of 1e-5, because at the default 1e-3 the
@@ -169,21 +169,25 @@ differential gain error e on one path of eight puts an image near 20 log10(e/8) 
 tone lies on the first image at 15 MHz, so the spread of the eight differential gains is held to 1
 % (about -58 dBc), which keeps the drawing's share 10 dB under the HD3 limit. The stacked spread of
 the sixteen single-ended gains also moves with the common mode and is held only to 5 %. The results
-below are from `signoff run signoff/olatap_array.toml` on the extracted array. It passed DRC with
-no violation and LVS, met both rows at every corner and caught the planted layout fault, so its
-last line was SIGNOFF PASS.
+below are from `signoff run signoff/olatap_array.toml` on the extracted array, at commit 1f4d606
+with the bench's follower load of 20 fF. The 20 fF stand for the output follower's gate, which sits
+behind its switch and is bootstrapped by the follower, so a settled read sees about 10 fF of it,
+and for the switch's junctions. The run passed DRC with no violation and LVS, met both rows at
+every corner and caught the planted layout fault, so its last line was SIGNOFF PASS. The sign-off
+run of commit 1c365e1, whose bench still loaded each bus with the 160 fF of the follower's whole
+gate, read differential spreads of 0.43, 0.37 and 0.48 % and also passed.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Spread of the eight differential gains (%) | at most 1 | 0.43 | 0.37 | 0.48 |
-| Spread of the sixteen stacked gains (%) | at most 5 | 1.37 | 1.33 | 0.68 |
-| Mean differential gain | | 1.340 | 1.382 | 1.295 |
+| Spread of the eight differential gains (%) | at most 1 | 0.38 | 0.33 | 0.43 |
+| Spread of the sixteen stacked gains (%) | at most 5 | 1.32 | 1.24 | 0.73 |
+| Mean differential gain | | 1.614 | 1.639 | 1.586 |
 
-On the schematic, which has no wire loads, the same bench gives a mean stacked gain of 1.403 at tt
-with a differential spread of 0.005 %. On the extracted array the paths whose C1 lies in the outer
-row read within 0.06 % of one another, paths 5 to 7 read 0.2 to 0.3 % lower, and path 4 reads
-0.35 to 0.46 % lower, almost all of it on its P side. The cause of path 4's deficit has not been
-found.
+On the schematic, which has no wire loads, the same bench gives a mean stacked gain of 1.736 at tt
+with a differential spread of 0.008 % (`signoff sim --schematic`). On the extracted array the paths
+whose C1 lies in the outer row (0 to 3) read within 0.06 % of one another, paths 5 to 7 read about
+0.2 % lower, and path 4 reads 0.38 to 0.43 % lower. With the earlier 160 fF load path 4's deficit
+lay almost all on its P side. Its cause has not been found.
 
 The off charge switches couple IN to the held plates, by 2.8 fF to b1 and 4.2 fF to b2 of every
 path in the extraction, so a step of the input between a path's sample and its read lowers that
