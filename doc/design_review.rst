@@ -231,4 +231,5 @@ The architecture changed in the following points, each for the reason given.
   0.2 us, and a start-up offset that lasts about 0.25 us at ss stays out of it. The delay bench
   holds seven tones on a 625 kHz grid in 1.6 us after 0.3 us (R12).
 - The planted circuit fault moved from the array, which is now simulated from its layout, to the
-  clock drivers: the bus reset loses its track input, and the testmode_error row must catch it.
+  clock drivers: the gap timer's long nfet drawn 4 um long instead of 9 um, which the gap row at
+  slow transistors and 1.98 V must catch in one short run (-0.41 ns in a faulted copy).

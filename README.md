@@ -279,8 +279,8 @@ machine, so the figures stand for CPU minutes under full load.
 | tone | 0.7 µs | 11 | 1.0 to 1.3 |
 | delay | 1.9 µs | 11 | 2.9 to 4.0 |
 | spur (one mismatch sample) | 1.2 µs | 10 | 1.8 to 3.5 |
-| testmode_short | 2.1 µs | 3, and 3 more for the planted fault | 3.1 to 4.5 |
-| gap | 0.2 µs | 2 | 0.4 |
+| testmode_short | 2.1 µs | 3 | 3.1 to 4.5 |
+| gap | 0.2 µs | 2, and 1 more for the planted fault | 0.4 |
 | noise | .noise | 3 | under 0.1 |
 
 That is about 100 CPU minutes. `.ci/run` took 1154 s (19.2 minutes) on 8 cores: the olatap
