@@ -59,8 +59,9 @@ they say schematic, the array is its schematic too.
        delay bench holds seven tones in 1.6 us, and the solver follows a truncation tolerance of
        4e-3 at a Newton tolerance of 1e-4 (doc/failures.rst).
      - the README's run-time table and the wall time of .ci/run
-     - met: .ci/run took 1154 s (19.2 minutes) on 8 cores on a clean clone of commit 1c365e1, about
-       100 CPU minutes, no run over 4.5 minutes (README, Run time)
+     - met: .ci/run took 1142 s (19.0 minutes) on 8 cores on a clean clone of commit ce6b93a, about
+       115 CPU minutes under full load, no run over 6 minutes; the same circuits took 1154 and
+       1293 s in two earlier runs (README, Run time)
    * - R5
      - Closing corners, drawing and extracting the array in one piece of work took three whole
        sign-off runs.
@@ -69,7 +70,8 @@ they say schematic, the array is its schematic too.
        script parameters, and the whole configuration runs once at the end.
      - the plan of work
      - the array was drawn by layout/olatap_array.tcl in three passes while the circuits changed,
-       and both configurations ran once, in the .ci/run of commit 1c365e1
+       and both configurations ran in the .ci/run of commits 1c365e1, 2cd0d70 and ce6b93a, which
+       gave the same table
    * - R6
      - At ss, 1.62 V, -40 C a follower overdrive of 0.12 V left the input tail 40 mV short of
        saturation at the 0.8 V trough, and the pull-up had been checked at the wrong peak.

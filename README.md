@@ -57,7 +57,8 @@ adc_bridge and dac_bridge elements.
 ## Results
 
 The table is signoff's spec/table.md from the sign-off run of `.ci/run` on a clean clone of
-commit 1c365e1 with an empty HOME (ngspice 45, sky130A). The path array is simulated from its
+commit ce6b93a with an empty HOME (ngspice 45, sky130A); the runs of commits 1c365e1 and 2cd0d70
+gave the same table. The path array is simulated from its
 extracted layout (capacitance only), and every other block from its schematic netlist with
 estimated wire and junction loads. signoff's Status column says "on the schematic" because those
 blocks have no layout. The rows that name the model, the sequencer's bench or its flow are not
@@ -173,7 +174,8 @@ below are from `signoff run signoff/olatap_array.toml` on the extracted array, a
 with the bench's follower load of 20 fF. The 20 fF stand for the output follower's gate, which sits
 behind its switch and is bootstrapped by the follower, so a settled read sees about 10 fF of it,
 and for the switch's junctions. The run passed DRC with no violation and LVS, met both rows at
-every corner and caught the planted layout fault, so its last line was SIGNOFF PASS. The sign-off
+every corner and caught the planted layout fault, so its last line was SIGNOFF PASS, as in the
+sign-off run of commit ce6b93a. The sign-off
 run of commit 1c365e1, whose bench still loaded each bus with the 160 fF of the follower's whole
 gate, read differential spreads of 0.43, 0.37 and 0.48 % and also passed.
 
@@ -200,7 +202,7 @@ One whole-tap tone run on this extracted array (`signoff sim signoff/olatap.toml
 --at code=7`) gave a gain of 3.16 dB, HD3 at -53.9 dBc against the specification's -46 dBc, 2.03
 mW and a held-plate margin of 68.6 mV. The same run read HD3 at -46.0 dBc on the drawing before
 the keeper. Every row of the Results table above comes from this drawing, extracted, in the
-sign-off run of commit 1c365e1.
+sign-off run of commit ce6b93a.
 
 ## Running it
 
@@ -271,21 +273,24 @@ in ngspice, and their power is not in that figure.
 ### Run time
 
 Each run is one single-threaded ngspice. The table gives the wall time of each run in the
-sign-off run of `.ci/run` on a clean clone of commit 1c365e1, with eight runs sharing the 8-core
+sign-off run of `.ci/run` on a clean clone of commit ce6b93a, with eight runs sharing the 8-core
 machine, so the figures stand for CPU minutes under full load.
 
 | Bench | Simulated | Runs | Minutes a run |
 |---|---|---|---|
-| tone | 0.7 µs | 11 | 1.0 to 1.3 |
-| delay | 1.9 µs | 11 | 2.9 to 4.0 |
-| spur (one mismatch sample) | 1.2 µs | 10 | 1.8 to 3.5 |
-| testmode_short | 2.1 µs | 3 | 3.1 to 4.5 |
-| gap | 0.2 µs | 2, and 1 more for the planted fault | 0.4 |
+| tone | 0.7 µs | 11 | 1.3 to 1.7 |
+| delay | 1.9 µs | 11 | 4.0 to 5.0 |
+| spur (one mismatch sample) | 1.2 µs | 10 | 2.5 to 5.1 |
+| testmode_short | 2.1 µs | 3 | 4.9 to 5.8 |
+| gap | 0.2 µs | 2, and 1 more for the planted fault | 0.4 to 0.5 |
 | noise | .noise | 3 | under 0.1 |
 
-That is about 100 CPU minutes. `.ci/run` took 1154 s (19.2 minutes) on 8 cores: the olatap
-configuration's spec check 803 s and its fault 278 s, the array's configuration about 90 s, and
-the tests and the builds the rest. On 2 cores the same work would take about 50 minutes.
+That is about 115 CPU minutes. `.ci/run` took 1142 s (19.0 minutes) on 8 cores: the olatap
+configuration's spec check 1021 s and its fault 28 s, the array's configuration about 75 s, and
+the tests and the builds the rest. The same machine runs the same work at different speeds: the
+runs of commits 1c365e1 and 2cd0d70, with the same circuits and a planted fault that reran the
+short test-mode bench at three corners (about 5 minutes after the spec check), took 1154 s and
+1293 s. On 2 cores the work would take about an hour.
 
 Block decks in bench/blocks/ exercise one block with ideal neighbours. They are run by hand with
 plain ngspice from the project's root (`ngspice -b bench/blocks/array.spice`) and are not part of
