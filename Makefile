@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim delay testmode corners windows test check signoff clean
+.PHONY: all deps sim delay testmode corners windows seq-bench test check signoff clean
 
 all: rtl layout
 
@@ -47,6 +47,9 @@ corners: deps rtl layout
 
 windows: deps rtl
 	signoff sim signoff/olatap.toml tone_windows --corner ss --at code=7
+
+seq-bench:
+	$(PYTHON) -m olatap.sequencer
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -216,7 +216,7 @@ packages that the project imports (requirements.txt) on first use.
 | `make check` | The tests (`pytest`) and then `signoff run` on each configuration in signoff/. |
 
 `.ci/run` installs make and g++ from Debian's packages when they are missing, checks that ngspice,
-Verilator, Magic and signoff are on the machine (it stops with "missing tool" otherwise), and calls
+Verilator, Icarus Verilog, Magic and signoff are on the machine (it stops with "missing tool" otherwise), and calls
 `make check`, which installs the Python packages of requirements.txt on first use. It then prints
 signoff/pending and fails on SIGNOFF FAIL or ERROR.
 
@@ -224,7 +224,8 @@ Other targets: `make rtl` (the Verilator library of the sequencer for ngspice's 
 build/rtl), `make layout` (the array's GDS, in build/gds), `make layout-plot` (doc/array_layout.png),
 `make testmode` (the test-mode agreement run at tt, 5.4 us, outside CI), `make corners`
 (the block decks and the tone bench at the crossed corners, outside CI, results in doc/corners.rst),
-`make windows` (HD3 in two windows of one 1.1 us tone run at ss, delay code 7), `make clean`.
+`make windows` (HD3 in two windows of one 1.1 us tone run at ss, delay code 7), `make seq-bench`
+(the sequencer's Icarus benches, see Benches), `make clean`.
 While designing, one bench runs at one corner with
 `signoff sim signoff/olatap.toml BENCH --corner tt --at code=4`. A bench that runs the sequencer
 calls `make rtl` itself before its analysis, under a lock on build/rtl.lock, so that it also
@@ -237,6 +238,7 @@ works in a fresh clone and when several runs start together.
 | signoff | The project's sign-off. It runs every bench at the corners and holds each figure to the specification's limits in signoff/olatap.limits.toml. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. |
 | ngspice 45 | Every circuit simulation, with XSPICE d_cosim for the sequencer |
 | Verilator | Builds the sequencer for d_cosim (`ngspice vlnggen`) |
+| Icarus Verilog 13 | Runs the sequencer's self-checking bench and reset test |
 | SKY130 (sky130A) | Device models, Magic technology and device generators under $PDK_ROOT |
 | Magic | Draws the path array from layout/olatap_array.tcl and writes its GDS |
 | KLayout | Draws doc/array_layout.png through its Python module ($PYTHON_EXE) |
@@ -269,6 +271,42 @@ floating bus and middle nodes at VREF through noiseless 10 MΩ resistors, which 
 reset in that static bench. The supply power is the average VDD current of the tone bench's
 window, with the bias current drawn from VDD. The sequencer's standard cells are not simulated
 in ngspice, and their power is not in that figure.
+
+### Sequencer
+
+The sequencer is also verified alone in Icarus Verilog, with the testbenches in bench/sequencer/.
+The self-checking bench clocks rtl/olatap_seq.sv in slots of 12.5 ns and compares every output
+with a reference model (sequencer_model.sv) in every slot. Charge, read and mute are compared 1 ns
+after the rising edge, and track 1 ns after the falling edge, where the clock drivers use it. The
+model is written from the sequencer's behaviour rather than from its registers. It keeps the
+inputs seen at each rising edge since reset and derives every slot from the count of edges and the
+settings of two edges before. The inputs and the reset move at random 0.25 ns ticks between the
+clock edges, drawn from a fixed-seed xorshift generator. The stimulus steps through every ordered
+pair of delay codes in use, enters test mode on every TPATH from every code, sets TEST with
+DELAY = 0, moves TPATH within test mode, and ends with 1500 slots of random settings and resets.
+A delay code, test path, test entry or exit, or charge slot of a code change that the stimulus
+never reaches counts as a failure, as do fewer than 10 resets. The bench prints the first 20 failed
+checks with their slot, the edges since reset, the settings in use and the expected and actual
+values.
+
+The reset test starts from power-up with every register and input unknown and asserts RST_N seven
+times: mid-slot with the clock running and the inputs still unknown, just after a rising edge in
+test mode, over two clock edges from the low phase, with the clock stopped low, with the clock
+stopped high, and as a 0.2 ns pulse followed by a reset through which the clock restarts. From the
+first reset on it counts the unknown (x or z) bits of all 18 outputs every 0.5 ns.
+
+`make seq-bench` (`python3 -m olatap.sequencer`) compiles both benches with `iverilog -g2012`
+into build/sequencer, runs them in vvp and prints the three figures below. It fails when a bench
+does not compile or stops early, or when a figure line is missing or garbled. signoff runs the
+same command as its bench sequencer, once and at no corner, and the planted fault
+tests/faults/read_slot_one_late.patch must fail the row sequencer_failures. Both benches together
+take about half a second.
+
+| Figure | Bench | Result |
+|---|---|---|
+| checks | self-checking bench, 2841 slots with 38 resets | 11364 |
+| failures | self-checking bench | 0 |
+| reset_unknowns | reset test, 2681 check points | 0 |
 
 ### Run time
 
