@@ -145,29 +145,29 @@ Vds - Vdsat of the input tails and the output pull-ups.
      - tail, pull-up margin (mV)
    * - ss_n40C_1v98
      - 68, 289, 102
-     - 1 reset state, test-mode run
+     - 0
      - 0.42
-     - 99, 634
+     - 99, 632
    * - ff_85C_1v62
      - 136, 547, 204
      - 0
      - 1.33
-     - not run, the deck aborted
+     - 258, 417
    * - ss_85C_1v62
      - 183, 769, 276
-     - 1 reset state, test-mode run
+     - 0
      - 1.01
-     - not run, the deck aborted
+     - 115, 350
    * - ss_rc_low
      - 123, 557, 185
-     - 1 reset state, test-mode run
+     - 0
      - 0.92
-     - 83, 301
+     - 83, 298
    * - ff_rc_high
      - 86, 339, 130
      - 0
      - 1.11
-     - not run, the deck aborted
+     - 290, 742
 
 Findings
 --------
@@ -184,12 +184,23 @@ least 0.243 ns.
   supply or temperature): 0.245 ns and 0.743 ns in `signoff sim` runs on the extracted array.
 - The lowest gain, 2.28 dB, is at fast transistors hot at the lowest supply (1.16 dB in the first
   cut, before the output follower's gate was held through the reset).
-- The clock-driver deck counts one wrong reset state in its test-mode run at the three slow
-  crossings and none at the locked corners or the fast crossings. It was not traced to its slot;
-  the deck's test-mode run enters test mode through the sequencer's two flip-flops, and the
-  whole tap's short test-mode bench, which is the row that holds test mode, reads within 0.09 dB
-  at the locked corners. It stays listed in signoff/pending.
-- The followers deck aborts at ff_85C_1v62, ss_85C_1v62 and ff_rc_high with a time step too
-  small at the pulse sources of its bus stand-in, so its margins are not given there. The same
-  followers in the whole tap keep 101 mV or more of tail headroom and 406 mV or more of pull-up
-  headroom at every crossing (tone bench above). It stays listed in signoff/pending.
+- The clock-driver deck counted one wrong reset state in its test-mode run at the three slow
+  crossings. Traced to slot 2, the first slot in which the codes have passed the sequencer's two
+  flip-flops: the sequencer's MUTE output falls tseq after that slot's clock edge, and the clock
+  drivers hold the bus reset while MUTE is high, so the reset of that one slot lasts until about
+  1.1 ns (1.04 ns of tseq at ss_n40C_1v98), past the deck's check point in the middle of the
+  reset, and is over by the check 7 ns into the slot. This happens once, as the tap leaves the
+  muted state, in which the output carries no sample; the deck expected a test-mode slot with no
+  reset from the first slot on. The deck no longer judges the middle of
+  slot 2's reset, and still checks every level in the window of that slot, where no error is
+  found at any crossing.
+- The followers deck aborted at ff_85C_1v62, ss_85C_1v62 and ff_rc_high with a time step too
+  small, which ngspice laid at a pulse source of the settling fixture but which followed the
+  kit's deep n-well diodes of the input followers: without the fixture's own follower the deck
+  ran, and with the KLU solver the stall moved into one of those diodes. The deck now runs on KLU
+  with a truncation tolerance of 1, which runs at every crossing and moves the margins at the
+  crossings that ran before by at most 3 mV.
+
+The clock-driver and followers figures in the table above are from the two decks rerun alone at
+every crossing after these two changes (plain ngspice, two runs at a time, at the commit
+that made them); the other columns are from the ``make corners`` run named above.

@@ -291,7 +291,8 @@ On the final design with the extracted array the zigzag is back at ff, delay cod
 run of commit 1c365e1 read pairs of 8.77, 9.78, 8.49, 9.38, 8.04 and 9.71 ns, a ripple of 0.992 ns
 against the 1 ns limit, and the same run with the array's schematic reads 0.46 ns. The drawn
 array's images of the seven tones fall on no tone, so the source of these phase errors is still
-not isolated; the margin stays on signoff/pending (ripple_margin).
+not isolated. The row is met, so the thin margin is written down here and in the datasheet
+rather than kept on the pending list.
 
 Offset spurs and the Newton tolerance
 -------------------------------------

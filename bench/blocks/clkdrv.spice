@@ -342,7 +342,11 @@ foreach run 0 1 2 3
       let unread = 1
     end
     let want_mid = 1 - unread*(1 - muted)
-    let bad = ((v(RS)[resetmid] gt half) ne want_mid) or ((v(RSB)[resetmid] lt half) ne want_mid)
+    * MUTE falls tseq after the edge of slot 2, the first slot with the codes through the flip-flops,
+    * and the reset lasts until then, past the check point at the slow corners, so slot 2's reset is
+    * not judged in the middle
+    let unmuting = (n eq 2) and (code gt 0)
+    let bad = (((v(RS)[resetmid] gt half) ne want_mid) or ((v(RSB)[resetmid] lt half) ne want_mid)) and (unmuting eq 0)
     let bad = bad or ((v(RS)[window] gt half) ne muted) or ((v(RSB)[window] lt half) ne muted)
     let reset_errors = reset_errors + bad
     let k = 0

@@ -112,6 +112,10 @@ cloadn OUTN VSS 0.5p
 
 .control
 set num_threads=1
+
+* the kit's deep n-well diodes stalled the default solver hot (time step too small at ff and 85 C),
+* so the deck runs on klu with the truncation tolerance of 1 that is also the more accurate
+option klu trtol=1
 set wr_singlescale
 
 * operating point at the input common mode

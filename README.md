@@ -97,7 +97,7 @@ The noise figure is an estimate (see Benches). The last five rows are the projec
 between the sequencer's enables and the window opening, at the locked corners and with slow
 transistors hot or at 1.98 V, the least voltage of any held plate, and the agreement of a test-mode
 reading with the same path's gain in use. The group-delay ripple at ff, delay code 1 meets its
-limit by 0.008 ns only (signoff/pending, ripple_margin).
+limit by 0.008 ns only, a thin margin whose source is not isolated (doc/failures.rst).
 
 ![5 MHz tone at tt, delay code 4](doc/tone_tt.png)
 
