@@ -54,8 +54,16 @@ seq-bench:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, so that the array's short run fills cores that the tap's
+# longest runs leave idle at the end; each log is printed whole when its run ends
 signoff: deps rtl layout
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: test signoff
 

@@ -1,0 +1,276 @@
+import glob
+import json
+import os
+import re
+import sys
+import tomllib
+
+import numpy as np
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from olatap import measure, rawfile, stimulus  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+CODES = range(1, 8)
+BEGIN = "<!-- performance table: written by python3 -m olatap.datasheet -->"
+END = "<!-- end of performance table -->"
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# sign-off run
+
+def rows(config):
+    """Every row of the configuration and of the files that it includes, by name."""
+    found = {}
+    pending = [config]
+    while pending:
+        path = pending.pop()
+        try:
+            with open(path, "rb") as handle:
+                table = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: {error}") from error
+        for row in table.get("spec", []):
+            found[row["name"]] = row
+        if "include" in table:
+            pending.append(table["include"])
+    return found
+
+
+def table_lines(path):
+    """Rows of the sign-off tool's spec/table.md, as dicts by its column heads."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.startswith("|")]
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from error
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: no table")
+    heads = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    entries = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(heads):
+            raise DatasheetError(f"{path}: a row has {len(cells)} cells against {len(heads)} heads")
+        entries.append(dict(zip(heads, cells)))
+    return entries
+
+
+def source(row):
+    """What a row's figure comes from: the model, the transistors with the drawn array, the logic or its flow."""
+    bench, name = row["figure"].split(".", 1)
+    if bench == "model" and name == "trimmed_gain_db":
+        return "extracted, at the model's trim code"
+    if bench in ("model", "trim"):
+        return "model"
+    if bench == "sequencer":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "routed netlist in OpenSTA"
+    if bench == "noise":
+        return "extracted, estimate"
+    return "extracted"
+
+
+def performance_table(config, table_path):
+    by_about = {row.get("about"): row for row in rows(config).values()}
+    lines = ["| Row | Figure | Limit | Worst | Unit | Where | Source | Status |", "|---|---|---|---|---|---|---|---|"]
+    for entry in table_lines(table_path):
+        row = by_about.get(entry["Row"])
+        if row is None:
+            raise DatasheetError(f"no row of the configuration is about {entry['Row']!r}")
+        status = entry["Status"].replace(" on the schematic", "")
+        cells = [entry["Row"], row["figure"], entry["Limit"], entry["Worst"], entry["Unit"], entry["Where"], source(row), status]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def fill(document, table):
+    """Put the table between the datasheet's markers."""
+    with open(document) as handle:
+        text = handle.read()
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise DatasheetError(f"{document}: the table markers are missing or repeated")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    with open(document, "w") as handle:
+        handle.write(f"{head}{BEGIN}\n{table}\n{END}{tail}")
+
+
+def run_folder(spec, bench, label):
+    """The folder of one run, by its corner and settings as signoff names it (tt_code_7 and so on)."""
+    folder = os.path.join(spec, bench, label)
+    if not os.path.isdir(folder):
+        raise DatasheetError(f"no run folder {folder}")
+    return folder
+
+
+def load(folder):
+    return rawfile.read(os.path.join(folder, "tap.raw"))
+
+
+def differential(data, span, plus, minus, points):
+    time = data["time"]
+    return measure.resample(time, data[plus] - data[minus], span[0], span[1], points)
+
+
+# curves
+
+def measured_response(folder):
+    """Gain and group delay of the delay bench's tones in one run (transistors)."""
+    data = load(folder)
+    span = stimulus.DELAY_WINDOW
+    points = int(round((span[1] - span[0]) / 0.1e-9))
+    vin = differential(data, span, "v(inp)", "v(inn)", points)
+    vout = differential(data, span, "v(outp)", "v(outn)", points)
+    record = span[1] - span[0]
+    bins = [int(round(index * stimulus.DELAY_GRID_HZ * record)) for index in stimulus.DELAY_BINS]
+    frequencies = np.array(stimulus.DELAY_BINS) * stimulus.DELAY_GRID_HZ
+    response = measure.transfer(vin, vout, bins)
+    code = int(round(data["v(code)"][0]))
+    middles, delays = measure.group_delay(frequencies, response, measure.nominal_delay(code))
+    return frequencies, 20 * np.log10(np.abs(response)), middles, delays
+
+
+def model_file(spec, corner):
+    folders = sorted(glob.glob(os.path.join(spec, "model", f"{corner}*")))
+    if not folders:
+        raise DatasheetError(f"no model run at {corner} under {spec}")
+    path = os.path.join(folders[0], "model.json")
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from error
+
+
+def field(model, *keys):
+    value = model
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise DatasheetError(f"model.json has no {'.'.join(keys)}")
+        value = value[key]
+    return value
+
+
+def plot_response(spec, target):
+    model = model_file(spec, "tt")
+    frequency = np.asarray(field(model, "response", "frequency_hz"), dtype=float)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, len(CODES)))
+    for code, colour in zip(CODES, colours):
+        curve = field(model, "response", "codes", str(code))
+        upper.plot(1e-6 * frequency, curve["gain_db"], color=colour, lw=1)
+        lower.plot(1e-6 * frequency, 1e9 * np.asarray(curve["group_delay_s"]), color=colour, lw=1, label=f"code {code}")
+        tones, gains, middles, delays = measured_response(run_folder(spec, "delay", f"tt_code_{code}"))
+        upper.plot(1e-6 * tones, gains, "o", color=colour, ms=3)
+        lower.plot(1e-6 * middles, 1e9 * delays, "o", color=colour, ms=3)
+    upper.set_ylabel("gain (dB)")
+    lower.set_ylabel("group delay (ns)")
+    lower.set_xlabel("frequency (MHz)")
+    upper.set_title("tt, trim code 0: model (lines), transistors with the drawn array (dots)", fontsize=9)
+    for axis in (upper, lower):
+        axis.grid(True, alpha=0.3)
+    lower.legend(fontsize=7, ncol=4, loc="upper left")
+    save(figure, target)
+
+
+def plot_trim(spec, target):
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
+        model = model_file(spec, corner)
+        gains = field(model, "trim", "gain_db")
+        line, = axis.plot(range(len(gains)), gains, marker=".", label=f"{corner} (model)")
+        code = field(model, "trim_search", "code")
+        measured = field(model, "trim_search", "transistor_gain_db")
+        axis.plot([code], [measured], "s", color=line.get_color(), mfc="none", ms=7)
+    axis.axhspan(0.7, 1.3, color="grey", alpha=0.15, label="after trim, 0.7 to 1.3 dB")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("gain at 5 MHz (dB)")
+    axis.set_title("squares: transistors at the code that the trim search picked", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    save(figure, target)
+
+
+def worst_sample(values_path):
+    """The spur run whose worst image is the highest, from the sign-off tool's spec/values.csv."""
+    worst = None
+    try:
+        with open(values_path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{values_path}: {error.strerror}") from error
+    for line in lines[1:]:
+        row, where, value = line.split(",")[:3]
+        if row == "image_spur" and (worst is None or float(value) > worst[1]):
+            worst = (where, float(value))
+    if worst is None:
+        raise DatasheetError(f"{values_path}: no image_spur row")
+    match = re.fullmatch(r"(\w+) code=(\d) sample (\d+)", worst[0])
+    if not match:
+        raise DatasheetError(f"{values_path}: image_spur at {worst[0]!r} is not a corner, a code and a sample")
+    return match.groups(), worst[1]
+
+
+def plot_images(spec, values_path, target):
+    (corner, code, sample), level = worst_sample(values_path)
+    folders = glob.glob(os.path.join(spec, "spur", f"{corner}_code_{code}*sample*{sample}"))
+    if len(folders) != 1:
+        raise DatasheetError(f"found {len(folders)} spur runs of sample {sample} at {corner}")
+    data = load(folders[0])
+    span = stimulus.SPUR_WINDOW
+    points = int(round((span[1] - span[0]) / 0.1e-9))
+    spectrum = np.abs(measure.phasors(differential(data, span, "v(outp)", "v(outn)", points)))
+    record = span[1] - span[0]
+    tone = int(round(stimulus.SPUR_HZ * record))
+    relative = 20 * np.log10(np.maximum(spectrum, 1e-12) / spectrum[tone])
+    top = int(round(40e6 * record))
+    frequency = np.arange(top + 1) / record
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.vlines(1e-6 * frequency[1:], -120, relative[1:top + 1], lw=0.8, color="grey")
+    images = sorted(stimulus.images(tone, int(round(stimulus.PATH_RATE_HZ * record))))
+    images = [index for index in images if 0 < index <= top]
+    axis.plot(1e-6 * frequency[images], relative[images], "v", color="C3", ms=5, label="path-mismatch images, 10k +- 3 MHz")
+    axis.axhline(-38, color="C3", lw=0.8, ls="--", label="limit, -38 dBc")
+    axis.set_ylim(-110, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("output (dBc)")
+    axis.set_title(f"3 MHz, 400 mVpp, {corner}, delay code {code}, mismatch sample {sample}: worst image {level:.1f} dBc", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, loc="upper right")
+    save(figure, target)
+
+
+def save(figure, target):
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m olatap.datasheet SIGNOFF_RUN_FOLDER (build/signoff/olatap of a whole signoff run)", file=sys.stderr)
+        return 2
+    run = argv[1]
+    spec = os.path.join(run, "spec")
+    try:
+        fill("doc/datasheet.md", performance_table("signoff/olatap.toml", os.path.join(spec, "table.md")))
+        plot_response(spec, "doc/datasheet_response.png")
+        plot_trim(spec, "doc/datasheet_trim.png")
+        plot_images(spec, os.path.join(spec, "values.csv"), "doc/datasheet_images.png")
+    except (DatasheetError, measure.MeasureError, rawfile.RawError) as error:
+        print(f"olatap.datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
