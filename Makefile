@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim delay testmode corners windows test check signoff clean
+.PHONY: all deps sim delay testmode corners windows flow flow-plot test check signoff clean
 
 all: rtl layout
 
@@ -47,6 +47,13 @@ corners: deps rtl layout
 
 windows: deps rtl
 	signoff sim signoff/olatap.toml tone_windows --corner ss --at code=7
+
+flow: deps
+	flow/run.sh
+
+flow-plot:
+	test -f build/flow/results/sky130hd/olatap_seq/base/6_final.gds || flow/run.sh
+	$(KLAYOUT_PYTHON) flow/plot_layout.py build/flow/results/sky130hd/olatap_seq/base/6_final.gds doc/sequencer_layout.png
 
 test: deps
 	$(PYTHON) -m pytest -q tests

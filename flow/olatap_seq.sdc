@@ -1,0 +1,50 @@
+# corner figures
+# tseq is 1.8 times the clock-to-output of dfrtp_1 at 10 fF, the delay that every transistor bench
+# gives d_cosim. the SCLK edges are those of inv_2 into 25 fF, the nearest cell to the clock
+# drivers' inverter (1 um nfet, 2 um pfet), with the fall slowed for its narrower nfet.
+set figures {
+    slow    {tseq 1.35  rise 0.25 fall 0.11}
+    typical {tseq 0.63  rise 0.12 fall 0.09}
+    fast    {tseq 0.432 rise 0.09 fall 0.08}
+}
+set budget [dict get $figures $::env(SEQUENCER_CORNER)]
+set tseq [dict get $budget tseq]
+
+# sequencer clock
+# the budget counts from SCLK at mid-rail, so the port gets the inverter's edge and not its delay
+create_clock -name sclk -period 12.5 [get_ports clk]
+set_input_transition -rise [dict get $budget rise] [get_ports clk]
+set_input_transition -fall [dict get $budget fall] [get_ports clk]
+
+# enable loads
+# gate width on each enable at 1.4 fF/um, plus 15 fF of wire to one path driver and 20 fF to
+# the three gates on track
+set_load 0.035 [get_ports {charge[*]}]
+set_load 0.029 [get_ports {read[*]}]
+set_load 0.028 [get_ports mute]
+set_load 0.066 [get_ports track]
+
+# enable budget
+# every enable must reach mid-rail within tseq of the SCLK edge that launches it, because the
+# analog gap is sized on that delay. track is launched on the falling edge.
+set rising [get_ports {charge[*] read[*] mute}]
+set_output_delay -clock sclk -max [expr {12.5 - $tseq}] $rising
+set_output_delay -clock sclk -min 0 $rising
+set_output_delay -clock sclk -clock_fall -max [expr {12.5 - $tseq}] [get_ports track]
+set_output_delay -clock sclk -clock_fall -min 0 [get_ports track]
+
+# static pins
+# delay, test and tpath change rarely and at any time, and each passes two flip-flops, so no
+# clock edge is theirs. the bound only keeps the route to the first flip-flop short, and they
+# get no hold check.
+set static [get_ports {delay[*] test tpath[*]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $static
+set_input_delay -clock sclk 0 $static
+set_max_delay -ignore_clock_latency 2.0 -from $static
+set_false_path -hold -from $static
+
+# asynchronous reset
+# rst_n is asynchronous and its release is not timed here, so it has no recovery or removal check
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_n]
+set_input_delay -clock sclk 0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]

@@ -204,6 +204,114 @@ mW and a held-plate margin of 68.6 mV. The same run read HD3 at -46.0 dBc on the
 the keeper. Every row of the Results table above comes from this drawing, extracted, in the
 sign-off run of commit ce6b93a.
 
+## Routed sequencer
+
+The sequencer rtl/olatap_seq.sv is synthesised, placed and routed by the stock flow of
+OpenROAD-flow-scripts for sky130hd, and the routed netlist is then timed by OpenSTA at each corner
+on its own. `flow/run.sh` (or `make flow`) runs the flow in build/flow with flow/config.mk and the
+constraints flow/olatap_seq.sdc, times the result with flow/sta.tcl, checks its routing with
+flow/check.tcl and prints the figures through `python3 -m olatap.flow`. The run takes about two
+minutes on two cores. It is the bench flow of signoff/olatap.toml, which holds the figures
+slack_slow_ns, slack_fast_ns and violations to the specification's rows.
+
+| Figure | Value |
+|---|---|
+| Flip-flops | 35 (34 dfrtp, one dfrtn for track) |
+| Cells, without fill and tap cells | 97 |
+| Their area | 1478 µm² |
+| Die | 68.5 × 68.5 µm |
+| Clock tree | a root clkbuf_16 and four leaf clkbuf_16 |
+| Power at tt_025C_1v80, 80 MHz | 0.297 mW |
+
+### Constraint
+
+Every transistor bench lets the sequencer's enables move tseq = 1.8 × tlogic after the SCLK edge,
+where tlogic is the clock-to-output of dfrtp_1 at 10 fF, and the analog gap is sized on that delay.
+The routed sequencer must therefore bring every enable to mid-rail within tseq of the SCLK edge at
+its clk port, with its clock tree propagated and each enable loaded as in the clock drivers. The
+SDC gives each enable an output delay of 12.5 ns less tseq against the rising edge, against the
+falling edge for track, which is launched there, and an output hold of 0. The budget counts from
+SCLK at mid-rail, so the clk port gets the edges of the clock drivers' inverter (inv_2, the nearest
+cell, into 25 fF, with the fall slowed for the narrower nfet) and not its delay.
+
+| Corner | Liberty | tlogic (ns) | tseq (ns) | SCLK rise / fall (ns) |
+|---|---|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | 0.75 | 1.35 | 0.25 / 0.11 |
+| fast | sky130_fd_sc_hd__ff_100C_1v95 | 0.24 | 0.432 | 0.09 / 0.08 |
+| typical | sky130_fd_sc_hd__tt_025C_1v80 | 0.35 | 0.63 | 0.12 / 0.09 |
+
+Each enable's load is the gate width that it drives in the clock drivers at 1.4 fF/µm, plus a
+wire estimate.
+
+| Enable | Gates in the clock drivers | Gate width (µm) | Wire (fF) | Load (fF) |
+|---|---|---|---|---|
+| charge[k] (CEk) | charge drive of path k | 14 | 15 | 35 |
+| read[k] (REk) | read drive of path k | 10 | 15 | 29 |
+| mute | bus reset | 9.5 | 15 | 28 |
+| track | read window, bus reset and trackb inverter | 33 | 20 | 66 |
+
+The static pins delay, test and tpath change rarely and at any time, and each passes two
+flip-flops, so no clock edge is theirs. They get an input delay of 0 and a 2 ns bound to the first
+flip-flop, which only keeps that route short, and no hold check. rst_n is asynchronous, and its
+release is not timed here, so it has no recovery or removal check.
+
+The flow runs with CORNERS = slow fast and the two Liberty files of the table. Its one SDC carries
+the slow corner's budget, where the delays are longest, and the fast corner is judged after the
+route. Other settings are a hold margin of 0.05 ns, no port buffers, so that the flip-flops drive
+the enables themselves, and no set flip-flops (dfstp, dfsbp, dfbbp, dfbbn), whose clock to a rising
+Q takes about 1.4 ns at ss_n40C_1v60. mute and track are therefore reset flip-flops with an
+inverter. The detailed router's seed is fixed. The flow extracts one set of parasitics with
+OpenRCX and the platform's rules, which both corners use. The timing after the route loads one
+corner's Liberty, the routed netlist and those parasitics, and derates every delay by 5 % early and
+late.
+
+### Results
+
+| Figure | slow | fast |
+|---|---|---|
+| tseq (ns) | 1.35 | 0.432 |
+| Clock-to-output, track (ns) | 1.878 | 0.617 |
+| Clock-to-output, worst of charge and read (ns) | 1.799 | 0.607 |
+| Worst setup slack (ns) | -0.528 | -0.185 |
+| Worst hold slack (ns) | 0.665 | 0.210 |
+
+The router left no DRC violation, no antenna violation and no unrouted net. Both slack rows miss,
+so they stay in signoff/pending. The worst path at both corners runs from the clk port through the
+two clkbuf_16 levels (0.713 ns at slow, 0.242 ns at fast, with the derate) to track's dfrtn_1
+(0.791 and 0.296 ns) and its inv_4 into 66 fF (0.373 and 0.078 ns). The clock tree alone takes
+half the slow budget. TritonCTS stops its tree at 15 sinks a branch, so the 35 flip-flops get a
+second level, and none of the options of clock_tree_synthesis that were tried (cluster size and diameter,
+buffer lists, wire unit, buffer distances) gave one level.
+
+The estimates below show what it would take. They are timed on the routed placement with
+placement parasitics after editing the clock net, and were not routed.
+
+| Clock to the 35 flip-flops | slow slack (ns) | fast slack (ns) |
+|---|---|---|
+| As routed, estimated the same way | -0.54 | -0.19 |
+| One clkbuf_16 | -0.35 | -0.12 |
+| No buffer, SCLK driven into the 35 clock pins (about 110 fF) by an inverter the size of clkinv_8 | +0.09 | +0.02 |
+
+flow/clock_estimate.tcl gives these figures from build/flow. It runs in openroad with
+SEQUENCER_CORNER, LIBERTY, RESULTS and SDC set as flow/run.sh sets them for flow/sta.tcl, and with
+CLOCK set to routed, single or none for the three rows.
+
+Only the last meets both budgets. It moves the clock tree into the clock drivers, whose SCLK
+inverter (1 and 2 µm) would grow to the size of clkinv_8. The delay from CLK to SCLK would grow
+with it and come out of the gap, which is timed from CLK. The other way is a larger tseq in every bench, about
+2.6 × tlogic for the routed sequencer as it is, with the gap sized for it.
+
+The power is OpenSTA's report_power at tt_025C_1v80 on the routed netlist and the flow's
+parasitics, with the 80 MHz clock and the activity of use with a fixed delay code: each charge and
+read flip-flop toggles 0.25 times a clock cycle, the slot counter's bits 1, 0.5 and 0.25 times, and
+the static pins, their flip-flops, mute and track not at all. OpenSTA carries these through the
+logic. Half of the power is in the flip-flops and a third in the clock tree.
+
+![Routed sequencer](doc/sequencer_layout.png)
+
+The figure is drawn by `make flow-plot` from the flow's GDS (diffusion, poly, li1 and metal1 to
+metal5).
+
 ## Running it
 
 Two commands do everything on a machine that has the tools below; they install the Python
@@ -224,7 +332,9 @@ Other targets: `make rtl` (the Verilator library of the sequencer for ngspice's 
 build/rtl), `make layout` (the array's GDS, in build/gds), `make layout-plot` (doc/array_layout.png),
 `make testmode` (the test-mode agreement run at tt, 5.4 us, outside CI), `make corners`
 (the block decks and the tone bench at the crossed corners, outside CI, results in doc/corners.rst),
-`make windows` (HD3 in two windows of one 1.1 us tone run at ss, delay code 7), `make clean`.
+`make windows` (HD3 in two windows of one 1.1 us tone run at ss, delay code 7), `make flow` (the
+routed sequencer and its figures, in build/flow), `make flow-plot` (doc/sequencer_layout.png),
+`make clean`.
 While designing, one bench runs at one corner with
 `signoff sim signoff/olatap.toml BENCH --corner tt --at code=4`. A bench that runs the sequencer
 calls `make rtl` itself before its analysis, under a lock on build/rtl.lock, so that it also
@@ -239,7 +349,8 @@ works in a fresh clone and when several runs start together.
 | Verilator | Builds the sequencer for d_cosim (`ngspice vlnggen`) |
 | SKY130 (sky130A) | Device models, Magic technology and device generators under $PDK_ROOT |
 | Magic | Draws the path array from layout/olatap_array.tcl and writes its GDS |
-| KLayout | Draws doc/array_layout.png through its Python module ($PYTHON_EXE) |
+| KLayout | Draws doc/array_layout.png and doc/sequencer_layout.png through its Python module ($PYTHON_EXE) |
+| OpenROAD-flow-scripts | The stock flow for sky130hd in $FLOW_HOME (Yosys with read_slang, OpenROAD) places and routes the sequencer, and OpenSTA times it at each corner |
 | Python 3 with numpy, scipy, matplotlib, pytest | Measurements (olatap/), plots and tests |
 
 ## Benches
