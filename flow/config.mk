@@ -33,6 +33,8 @@ export PLACE_DENSITY = 0.6
 export DONT_BUFFER_PORTS = 1
 
 # repair
+# the enable budgets count from the clk port and not from the registers' mean clock arrival, so
+# the stock repair after the clock tree, with the tree propagated, needs no second SDC
 export HOLD_SLACK_MARGIN = 0.05
 
 export OR_SEED = 1
