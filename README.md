@@ -280,8 +280,8 @@ so they stay in signoff/pending. The worst path at both corners runs from the cl
 two clkbuf_16 levels (0.713 ns at slow, 0.242 ns at fast, with the derate) to track's dfrtn_1
 (0.791 and 0.296 ns) and its inv_4 into 66 fF (0.373 and 0.078 ns). The clock tree alone takes
 half the slow budget. TritonCTS stops its tree at 15 sinks a branch, so the 35 flip-flops get a
-second level, and none of the options of clock_tree_synthesis that were tried (cluster size and diameter,
-buffer lists, wire unit, buffer distances) gave one level.
+second level, and none of the options of clock_tree_synthesis that were tried (cluster size and
+diameter, buffer lists, wire unit, buffer distances) gave one level.
 
 The estimates below show what it would take. They are timed on the routed placement with
 placement parasitics after editing the clock net, and were not routed.
@@ -292,14 +292,14 @@ placement parasitics after editing the clock net, and were not routed.
 | One clkbuf_16 | -0.35 | -0.12 |
 | No buffer, SCLK driven into the 35 clock pins (about 110 fF) by an inverter the size of clkinv_8 | +0.09 | +0.02 |
 
+Only the last meets both budgets. It moves the clock tree into the clock drivers, whose SCLK
+inverter (1 and 2 µm) would grow to the size of clkinv_8. The delay from CLK to SCLK would grow
+with it and come out of the gap, which is timed from CLK. The other way is a larger tseq in every
+bench, about 2.6 × tlogic for the routed sequencer as it is, with the gap sized for it.
+
 flow/clock_estimate.tcl gives these figures from build/flow. It runs in openroad with
 SEQUENCER_CORNER, LIBERTY, RESULTS and SDC set as flow/run.sh sets them for flow/sta.tcl, and with
 CLOCK set to routed, single or none for the three rows.
-
-Only the last meets both budgets. It moves the clock tree into the clock drivers, whose SCLK
-inverter (1 and 2 µm) would grow to the size of clkinv_8. The delay from CLK to SCLK would grow
-with it and come out of the gap, which is timed from CLK. The other way is a larger tseq in every bench, about
-2.6 × tlogic for the routed sequencer as it is, with the gap sized for it.
 
 The power is OpenSTA's report_power at tt_025C_1v80 on the routed netlist and the flow's
 parasitics, with the 80 MHz clock and the activity of use with a fixed delay code: each charge and
