@@ -102,10 +102,11 @@ they say schematic, the array is its schematic too.
      - high
      - The sequencer's clock-to-output allowance is tseq = 1.8 × tlogic (0.63, 1.35 and
        0.43 ns at tt, ss and ff), which every bench gives d_cosim as its delay and from which t2
-       is sized. The flow must constrain the routed sequencer's outputs to tseq less the clock
-       drivers' td.
-     - gap_margin row at every corner; the flow's output constraint is not built yet
-       (signoff/pending)
+       is sized. The flow constrains the routed sequencer's outputs to tseq from its own clock
+       pin SCLK. The clock drivers' delay from CLK to SCLK is simulated in every bench ahead of
+       d_cosim's clock, so it is not taken off tseq a second time.
+     - gap_margin row at every corner; the flow bench's slack rows at ss_n40C_1v60 and
+       ff_100C_1v95
      - met with tseq at every corner (R2)
    * - R9
      - Gain against the bus capacitance of the drawn array. Every 10 fF on a bus costs about
@@ -196,6 +197,17 @@ The architecture changed in the following points, each for the reason given.
 
 - d_cosim's delay is tseq = 1.8 × tlogic instead of tlogic (R8). An enable therefore reaches
   mid-rail 0.79, 1.53 and 0.57 ns after the clock edge at tt, ss and ff.
+- The sequencer has no clock tree. With the stock flow's tree, two levels of clkbuf_16 for its 35
+  flip-flops, the routed enables reached mid-rail 1.80 ns (ss_n40C_1v60) and 0.61 ns
+  (ff_100C_1v95) after SCLK against tseq of 1.35 and 0.432 ns, and the tree alone took 0.71 and
+  0.24 ns. SCLK is now driven off CLK by its own two inverters (the last one 12 um nfet and 24 um
+  pfet) into the 35 clock pins and the clock net, about 100 fF, and no longer loads clkb. Its delay
+  from CLK stays within 3 ps of the old driver's at tt, ss, ff and ss_n40C_1v98 in the
+  clock-driver block deck, and the gap row at ss and 1.98 V reads 0.245 ns as before.
+- track, launched on the falling edge, is budgeted to the next rising edge less 1 ns in the flow,
+  and not to tseq after the falling edge. Every gate in the clock drivers that track reaches is
+  held by CLK low through the second half of the slot: the read window by its CLK pfet, the bus
+  reset by the delayed clock in its pull-down, and the follower switches by the read window.
 - The gap is timed by one ramp instead of an inverter chain, because the chain's toggling set most
   of the simulator's time points. A long nfet_01v8_lvt (l = 9 um) discharges it. A pfet ramp,
   whose threshold lies near 1 V at ss and -40 C, ran twice as fast at 1.98 V as at 1.62 V, while

@@ -27,11 +27,17 @@ cwire_rdb RDB VSS 15f ; estimate
 + CH0 CH1 CH2 CH3 CH4 CH5 CH6 CH7 CHB0 CHB1 CHB2 CHB3 CHB4 CHB5 CHB6 CHB7
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RDB0 RDB1 RDB2 RDB3 RDB4 RDB5 RDB6 RDB7 RS RSB FOLLOW FOLLOWB
 
-* clock input and sequencer clock
-xclockinn clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; ramp gates and the sequencer clock only
+* clock input
+xclockinn clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; ramp gates and reset delay only
 xclockinp clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; twice the nfet
-xsclkn SCLK clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clock pin of the routed sequencer
-xsclkp SCLK clkb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
+
+* sequencer clock
+* the routed sequencer has no clock tree, whose buffers took 0.7 ns of its budget at ss, so this
+* chain drives the clock pins of its 35 flip-flops directly, off CLK and apart from clkb.
+xsclk_pren sclkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fanout of three into the driver
+xsclk_prep sclkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the nfet
+xsclkn SCLK sclkb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; fanout of three into the clock net
+xsclkp SCLK sclkb VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; twice the nfet
 
 * gap timer
 * one ramp sets t2 in place of a chain, so that the simulator steps through one slow node rather than
@@ -124,7 +130,7 @@ xpath6 VDD VSS wcharge wread CE6 RE6 CH6 CHB6 RD6 RDB6 olatap_clkdrv_path
 xpath7 VDD VSS wcharge wread CE7 RE7 CH7 CHB7 RD7 RDB7 olatap_clkdrv_path
 
 * wire loads
-cwire_sclk SCLK VSS 10f ; estimate
+cwire_sclk SCLK VSS 100f ; estimate, 35 clock pins of 1.8 ff and the routed clock net
 cwire_wcharge wcharge VSS 20f ; estimate, runs past eight paths
 cwire_wread wread VSS 20f ; estimate
 cwire_rs RS VSS 15f ; estimate
