@@ -32,9 +32,18 @@ export PLACE_DENSITY = 0.6
 # budget counted from the clk port
 export DONT_BUFFER_PORTS = 1
 
+# clock net
+# TritonCTS builds its tree without dummy loads, and the hook takes the buffers out again so that
+# the clk port drives every clock pin. the repair that the stock step runs after the tree runs in
+# the hook after that.
+export CTS_ARGS = -sink_clustering_enable -dont_use_dummy_load
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
 # repair
-# the enable budgets count from the clk port and not from the registers' mean clock arrival, so
-# the stock repair after the clock tree, with the tree propagated, needs no second SDC
+# the SDC carries the slow corner's tseq, but a flip-flop into an enable load comes closer to
+# tseq at the fast corner, so the repair keeps 0.3 ns in hand at the slow one
 export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.3
 
 export OR_SEED = 1

@@ -1,20 +1,14 @@
 # corner figures
 # tseq is 1.8 times the clock-to-output of dfrtp_1 at 10 fF, the delay that every transistor bench
-# gives d_cosim. the SCLK edges are those of inv_2 into 25 fF, the nearest cell to the clock
-# drivers' inverter (1 um nfet, 2 um pfet), with the fall slowed for its narrower nfet.
-set figures {
-    slow    {tseq 1.35  rise 0.25 fall 0.11}
-    typical {tseq 0.63  rise 0.12 fall 0.09}
-    fast    {tseq 0.432 rise 0.09 fall 0.08}
-}
-set budget [dict get $figures $::env(SEQUENCER_CORNER)]
-set tseq [dict get $budget tseq]
+# gives d_cosim
+set tseq [dict get {slow 1.35 typical 0.63 fast 0.432} $::env(SEQUENCER_CORNER)]
 
 # sequencer clock
-# the budget counts from SCLK at mid-rail, so the port gets the inverter's edge and not its delay
+# the clock net has no buffer because the clock drivers' SCLK inverter drives it. the budget counts
+# from SCLK at mid-rail, so the port gets that inverter's edge and not its delay.
 create_clock -name sclk -period 12.5 [get_ports clk]
-set_input_transition -rise [dict get $budget rise] [get_ports clk]
-set_input_transition -fall [dict get $budget fall] [get_ports clk]
+set_input_transition -rise 0.15 [get_ports clk]
+set_input_transition -fall 0.15 [get_ports clk]
 
 # enable loads
 # gate width on each enable at 1.4 fF/um, plus 15 fF of wire to one path driver and 20 fF to
@@ -25,13 +19,17 @@ set_load 0.028 [get_ports mute]
 set_load 0.066 [get_ports track]
 
 # enable budget
-# every enable must reach mid-rail within tseq of the SCLK edge that launches it, because the
-# analog gap is sized on that delay. track is launched on the falling edge.
+# every enable launched on the rising edge must reach mid-rail within tseq of it, because the
+# analog gap is sized on that delay
 set rising [get_ports {charge[*] read[*] mute}]
 set_output_delay -clock sclk -max [expr {12.5 - $tseq}] $rising
 set_output_delay -clock sclk -min 0 $rising
-set_output_delay -clock sclk -clock_fall -max [expr {12.5 - $tseq}] [get_ports track]
-set_output_delay -clock sclk -clock_fall -min 0 [get_ports track]
+
+# track
+# track is launched on the falling edge, and the clock drivers use it only while CLK is high, so it
+# is timed to 1 ns before the next rising edge rather than to tseq
+set_output_delay -clock sclk -max 1.0 [get_ports track]
+set_output_delay -clock sclk -min 0 [get_ports track]
 
 # static pins
 # delay, test and tpath change rarely and at any time, and each passes two flip-flops, so no

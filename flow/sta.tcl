@@ -40,3 +40,12 @@ if {$::env(SEQUENCER_CORNER) eq "typical"} {
     }
     report_power -digits 6 > $out/power.rpt
 }
+
+# clock net
+# the units change last, because they also apply to the SDC
+set_cmd_units -capacitance fF
+with_output_to_variable units { report_units }
+set report [open $out/clock_net.rpt w]
+puts -nonewline $report $units
+close $report
+report_net -digits 3 clk >> $out/clock_net.rpt

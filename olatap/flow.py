@@ -12,6 +12,7 @@ CORNERS = ("slow", "fast")
 DESIGN = Path("sky130hd/olatap_seq/base")
 CLOCK_PORT = "clk"
 ENABLES = tuple(f"charge[{k}]" for k in range(8)) + tuple(f"read[{k}]" for k in range(8)) + ("mute", "track")
+GROUPS = ("charge", "read", "mute", "track")
 
 
 class FlowError(ValueError):
@@ -58,12 +59,42 @@ def clock_to_output_ns(paths, where):
             raise FlowError(f"{where}: {endpoint} has no launching clock path")
         if clock_path[0].get("pin") != CLOCK_PORT:
             raise FlowError(f"{where}: the clock path of {endpoint} starts at {clock_path[0].get('pin')}")
+        if len(clock_path) != 2:
+            pins = " ".join(str(point.get("pin")) for point in clock_path)
+            raise FlowError(f"{where}: the clock of {endpoint} reaches its register through {pins}")
         edge = number(clock_path[0], "arrival", where)
         delays[endpoint] = (number(path, "data_arrival_time", where) - edge) * 1e9
     missing = [name for name in ENABLES if name not in delays]
     if missing:
         raise FlowError(f"{where}: no path to {', '.join(missing)}")
     return delays
+
+
+def group_worst(delays):
+    """Worst clock-to-output of each group of enables."""
+    return {group: max(delay for name, delay in delays.items() if name.partition("[")[0] == group) for group in GROUPS}
+
+
+def clock_net_ff(text, where):
+    """Pin and wire capacitance of the clock net in fF, from report_net, which must show the clk port
+    driving register clock pins only."""
+    if not re.search(r"^ capacitance 1fF$", text, re.M):
+        raise FlowError(f"{where}: the capacitance unit is not fF")
+    total = re.search(r"^ Total capacitance: (\d+\.\d+)(?:-(\d+\.\d+))?$", text, re.M)
+    loads = re.search(r"^ Number of loads: (\d+)$", text, re.M)
+    drivers = re.search(r"^Driver pins\n((?: .*\n)+)", text, re.M)
+    pins = re.search(r"^Load pins\n((?: .*(?:\n|$))+)", text, re.M)
+    if not (total and loads and drivers and pins):
+        raise FlowError(f"{where}: no report of the clock net")
+    if drivers.group(1).strip() != f"{CLOCK_PORT} input port":
+        raise FlowError(f"{where}: the clock net is driven by {drivers.group(1).strip()}")
+    pins = pins.group(1).splitlines()
+    for line in pins:
+        if not re.fullmatch(r" \S+/CLK(_N)? input \(\S+\) [\d.-]+", line):
+            raise FlowError(f"{where}: the clock net reaches {line.split()[0]}, not a register's clock pin")
+    if len(pins) != int(loads.group(1)) or not pins:
+        raise FlowError(f"{where}: {loads.group(1)} loads on the clock net, {len(pins)} listed")
+    return max(float(value) for value in total.groups() if value is not None)
 
 
 def check_setup(text, where):
@@ -78,12 +109,15 @@ def corner_figures(folder, corner):
     setup = worst_slack_ns(checks(read(where / "setup.json"), where / "setup.json"), where / "setup.json")
     hold = worst_slack_ns(checks(read(where / "hold.json"), where / "hold.json"), where / "hold.json")
     delays = clock_to_output_ns(checks(read(where / "outputs.json"), where / "outputs.json"), where / "outputs.json")
-    return {
+    figures = {
         f"slack_{corner}_ns": min(setup, hold),
         f"setup_slack_{corner}_ns": setup,
         f"hold_slack_{corner}_ns": hold,
-        f"clock_to_output_{corner}_ns": max(delays.values()),
     }
+    for group, delay in group_worst(delays).items():
+        figures[f"clock_to_output_{group}_{corner}_ns"] = delay
+    figures[f"clock_net_{corner}_ff"] = clock_net_ff(read(where / "clock_net.rpt"), where / "clock_net.rpt")
+    return figures
 
 
 def route_drc(text, metric):
@@ -184,6 +218,7 @@ def figures_of(folder):
     figures = {}
     for corner in CORNERS:
         figures.update(corner_figures(folder, corner))
+    figures["clock_net_ff"] = max(figures[f"clock_net_{corner}_ff"] for corner in CORNERS)
 
     metrics = read(logs / "5_2_route.json")
     drc = route_drc(read(reports / "5_route_drc.rpt"), route_metric(metrics, "detailedroute__route__drc_errors"))

@@ -20,6 +20,7 @@ def work_home(folder):
         sta = folder / "sta" / corner
         sta.mkdir(parents=True)
         shutil.copy(CASES / "check_setup.rpt", sta)
+        shutil.copy(CASES / "clock_net.rpt", sta)
         if corner != "typical":
             for name in ("setup.json", "hold.json", "outputs.json"):
                 shutil.copy(CASES / name, sta)
@@ -48,10 +49,16 @@ def test_worst_slack_is_the_least_in_either_order():
 def test_clock_to_output_counts_from_the_launching_edge():
     delays = flow.clock_to_output_ns(flow.checks(case("outputs.json"), "outputs"), "outputs")
     assert set(delays) == set(flow.ENABLES)
-    assert delays["track"] == pytest.approx(0.617)
-    assert delays["charge[0]"] == pytest.approx(0.607)
-    assert delays["read[3]"] == pytest.approx(0.550)
-    assert max(delays.values()) == pytest.approx(0.617)
+    assert delays["track"] == pytest.approx(0.550)
+    assert delays["charge[0]"] == pytest.approx(0.3694)
+    assert delays["read[3]"] == pytest.approx(0.3504)
+
+
+def test_each_group_takes_its_worst_in_either_order():
+    delays = flow.clock_to_output_ns(flow.checks(case("outputs.json"), "outputs"), "outputs")
+    worst = {"charge": 0.3695, "read": 0.3533, "mute": 0.3658, "track": 0.550}
+    assert flow.group_worst(delays) == pytest.approx(worst)
+    assert flow.group_worst(dict(reversed(list(delays.items())))) == pytest.approx(worst)
 
 
 def test_clock_to_output_needs_every_enable():
@@ -65,6 +72,35 @@ def test_clock_to_output_needs_the_clock_port():
     paths[3]["source_clock_path"][0]["pin"] = "clkbuf_0_clk/X"
     with pytest.raises(flow.FlowError, match="starts at clkbuf_0_clk/X"):
         flow.clock_to_output_ns(paths, "outputs")
+
+
+def test_clock_to_output_needs_no_clock_buffer():
+    paths = flow.checks(case("outputs.json"), "outputs")
+    paths[5]["source_clock_path"][1:1] = [{"pin": "clkbuf_0_clk/A", "arrival": 0.0}, {"pin": "clkbuf_0_clk/X", "arrival": 3e-10}]
+    with pytest.raises(flow.FlowError, match="through clk clkbuf_0_clk/A"):
+        flow.clock_to_output_ns(paths, "outputs")
+
+
+def test_clock_net_is_its_larger_total():
+    assert flow.clock_net_ff(case("clock_net.rpt"), "clock") == pytest.approx(90.319)
+    swapped = case("clock_net.rpt").replace("86.613-90.319", "90.319-86.613")
+    assert flow.clock_net_ff(swapped, "clock") == pytest.approx(90.319)
+
+
+@pytest.mark.parametrize(
+    "old, new, complaint",
+    [
+        (" mute$_DFF_PN1_/CLK input (sky130_fd_sc_hd__dfrtp_1)", " clkbuf_0_clk/A input (sky130_fd_sc_hd__clkbuf_16)", "reaches clkbuf_0_clk/A"),
+        (" clk input port", " clkbuf_0_clk/X output (sky130_fd_sc_hd__clkbuf_16)", "driven by clkbuf_0_clk/X"),
+        ("Number of loads: 35", "Number of loads: 36", "36 loads"),
+        ("capacitance 1fF", "capacitance 1pF", "not fF"),
+        ("Total capacitance", "Capacitance", "no report"),
+    ],
+)
+def test_a_clock_net_with_a_buffer_or_a_garbled_report_fails(old, new, complaint):
+    assert old in case("clock_net.rpt")
+    with pytest.raises(flow.FlowError, match=complaint):
+        flow.clock_net_ff(case("clock_net.rpt").replace(old, new), "clock")
 
 
 @pytest.mark.parametrize("text", ["", "{\"checks\": [\n]\n}", "Error: no paths found.", "{\"checks\": [{\"slack\": \"-0.2\"}]}"])
@@ -131,10 +167,22 @@ def test_figures_of_a_whole_run(tmp_path):
     figures = flow.figures_of(folder)
     assert figures["slack_slow_ns"] == pytest.approx(-0.5281)
     assert figures["slack_fast_ns"] == pytest.approx(-0.1852)
-    assert figures["clock_to_output_fast_ns"] == pytest.approx(0.617)
+    assert figures["clock_to_output_track_fast_ns"] == pytest.approx(0.550)
+    assert figures["clock_to_output_charge_slow_ns"] == pytest.approx(0.3695)
+    assert figures["clock_net_ff"] == pytest.approx(90.319)
     assert figures["violations"] == 3
     assert figures["power_mw"] == pytest.approx(0.3268132)
     assert figures["cells"] == 97
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_the_clock_net_is_the_larger_of_the_corners(tmp_path, corner):
+    folder = work_home(tmp_path)
+    report = folder / "sta" / corner / "clock_net.rpt"
+    report.write_text(report.read_text().replace("86.613-90.319", "98.616-103.937"))
+    figures = flow.figures_of(folder)
+    assert figures["clock_net_ff"] == pytest.approx(103.937)
+    assert figures[f"clock_net_{corner}_ff"] == pytest.approx(103.937)
 
 
 def test_hold_sets_the_slack_when_it_is_worse(tmp_path):
@@ -146,7 +194,7 @@ def test_hold_sets_the_slack_when_it_is_worse(tmp_path):
 
 @pytest.mark.parametrize(
     "missing",
-    ["sta/fast/outputs.json", "sta/slow/hold.json", "sta/typical/power.rpt", "check.log", "logs/sky130hd/olatap_seq/base/5_2_route.log"],
+    ["sta/fast/outputs.json", "sta/slow/hold.json", "sta/fast/clock_net.rpt", "sta/typical/power.rpt", "check.log", "logs/sky130hd/olatap_seq/base/5_2_route.log"],
 )
 def test_a_missing_report_fails(tmp_path, capsys, missing):
     folder = work_home(tmp_path)

@@ -217,28 +217,37 @@ slack_slow_ns, slack_fast_ns and violations to the specification's rows.
 | Figure | Value |
 |---|---|
 | Flip-flops | 35 (34 dfrtp, one dfrtn for track) |
-| Cells, without fill and tap cells | 97 |
-| Their area | 1478 µm² |
+| Cells, without fill and tap cells | 90 |
+| Their area | 1350 µm² |
 | Die | 68.5 × 68.5 µm |
-| Clock tree | a root clkbuf_16 and four leaf clkbuf_16 |
-| Power at tt_025C_1v80, 80 MHz | 0.297 mW |
+| Clock buffers | none (the clk port drives the 35 clock pins) |
+| Power at tt_025C_1v80, 80 MHz | 0.188 mW |
+
+The clock net has no buffer because the clock drivers' SCLK inverter drives it directly. That
+inverter is sized for the clock net's capacitance in the results below (clock_net_ff).
 
 ### Constraint
 
 Every transistor bench lets the sequencer's enables move tseq = 1.8 × tlogic after the SCLK edge,
 where tlogic is the clock-to-output of dfrtp_1 at 10 fF, and the analog gap is sized on that delay.
-The routed sequencer must therefore bring every enable to mid-rail within tseq of the SCLK edge at
-its clk port, with its clock tree propagated and each enable loaded as in the clock drivers. The
-SDC gives each enable an output delay of 12.5 ns less tseq against the rising edge, against the
-falling edge for track, which is launched there, and an output hold of 0. The budget counts from
-SCLK at mid-rail, so the clk port gets the edges of the clock drivers' inverter (inv_2, the nearest
-cell, into 25 fF, with the fall slowed for the narrower nfet) and not its delay.
+The routed sequencer must therefore bring charge, read and mute to mid-rail within tseq of the
+rising SCLK edge at its clk port, with the clock propagated and each enable loaded as in the clock
+drivers. The SDC gives them an output delay of 12.5 ns less tseq and an output hold of 0. The
+budget counts from SCLK at mid-rail, so the clk port gets the edge of the SCLK inverter (0.15 ns
+rise and fall at every corner) and not its delay.
 
-| Corner | Liberty | tlogic (ns) | tseq (ns) | SCLK rise / fall (ns) |
-|---|---|---|---|---|
-| slow | sky130_fd_sc_hd__ss_n40C_1v60 | 0.75 | 1.35 | 0.25 / 0.11 |
-| fast | sky130_fd_sc_hd__ff_100C_1v95 | 0.24 | 0.432 | 0.09 / 0.08 |
-| typical | sky130_fd_sc_hd__tt_025C_1v80 | 0.35 | 0.63 | 0.12 / 0.09 |
+track is launched on the falling edge. Every gate in the clock drivers that takes it is held while
+CLK is low: the read window by its CLK pfet, the bus reset by clock_late, and the follower gate
+switches (through trackb) by wread and follow_late. track therefore only has to settle before the
+next rising edge. It gets an output delay of 1.0 ns against that edge, which leaves it 5.25 ns,
+and an output hold of 0. CLK rises ahead of SCLK and releases those gates, and the 1 ns covers
+that lead.
+
+| Corner | Liberty | tlogic (ns) | tseq (ns) |
+|---|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | 0.75 | 1.35 |
+| fast | sky130_fd_sc_hd__ff_100C_1v95 | 0.24 | 0.432 |
+| typical | sky130_fd_sc_hd__tt_025C_1v80 | 0.35 | 0.63 |
 
 Each enable's load is the gate width that it drives in the clock drivers at 1.4 fF/µm, plus a
 wire estimate.
@@ -257,7 +266,13 @@ release is not timed here, so it has no recovery or removal check.
 
 The flow runs with CORNERS = slow fast and the two Liberty files of the table. Its one SDC carries
 the slow corner's budget, where the delays are longest, and the fast corner is judged after the
-route. Other settings are a hold margin of 0.05 ns, no port buffers, so that the flip-flops drive
+route. TritonCTS always builds a tree, so the hook flow/post_cts.tcl (POST_CTS_TCL) removes its
+buffers, stops the flow if the clk net then reaches anything but a register's clock pin,
+legalises the placement again and runs the repair that the stock step would have run after the
+tree (SKIP_CTS_REPAIR_TIMING = 1). The tree is built without dummy loads, which remove_buffers
+would leave on the net. The repair keeps a setup margin of 0.3 ns at the slow corner, because a
+flip-flop into an enable load comes closer to tseq at the fast corner, which the SDC does not
+carry. Other settings are a hold margin of 0.05 ns, no port buffers, so that the flip-flops drive
 the enables themselves, and no set flip-flops (dfstp, dfsbp, dfbbp, dfbbn), whose clock to a rising
 Q takes about 1.4 ns at ss_n40C_1v60. mute and track are therefore reset flip-flops with an
 inverter. The detailed router's seed is fixed. The flow extracts one set of parasitics with
@@ -270,42 +285,30 @@ late.
 | Figure | slow | fast |
 |---|---|---|
 | tseq (ns) | 1.35 | 0.432 |
-| Clock-to-output, track (ns) | 1.878 | 0.617 |
-| Clock-to-output, worst of charge and read (ns) | 1.799 | 0.607 |
-| Worst setup slack (ns) | -0.528 | -0.185 |
-| Worst hold slack (ns) | 0.665 | 0.210 |
+| Clock-to-output, charge (ns) | 1.083 | 0.370 |
+| Clock-to-output, read (ns) | 1.054 | 0.353 |
+| Clock-to-output, mute (ns) | 1.082 | 0.366 |
+| Clock-to-output, track, from the falling edge (ns) | 1.644 | 0.550 |
+| Worst setup slack (ns) | 0.267 | 0.063 |
+| Worst hold slack (ns) | 0.706 | 0.240 |
+| Clock net, pins and wire (fF) | 90.3 | 103.9 |
 
-The router left no DRC violation, no antenna violation and no unrouted net. Both slack rows miss,
-so they stay in signoff/pending. The worst path at both corners runs from the clk port through the
-two clkbuf_16 levels (0.713 ns at slow, 0.242 ns at fast, with the derate) to track's dfrtn_1
-(0.791 and 0.296 ns) and its inv_4 into 66 fF (0.373 and 0.078 ns). The clock tree alone takes
-half the slow budget. TritonCTS stops its tree at 15 sinks a branch, so the 35 flip-flops get a
-second level, and none of the options of clock_tree_synthesis that were tried (cluster size and
-diameter, buffer lists, wire unit, buffer distances) gave one level.
+The router left no DRC violation, no antenna violation and no unrouted net, and both slack rows are
+met. The worst path at both corners is a charge enable, driven straight from its dfrtp_2, and the
+fast corner keeps the smaller margin. Every launching clock path in the timing after the route runs
+from the clk port to the flip-flop's clock pin with no cell between them, and `python3 -m
+olatap.flow` fails otherwise. The wire adds at most 4 ps to the clock.
 
-The estimates below show what it would take. They are timed on the routed placement with
-placement parasitics after editing the clock net, and were not routed.
-
-| Clock to the 35 flip-flops | slow slack (ns) | fast slack (ns) |
-|---|---|---|
-| As routed, estimated the same way | -0.54 | -0.19 |
-| One clkbuf_16 | -0.35 | -0.12 |
-| No buffer, SCLK driven into the 35 clock pins (about 110 fF) by an inverter the size of clkinv_8 | +0.09 | +0.02 |
-
-Only the last meets both budgets. It moves the clock tree into the clock drivers, whose SCLK
-inverter (1 and 2 µm) would grow to the size of clkinv_8. The delay from CLK to SCLK would grow
-with it and come out of the gap, which is timed from CLK. The other way is a larger tseq in every
-bench, about 2.6 × tlogic for the routed sequencer as it is, with the gap sized for it.
-
-flow/clock_estimate.tcl gives these figures from build/flow. It runs in openroad with
-SEQUENCER_CORNER, LIBERTY, RESULTS and SDC set as flow/run.sh sets them for flow/sta.tcl, and with
-CLOCK set to routed, single or none for the three rows.
+The clock net's capacitance is OpenSTA's report_net on the routed parasitics, the larger of its rise
+and fall figures. 33.1 fF of it is wire, and the rest is the 35 clock pins, which are larger in the
+fast Liberty. clock_net_ff is the larger of the two corners, 103.9 fF.
 
 The power is OpenSTA's report_power at tt_025C_1v80 on the routed netlist and the flow's
 parasitics, with the 80 MHz clock and the activity of use with a fixed delay code: each charge and
 read flip-flop toggles 0.25 times a clock cycle, the slot counter's bits 1, 0.5 and 0.25 times, and
 the static pins, their flip-flops, mute and track not at all. OpenSTA carries these through the
-logic. Half of the power is in the flip-flops and a third in the clock tree.
+logic. Four fifths of the power is in the flip-flops. The clock net's own switching, about 0.025 mW
+into 98.5 fF at tt_025C_1v80, is supplied by the SCLK inverter and is not in the figure.
 
 ![Routed sequencer](doc/sequencer_layout.png)
 
