@@ -5,7 +5,9 @@ set tseq [dict get {slow 1.35 typical 0.63 fast 0.432} $::env(SEQUENCER_CORNER)]
 
 # sequencer clock
 # the clock net has no buffer because the clock drivers' SCLK inverter drives it. the budget counts
-# from SCLK at mid-rail, so the port gets that inverter's edge and not its delay.
+# from SCLK at mid-rail, so the port gets an edge and not the inverter's delay. 0.15 ns lies above
+# that inverter's 20-80 % edges into 100 fF in the clock-driver block deck, at most 0.058 ns
+# rising and 0.038 ns falling at ss.
 create_clock -name sclk -period 12.5 [get_ports clk]
 set_input_transition -rise 0.15 [get_ports clk]
 set_input_transition -fall 0.15 [get_ports clk]

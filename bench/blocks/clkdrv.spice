@@ -3,7 +3,7 @@ olatap clock drivers with the sequencer stand-in
 * corner from bench/blocks/corners.lib, tt unless make corners names another
 .lib bench/blocks/corners.lib tt
 
-* routed sequencer with its clock tree and output buffers
+* routed sequencer, whose clock pins SCLK drives without a tree
 .param tseq={1.8*tlogic}
 .param tslot=12.5n tfirst=3n
 .csparam vsupply={vdd}
