@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim delay testmode corners windows seq-bench flow flow-plot test check signoff clean
+.PHONY: all deps sim delay testmode corners windows seq-bench flow flow-plot datasheet test check signoff clean
 
 all: rtl layout
 
@@ -57,6 +57,9 @@ flow: deps
 flow-plot:
 	test -f build/flow/results/sky130hd/olatap_seq/base/6_final.gds || flow/run.sh
 	$(KLAYOUT_PYTHON) flow/plot_layout.py build/flow/results/sky130hd/olatap_seq/base/6_final.gds doc/sequencer_layout.png
+
+datasheet: deps
+	$(PYTHON) -m olatap.datasheet build/signoff/olatap
 
 test: deps
 	$(PYTHON) -m pytest -q tests

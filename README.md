@@ -327,19 +327,20 @@ packages that the project imports (requirements.txt) on first use.
 | `make check` | The tests (`pytest`) and then `signoff run` on each configuration in signoff/. |
 
 `.ci/run` installs make and g++ from Debian's packages when they are missing, checks that ngspice,
-Verilator, Icarus Verilog, Magic and signoff are on the machine (it stops with "missing tool" otherwise), and calls
-`make check`, which installs the Python packages of requirements.txt on first use. It then prints
-signoff/pending and fails on SIGNOFF FAIL or ERROR.
+Verilator, Icarus Verilog, Magic, Yosys, OpenROAD and signoff are on the machine and that
+$PDK_ROOT and $FLOW_HOME exist (it stops with "missing tool" otherwise), and calls `make check`,
+which installs the Python packages of requirements.txt on first use. `make check` runs the two
+sign-off configurations side by side and prints each one's log when it ends. `.ci/run` then
+prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
 
 Other targets: `make rtl` (the Verilator library of the sequencer for ngspice's d_cosim, in
 build/rtl), `make layout` (the array's GDS, in build/gds), `make layout-plot` (doc/array_layout.png),
 `make testmode` (the test-mode agreement run at tt, 5.4 us, outside CI), `make corners`
 (the block decks and the tone bench at the crossed corners, outside CI, results in doc/corners.rst),
 `make windows` (HD3 in two windows of one 1.1 us tone run at ss, delay code 7), `make seq-bench`
-(the sequencer's Icarus benches, see Benches), `make clean`.
-`make windows` (HD3 in two windows of one 1.1 us tone run at ss, delay code 7), `make flow` (the
-routed sequencer and its figures, in build/flow), `make flow-plot` (doc/sequencer_layout.png),
-`make clean`.
+(the sequencer's Icarus benches, see Benches), `make flow` (the routed sequencer and its figures,
+in build/flow), `make flow-plot` (doc/sequencer_layout.png), `make datasheet` (the datasheet's
+table and plots from the last whole sign-off run, see doc/datasheet.md), `make clean`.
 While designing, one bench runs at one corner with
 `signoff sim signoff/olatap.toml BENCH --corner tt --at code=4`. A bench that runs the sequencer
 calls `make rtl` itself before its analysis, under a lock on build/rtl.lock, so that it also
