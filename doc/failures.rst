@@ -363,3 +363,15 @@ stack holds the bus, and only the first read after the charge follows a reset. T
 then read 0.054, 0.048 and 0.090 dB, after its levels were lengthened to 350 ns, because the first
 read after a step of the input carries about 1.8 % of the previous level on the held gate, which
 test mode then keeps for a whole path period.
+
+Trim range short at the fast corner
+-----------------------------------
+
+The first trim deck, which switches the extracted array with its followers, trim banks and bias
+generator from bench sources, read 3.06 dB from trim code 0 to code 15 at tt, 3.23 dB at ss and
+2.90 dB at ff with the 20 fF unit, against the plan's 3 dB. The array's block deck had read 3.2 to
+3.5 dB with a 15 fF stand-in for the follower's gate and nothing behind it. The unit is now 24 fF,
+with the other three bits scaled to 48, 96 and 192 fF and their bottom-plate estimates with them,
+and the trim bench reads 3.58, 3.73 and 3.39 dB with steps of at most 0.33 dB. At code 0 the unused
+capacitors are shorted onto the bus, so only their bottom plates (about 0.5 fF more a bus) reach
+the gain in use.

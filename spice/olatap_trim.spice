@@ -1,10 +1,10 @@
 .subckt olatap_trim VDD VSS BUS T0 T1 T2 T3
 
 * binary capacitors, top plate on the bus
-xc0 BUS bottom0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3.025 ; 20 ff unit, 0.3 db first step against about 0.56 pf
-xc1 BUS bottom1 sky130_fd_pr__cap_mim_m3_1 w=3 l=6.2 ; 40 ff, same width so the edge term scales too
-xc2 BUS bottom2 sky130_fd_pr__cap_mim_m3_1 w=3 l=12.55 ; 80 ff
-xc3 BUS bottom3 sky130_fd_pr__cap_mim_m3_1 w=3 l=25.25 ; 160 ff, 3.7 db over the full code range
+xc0 BUS bottom0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3.66 ; 24 ff unit, about 0.25 db a code
+xc1 BUS bottom1 sky130_fd_pr__cap_mim_m3_1 w=3 l=7.47 ; 48 ff, same width so the edge term scales too
+xc2 BUS bottom2 sky130_fd_pr__cap_mim_m3_1 w=3 l=15.09 ; 96 ff
+xc3 BUS bottom3 sky130_fd_pr__cap_mim_m3_1 w=3 l=30.33 ; 192 ff, at least 3.3 db over the full code range at every corner
 
 * switches to ground
 xs0 bottom0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; source at ground so full drive, 30 ps with its capacitor at ss
@@ -32,7 +32,7 @@ xshort3 bottom3 t3b BUS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * mim bottom plate over field, metal3 12.37 af/um2 and 41 af/um (kit magic extraction rules)
 cbottom0 bottom0 VSS 0.7f ; estimate
 cbottom1 bottom1 VSS 1.1f ; estimate
-cbottom2 bottom2 VSS 1.8f ; estimate
-cbottom3 bottom3 VSS 3.4f ; estimate
+cbottom2 bottom2 VSS 2f ; estimate
+cbottom3 bottom3 VSS 3.7f ; estimate
 cwire BUS VSS 2f ; estimate, top plate straps
 .ends olatap_trim
