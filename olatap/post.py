@@ -68,13 +68,13 @@ def headroom_mv(data, span, devices):
 PLATES = [f"x{side}{path}{node}" for side in "pn" for path in range(8) for node in ("b1", "b2", "a2")]
 
 
-def plate_trace(data, plate):
+def plate_trace(data, plate, array="xdut.xarray"):
     """A floating plate of the array under its extracted name (xp0_b2) or, failing that, its schematic one (xp0.b2)."""
     instance, node = plate[:3], plate[3:]
-    for name in (f"v(xdut.xarray.{instance}_{node})", f"v(xdut.xarray.{instance}.{node})"):
+    for name in (f"v({array}.{instance}_{node})", f"v({array}.{instance}.{node})"):
         if name in data:
             return data[name]
-    raise measure.MeasureError(f"the run saved neither v(xdut.xarray.{instance}_{node}) nor v(xdut.xarray.{instance}.{node})")
+    raise measure.MeasureError(f"the run saved neither v({array}.{instance}_{node}) nor v({array}.{instance}.{node})")
 
 
 def held_plate_mv(data, span):
@@ -144,9 +144,14 @@ def average(data, span, plus, minus):
     return float(np.mean(differential(data, span, plus, minus)))
 
 
-def step_gain(data, high, low):
+def earlier(span, lag):
+    return (span[0] - lag, span[1] - lag)
+
+
+def step_gain(data, high, low, input_lag=0.0):
+    """Output step over input step between two windows, with the input taken input_lag earlier."""
     output = average(data, high, "v(outp)", "v(outn)") - average(data, low, "v(outp)", "v(outn)")
-    inputs = average(data, high, "v(inp)", "v(inn)") - average(data, low, "v(inp)", "v(inn)")
+    inputs = average(data, earlier(high, input_lag), "v(inp)", "v(inn)") - average(data, earlier(low, input_lag), "v(inp)", "v(inn)")
     if abs(inputs) < 1e-3:
         raise measure.MeasureError("the input levels did not step")
     return output / inputs
@@ -188,20 +193,21 @@ def path_in_use_gain(data, high, low, path, vdd):
     return (out_high - out_low) / (in_high - in_low)
 
 
-def test_readings(data, windows, paths, vdd):
+def test_readings(data, windows, paths, vdd, input_lag=0.0):
     """In-use DC gain, and each tested path's test-mode reading against its own gain in use.
 
     The output holds the tested path's sample through all eight slots, so a reading is the averaged step
     as it is. In use the same path's sample is held in one slot of eight, so the difference between the
-    two is the error of the reading alone, whatever the paths' mismatch.
+    two is the error of the reading alone, whatever the paths' mismatch. Where the input steps inside an
+    output window, input_lag takes the input over the slots in which the held samples were taken.
     """
-    in_use = step_gain(data, *windows[0])
+    in_use = step_gain(data, *windows[0], input_lag)
     if in_use <= 0:
         raise measure.MeasureError("the tap does not pass a dc step")
     figures = {"in_use_gain_db": 20 * np.log10(in_use)}
     errors = []
     for path, (high, low) in zip(paths, windows[1:]):
-        reading = step_gain(data, high, low)
+        reading = step_gain(data, high, low, input_lag)
         own = path_in_use_gain(data, *windows[0], path, vdd)
         if reading <= 0 or own <= 0:
             raise measure.MeasureError(f"path {path} gives no step in test mode or in use")

@@ -50,3 +50,44 @@ def testmode_windows():
         low = (start + half + TESTMODE_SETTLE, start + half + TESTMODE_SETTLE + TESTMODE_AVERAGE)
         windows.append((high, low))
     return windows
+
+
+# slots of the model bench's runs, counted from the clock edge at time zero
+SLOT = 12.5e-9
+
+MODEL_TONE_WINDOW = (0.3e-6, 0.5e-6)
+
+# whole-tap test-mode run: level A (+100 mV differential) and then B (-100 mV) in use, then paths 0 to 7
+# alone at B and again at A
+MODEL_IN_USE = ((16, 24), (26, 34))
+MODEL_STEP_SLOT = 24
+MODEL_TEST_FIRST = 35
+MODEL_TEST_SPACING = 9
+MODEL_LEVEL_SLOT = 105
+MODEL_TESTMODE_STOP = 2235e-9
+
+
+def model_test_windows():
+    """First slot of each window that holds one path's sample alone: {path: (at A, at B)}."""
+    first = {(sweep, path): MODEL_TEST_FIRST + MODEL_TEST_SPACING * (8 * sweep + path) for sweep in (0, 1) for path in range(8)}
+    return {path: (first[1, path], first[0, path]) for path in range(8)}
+
+
+# trim deck: codes 0 to 15 read at A in slots 4 to 19, then at B from slot 22 on, counting on past 15
+TRIM_FIRST = 4
+TRIM_STEP_SLOT = 20
+TRIM_STOP = 475e-9
+
+
+def trim_read_slots():
+    """Read slot of each trim code at A and at B."""
+    slots = {}
+    for code in range(16):
+        later = TRIM_STEP_SLOT + code
+        slots[code] = (TRIM_FIRST + code, later if later >= TRIM_STEP_SLOT + 2 else later + 16)
+    return slots
+
+
+# paths deck: each side at +100, +50, 0, -50 and -100 mV for two slots each from slot 2
+PATHS_LEVEL_SLOTS = range(2, 12)
+PATHS_STOP = 151e-9
