@@ -27,9 +27,11 @@ they say schematic, the array is its schematic too.
      - The bus is reset before every read in every mode, and a muted tap holds it in reset. Test
        mode reads only TPATH, every path still charges, and the output holds TPATH's sample
        through all eight slots, so the reading is the averaged step as it is (R10).
-     - testmode_error row (testmode_short bench) at tt, ss and ff; the 5.4 us `make testmode`
-       run is outside CI
-     - see R10. `make testmode` was not rerun on the final design
+     - testmode_error row (model bench, all eight paths) and the model bench's trimmed_gain and
+       model_agreement rows at tt, ss and ff; the 5.4 us `make testmode` run is outside CI
+     - met: model bench, extracted array (`signoff sim`): test-mode error 0.036, 0.051 and
+       0.044 dB, trimmed gain 1.01, 0.94 and 0.89 dB, model less transistors 0.005, 0.040 and
+       0.016 dB at tt, ss and ff (README, Model). `make testmode` was not rerun on the final design
    * - R2
      - d_cosim's own delay (1 ns by default) put the enables' mid-rail after the window opened,
        so an ideal bench delay set the sampling edge.
@@ -130,12 +132,14 @@ they say schematic, the array is its schematic too.
        reading of each tested path is compared with that path's own held level in use, taken
        from the slots where its read enable is high, because the drawn array's paths differ
        from one another in the whole tap by more than the row allows.
-     - testmode_error row, testmode_short bench
+     - testmode_error row, now from the model bench, which reads all eight paths; the short
+       bench stays as a deck outside CI
      - met: 0.054, 0.048 and 0.090 dB at tt, ss and ff (sign-off run of commit 1c365e1, extracted
        array). With the bus floating through the seven slots the first design read 0.161 dB at ff,
        because the drawn array's switching lines stepped it by about 2 mV a slot. Test mode now
        reads TPATH in every slot but its charge slot, so the path's stack holds the bus
-       (doc/failures.rst)
+       (doc/failures.rst). The model bench reads every path at 0.036, 0.051 and 0.044 dB at
+       worst (`signoff sim`, extracted array)
    * - R11
      - Moving the tone window from 0.2 to 0.3 us took HD3 at ss, delay code 7 from -45.6 to
        -51.1 dBc, with spurs of equal size at 2.5, 7.5 and 12.5 MHz: a gain still drifting, not
@@ -235,3 +239,12 @@ The architecture changed in the following points, each for the reason given.
 - The planted circuit fault moved from the array, which is now simulated from its layout, to the
   clock drivers: the gap timer's long nfet drawn 4 um long instead of 9 um, which the gap row at
   slow transistors and 1.98 V must catch in one short run (-0.41 ns in a faulted copy).
+- A tester reads each path over one path period from the first read of its sample at each level,
+  and the model takes the readings as they are, with no factor of eight, at every corner. The model
+  bench's test-mode run changes TPATH in the middle of a slot, so the next path is read straight
+  after its own charge, and steps the input only where the next window starts from a sample at its
+  own level, because every read keeps 1 to 2 % of the last one. The whole-tap part of the model
+  bench is 2.735 us a corner instead of the plan's 5 us.
+- The trim unit is 24 fF instead of 20 fF, with the other bits scaled to match. With the output
+  follower and its gate switch on the bus the 20 fF unit gave 2.9 dB from code 0 to code 15 at ff,
+  short of the plan's 3 dB (doc/failures.rst).

@@ -33,17 +33,17 @@ slot of the 80 MHz clock, with passive gain from the stacking.
 | CLK | input | 80 MHz, 50 % duty |
 | IBIAS | input | 20 µA into a diode-connected nfet |
 | DELAY2..0 | input | delay code d: 1 to 7 give (d - 1/2) x 12.5 ns plus the analog latency, 0 mutes the output |
-| TRIM3..0 | input | gain trim, 0 gives the highest gain, each code lowers it by about 0.23 dB (3.2 to 3.5 dB over the 15 codes in the array's block deck) |
+| TRIM3..0 | input | gain trim, 0 gives the highest gain, each code lowers it by about 0.25 dB (3.4 to 3.7 dB from code 0 to code 15 in the trim bench) |
 | TEST, TPATH2..0 | input | production test: only path TPATH is read, and the output holds its sample through the whole path period; every path still charges as in use |
 | RST_N | input | sequencer reset, active low |
 
 Static pins pass two flip-flops in the sequencer and take effect at a slot boundary. In test mode
 TPATH is read in every slot but its own charge slot, and only its first read after the charge
 follows a bus reset, so the output holds TPATH's sample through the whole path period. A tester
-that applies two DC levels, waits two path periods and averages the output over whole path
-periods reads the path's gain as the averaged step, and its offset as the averaged level less the
-level that DELAY = 0 gives. With DELAY = 0 the bus is held at VREF and the output rests at its
-zero level.
+applies two DC levels and averages the output over one path period from the first read of the
+tested path's sample at each level. It reads the path's gain as the averaged step, with no factor
+of eight, and its offset as the averaged level at zero input. With DELAY = 0 the bus is held at
+VREF and the output rests at its zero level.
 
 Each output follower has a switch at its gate that lets the gate go at the clock edge, before the
 paths' read gates shut, and takes it back just after the next read gates open. The bus is reset to
@@ -61,8 +61,9 @@ commit ce6b93a with an empty HOME (ngspice 45, sky130A); the runs of commits 1c3
 gave the same table. The path array is simulated from its
 extracted layout (capacitance only), and every other block from its schematic netlist with
 estimated wire and junction loads. signoff's Status column says "on the schematic" because those
-blocks have no layout. The rows that name the model, the sequencer's bench or its flow are not
-measured, because those parts are not built yet (signoff/pending). The last line of that run was
+blocks have no layout. The rows that name the model, the sequencer's bench or its flow were not
+measured in that run, which came before the model bench (Model gives its figures), and the
+testmode_error row then took paths 2 and 5 from the short test-mode bench. The last line of that run was
 SIGNOFF OPEN for olatap, which is not a sign-off, and SIGNOFF PASS for the array's own
 configuration (Path array layout). Both planted faults were caught.
 
@@ -259,7 +260,9 @@ run's waveforms and print the figures.
 | spur | 3 MHz, 400 mVpp, 1 µs window after 0.2 µs, mismatch samples | image_dbc, offset_spur_dbc |
 | noise | static .noise of the track and read configurations | noise_nv and its parts |
 | testmode | two DC levels in use and then with each path alone, 5.4 µs | in_use_gain_db, testmode_error_db |
-| testmode_short | two DC levels in use and then with paths 2 and 5 alone, 350 ns a level, 2.1 µs, delay code 1 | in_use_gain_db, path2_gain_db, path2_in_use_db, path5_gain_db, path5_in_use_db, testmode_error_db |
+| testmode_short | two DC levels in use and then with paths 2 and 5 alone, 350 ns a level, 2.1 µs, delay code 1, outside CI since the model bench reads all eight paths | in_use_gain_db, path2_gain_db, path2_in_use_db, path5_gain_db, path5_in_use_db, testmode_error_db |
+| model | block decks of the trim curve and of injection and settling, one test-mode run of 2.235 µs at delay code 1 and one 5 MHz tone of 0.5 µs at the trim code of the search (Model) | model_gain_db, trim_code, trimmed_model_gain_db, trimmed_gain_db, gain_error_db, testmode_error_db, model_image_dbc, and the model's other figures |
+| trim | the trim deck alone, 0.475 µs of the array with its followers | trim_range_db, trim_step_db, trim_rise_db, and the gain of each code against code 0 (trim1_db to trim15_db) |
 | gap | the 5 MHz tone for 0.2 µs, saving only the clock, the enables and the charge window drive | gap_margin_ns |
 | tone_windows | the 5 MHz tone for 1.1 µs, windows 0.3 to 0.7 µs and 0.7 to 1.1 µs | gain_early_db, hd3_early_dbc, gain_late_db, hd3_late_dbc, hd3_shift_db |
 
@@ -304,6 +307,105 @@ finds each of the 48 plates under one of the two. signoff also rewrites a deck's
 of the array's inner nets into the extracted ones when it simulates the layout (the noise bench's
 probes of xp0.b1, xp0.b2 and xp0.a2 reach the extracted nets that way, as its run.sp shows), and
 the sign-off run read every plate.
+
+## Model
+
+The behavioural model in olatap/model.py describes path k of each side by the sample that it
+holds for the side's input x about the common mode,
+
+    v(k) = g(k) (u(x) + r(x)) + o(k)
+
+where u is the input as the charge path delivers it and r is the bend of the charge injection
+beyond the straight line through the two test levels. The charge path lags the input with the
+time constant τ and leaves ε = exp(-W/τ) of the path's sample of one path period earlier at the
+close of its window W. The output holds the differential stream of samples from their read in slot
+n + d. Within a slot it is α(u) Y(n-1) + β(u) v(n), with Y the level held late in a slot, so its
+memory of the last sample is the late value of α. The tap's response at delay code d is then
+
+    H(f) = mean(g) / (1 + j2πfτ) × (1 - ε) / (1 - ε exp(-j2πf·8T)) × Hout(f) × exp(-j2πf((d - 1)T - tc))
+
+with T the slot, tc the sampling edge after the clock edge and Hout the held output's response made
+from α and β. The eight path gains put images of a tone at f at 10k ± f MHz (k = 1 to 7) in the
+ratio of their k-th Fourier coefficient to their mean, weighted by Hout at the image, and the
+offsets put spurs at 10k MHz. A trim code scales the gain by its factor from the trim deck. The
+sampled noise is kT/C1 + kT/C2 of each stacked pair with the bus reset's kT/C shared onto it,
+referred to the input and spread over the 40 MHz Nyquist band.
+
+| Term | Taken from, at the corner of the run |
+|---|---|
+| g(k), o(k) of each side | test-mode readings of the whole tap, used as they are |
+| τ, and ε through W | settling of the differential stacked sample in the paths deck, W and tc from the charge drive of the test-mode run |
+| r | cubic fit of the jump of the stacked sample at the close of the charge window, at five levels of the paths deck |
+| α, β | the in-use levels and the first read after the input steps, test-mode run |
+| trim factors | gain of each code against code 0 in the trim deck |
+| C1, C2 and the bus | MIM sizes and extracted capacitance in the simulated netlist, MIM density of the corner's models |
+
+The readings are DC, so they already hold the DC part of injection and settling and the gain of
+both followers. τ, ε and r add only what a DC reading cannot see, and none of them moves the gain at
+DC.
+
+The trim deck and the paths deck (bench/model_trim.spice and bench/model_paths.spice) include
+bench/model_block.spice, the path array with its input and output followers, trim banks and bias
+generator, switched from bench sources with 100 ps edges at the clock drivers' typical timing.
+Paths 0 and 1 take turns. The trim deck reads every code at two levels while the trim pins count
+up once a slot, and the paths deck charges both paths at five levels from -100 to +100 mV a side.
+
+The test-mode run (bench/model_testmode.spice, delay code 1, trim code 0) holds level A (+100 mV)
+and then B (-100 mV) in use for one path period each, and then tests each path alone at B and,
+after one more step of the input, again at A. Each window is one path period from the first read
+of the tested path's sample. TEST and TPATH move in the middle of a slot, so the next path is read
+straight after its own charge and each change of path costs one slot, in which the output shows the
+last path's next sample. The output keeps about 1 to 2 % of the last sample on every read (α late
+in the slot), so the input steps only where the following windows then start from a sample at
+their own level: in use, and in path 7's own charge slot at the turn from B to A. The readings take
+the input over the slots in which their samples were charged.
+
+The model bench (`python3 -m olatap.model_bench model`) runs both block decks beside the
+test-mode run, fits the model, predicts the gain of the 400 mVpp 5 MHz tone at every trim code and
+takes the code nearest 1.0 dB. It then runs one whole-tap tone at that code (bench/model_tone.spice,
+window 0.3 to 0.5 µs) and compares. It writes every fitted parameter and the predicted curves (gain
+and group delay from DC to 20 MHz for delay codes 1 to 7, the gain at each trim code, the images of
+a 3 MHz tone and the noise) to model.json in its run folder. The trim bench
+(`python3 -m olatap.model_bench trim`) runs the trim deck alone for the rows trim_step,
+trim_range and trim_monotonic.
+
+The figures below are from `signoff sim signoff/olatap.toml model --corner tt` (and ss, ff) with
+the extracted array, one corner at a time, with at most two simulations on the machine.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Model gain of the 400 mVpp 5 MHz tone at trim code 0 (dB) | 2.861 | 3.163 | 2.378 |
+| Trim code of the search | 7 | 8 | 6 |
+| Model gain at that code (dB) | 1.010 | 0.979 | 0.904 |
+| Whole-tap tone at that code (dB) | 1.015 | 0.938 | 0.888 |
+| Model less tone, magnitude (dB) | 0.005 | 0.040 | 0.016 |
+| Test-mode reading less own gain in use, worst of eight paths (dB) | 0.036 | 0.051 | 0.044 |
+| Worst image of a 3 MHz tone (dBc) | -57.4 | -59.4 | -61.9 |
+| Worst offset spur against a 400 mVpp 3 MHz tone (dBc) | -50.3 | -53.7 | -49.7 |
+| Mean group delay less (d - 1/2) × 12.5 ns, DC to 20 MHz (ns) | 2.81 | 3.22 | 2.68 |
+| Group-delay ripple, DC to 20 MHz, worst delay code (ns) | 0.14 | 0.08 | 0.16 |
+| Sampled kT/C noise, input-referred (nV/√Hz) | 10.7 | 8.9 | 12.6 |
+| Charge-path time constant τ (ns) | 0.547 | 0.534 | 0.547 |
+| Output's memory of the last sample (%) | 1.76 | 1.03 | 1.99 |
+| Trim range, code 0 less code 15 (dB) | 3.58 | 3.73 | 3.39 |
+| Largest drop and largest rise between neighbouring codes (dB) | 0.33, -0.16 | 0.30, -0.19 | 0.31, -0.14 |
+
+The bench took 267, 247 and 290 s at tt, ss and ff, of which the test-mode run took 215, 195 and
+238 s and the tone 46 to 47 s, with the block decks (17 to 26 s and 7 to 11 s) beside the test-mode
+run. That is 2.735 µs of whole-tap simulation a corner. Under the full load of a sign-off run it
+will take longer. The trim bench took 29, 25 and 33 s.
+
+The planted fault tests/faults/trim_msb_drawn_small.patch draws the largest trim capacitor at the
+size of the next one down. In signoff's faulted copy the trim bench then read 2.55 to 2.86 dB from
+code 0 to code 15 over the three corners, so trim_range failed at each of them, and a run at tt also
+read a rise of 0.77 dB from code 7 to code 8.
+
+The model's group delay at tt agrees with the delay bench's 2.81 to 2.93 ns. Single reads of the
+block decks scatter by about 0.4 % from slot to slot at every solver setting that was tried
+(reltol 1e-4 and 1e-5, trtol 7 and 40, trapezoidal and Gear integration), so a trim step is known
+to about ±0.06 dB. The model leaves out any skew of the sampling edge between paths, so its images
+come from the path gains alone. The image of the 5 MHz tone about the 10 MHz path rate falls on
+5 MHz itself, which the model's tone gain leaves out (about -57 dBc, so at most 0.02 dB).
 
 ## Documents
 
