@@ -167,8 +167,9 @@ they say schematic, the array is its schematic too.
        was not isolated. New bench, first cut: 0.200 ns. HD3 at tt had been the solver's (-54.9
        against -72.0 dBc at a tight reference). Final design, sign-off run of commit 1c365e1,
        extracted array: 0.992 ns at ff, code 1, again a zigzag between neighbouring tone pairs
-       (0.46 ns with the array's schematic), met by 0.008 ns; the row passes, so the thin margin
-       is written down in the datasheet and not kept on the pending list
+       (0.46 ns with the array's schematic), met by 0.008 ns. Sign-off run of commit 50bc589,
+       after the trim unit and the SCLK driver changed: 0.69 ns at ff, code 1 and 0.80 ns at ff,
+       code 7, the worst, with the same zigzag, against 0.13 to 0.14 ns in the model
    * - R13
      - At the sampling edge the floating pair b2, a2 dropped by about 0.27 V, so b2 reached about
        4 mV at tt and -59 mV at ss at the negative peak, where the off nfets on it begin to

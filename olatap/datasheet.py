@@ -1,5 +1,4 @@
 import glob
-import json
 import os
 import re
 import sys
@@ -11,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from olatap import measure, rawfile, stimulus  # noqa: E402
+from olatap import measure, model, rawfile, stimulus  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 CODES = range(1, 8)
@@ -67,6 +66,10 @@ def source(row):
     bench, name = row["figure"].split(".", 1)
     if bench == "model" and name == "trimmed_gain_db":
         return "extracted, at the model's trim code"
+    if bench == "model" and name == "testmode_error_db":
+        return "extracted"
+    if bench == "model" and name == "gain_error_db":
+        return "model against extracted"
     if bench in ("model", "trim"):
         return "model"
     if bench == "sequencer":
@@ -142,32 +145,25 @@ def model_file(spec, corner):
     folders = sorted(glob.glob(os.path.join(spec, "model", f"{corner}*")))
     if not folders:
         raise DatasheetError(f"no model run at {corner} under {spec}")
-    path = os.path.join(folders[0], "model.json")
-    try:
-        with open(path) as handle:
-            return json.load(handle)
-    except (OSError, json.JSONDecodeError) as error:
-        raise DatasheetError(f"{path}: {error}") from error
+    record, _ = model.load(os.path.join(folders[0], "model.json"))
+    return record
 
 
-def field(model, *keys):
-    value = model
-    for key in keys:
-        if not isinstance(value, dict) or key not in value:
-            raise DatasheetError(f"model.json has no {'.'.join(keys)}")
-        value = value[key]
+def figure_of(record, name):
+    value = record["figures"].get(name)
+    if not isinstance(value, (int, float)):
+        raise DatasheetError(f"model.json of {record['corner']} has no figure {name}")
     return value
 
 
 def plot_response(spec, target):
-    model = model_file(spec, "tt")
-    frequency = np.asarray(field(model, "response", "frequency_hz"), dtype=float)
+    record = model_file(spec, "tt")
+    frequency = np.asarray(record["frequencies_hz"], dtype=float)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(CODES)))
     for code, colour in zip(CODES, colours):
-        curve = field(model, "response", "codes", str(code))
-        upper.plot(1e-6 * frequency, curve["gain_db"], color=colour, lw=1)
-        lower.plot(1e-6 * frequency, 1e9 * np.asarray(curve["group_delay_s"]), color=colour, lw=1, label=f"code {code}")
+        upper.plot(1e-6 * frequency, record["gain_db"][str(code)], color=colour, lw=1)
+        lower.plot(1e-6 * frequency, record["group_delay_ns"][str(code)], color=colour, lw=1, label=f"code {code}")
         tones, gains, middles, delays = measured_response(run_folder(spec, "delay", f"tt_code_{code}"))
         upper.plot(1e-6 * tones, gains, "o", color=colour, ms=3)
         lower.plot(1e-6 * middles, 1e9 * delays, "o", color=colour, ms=3)
@@ -184,12 +180,11 @@ def plot_response(spec, target):
 def plot_trim(spec, target):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        model = model_file(spec, corner)
-        gains = field(model, "trim", "gain_db")
+        record = model_file(spec, corner)
+        gains = record["trim_gain_db"]
         line, = axis.plot(range(len(gains)), gains, marker=".", label=f"{corner} (model)")
-        code = field(model, "trim_search", "code")
-        measured = field(model, "trim_search", "transistor_gain_db")
-        axis.plot([code], [measured], "s", color=line.get_color(), mfc="none", ms=7)
+        code = int(figure_of(record, "trim_code"))
+        axis.plot([code], [figure_of(record, "trimmed_gain_db")], "s", color=line.get_color(), mfc="none", ms=7)
     axis.axhspan(0.7, 1.3, color="grey", alpha=0.15, label="after trim, 0.7 to 1.3 dB")
     axis.set_xlabel("trim code")
     axis.set_ylabel("gain at 5 MHz (dB)")
@@ -266,7 +261,7 @@ def main(argv):
         plot_response(spec, "doc/datasheet_response.png")
         plot_trim(spec, "doc/datasheet_trim.png")
         plot_images(spec, os.path.join(spec, "values.csv"), "doc/datasheet_images.png")
-    except (DatasheetError, measure.MeasureError, rawfile.RawError) as error:
+    except (DatasheetError, model.ModelError, measure.MeasureError, rawfile.RawError) as error:
         print(f"olatap.datasheet: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,72 @@
+import os
+import shutil
+
+import pytest
+
+from olatap import datasheet
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "datasheet")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_table_joins_rows_by_their_about_text_and_tags_the_source():
+    table = datasheet.performance_table("signoff/olatap.toml", case("table.md"))
+    lines = table.splitlines()
+    assert len(lines) == 5
+    assert "| tone.gain_db | at least 1 | 2.3834 | dB | ff code=7 | extracted | met |" in lines[2]
+    assert "model.trimmed_gain_db" in lines[3] and "extracted, at the model's trim code" in lines[3]
+    assert "RTL in Icarus" in lines[4]
+
+
+def test_sources_of_each_kind_of_figure():
+    assert datasheet.source({"figure": "model.gain_error_db"}) == "model against extracted"
+    assert datasheet.source({"figure": "model.testmode_error_db"}) == "extracted"
+    assert datasheet.source({"figure": "model.model_gain_db"}) == "model"
+    assert datasheet.source({"figure": "trim.trim_range_db"}) == "model"
+    assert datasheet.source({"figure": "flow.slack_slow_ns"}) == "routed netlist in OpenSTA"
+    assert datasheet.source({"figure": "noise.noise_nv"}) == "extracted, estimate"
+    assert datasheet.source({"figure": "spur.image_dbc"}) == "extracted"
+
+
+def test_worst_sample_is_the_highest_image_in_either_order():
+    for name in ("values.csv", "values_reversed.csv"):
+        (corner, code, sample), level = datasheet.worst_sample(case(name))
+        assert (corner, code, sample) == ("tt", "7", "8")
+        assert level == pytest.approx(-54.4)
+
+
+def test_garbled_or_missing_inputs_fail(tmp_path):
+    garbled = tmp_path / "table.md"
+    garbled.write_text("| Row | Limit |\n|---|---|\n| only one cell |\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.table_lines(str(garbled))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.table_lines(str(tmp_path / "absent.md"))
+    unknown = tmp_path / "unknown.md"
+    unknown.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+                       "| A row that no configuration has | at most 1 | 0 | | tt | 0 | 0 | met |\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.performance_table("signoff/olatap.toml", str(unknown))
+    no_images = tmp_path / "values.csv"
+    no_images.write_text("row,where,value,unit,netlist\ngain,tt code=1,2.9,dB,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst_sample(str(no_images))
+
+
+def test_fill_replaces_only_the_marked_table(tmp_path):
+    document = tmp_path / "datasheet.md"
+    shutil.copy(case("datasheet.md"), document)
+    datasheet.fill(str(document), "| new |")
+    text = document.read_text()
+    assert "old table" not in text and "| new |" in text and text.endswith("tail text\n")
+    document.write_text("no markers\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.fill(str(document), "| new |")
+
+
+def test_missing_model_run_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_file(str(tmp_path), "tt")

@@ -35,7 +35,7 @@ slot of the 80 MHz clock, with passive gain from the stacking.
 | DELAY2..0 | input | delay code d: 1 to 7 give (d - 1/2) x 12.5 ns plus the analog latency, 0 mutes the output |
 | TRIM3..0 | input | gain trim, 0 gives the highest gain, each code lowers it by about 0.25 dB (3.4 to 3.7 dB from code 0 to code 15 in the trim bench) |
 | TEST, TPATH2..0 | input | production test: only path TPATH is read, and the output holds its sample through the whole path period; every path still charges as in use |
-| RST_N | input | sequencer reset, active low |
+| RST_N | input | sequencer reset, active low, asynchronous; its release is not timed, so the chip releases it away from a rising CLK edge |
 
 Static pins pass two flip-flops in the sequencer and take effect at a slot boundary. In test mode
 TPATH is read in every slot but its own charge slot, and only its first read after the charge
@@ -57,48 +57,50 @@ adc_bridge and dac_bridge elements.
 ## Results
 
 The table is signoff's spec/table.md from the sign-off run of `.ci/run` on a clean clone of
-commit ce6b93a with an empty HOME (ngspice 45, sky130A); the runs of commits 1c365e1 and 2cd0d70
-gave the same table. The path array is simulated from its
+commit 50bc589 with an empty HOME (ngspice 45, sky130A). The path array is simulated from its
 extracted layout (capacitance only), and every other block from its schematic netlist with
 estimated wire and junction loads. signoff's Status column says "on the schematic" because those
-blocks have no layout. The rows that name the model, the sequencer's bench or its flow were not
-measured in that run, which came before the model bench (Model gives its figures), and the
-testmode_error row then took paths 2 and 5 from the short test-mode bench. The last line of that run was
-SIGNOFF OPEN for olatap, which is not a sign-off, and SIGNOFF PASS for the array's own
-configuration (Path array layout). Both planted faults were caught.
+blocks have no layout. The last lines of that run were SIGNOFF PASS for olatap and SIGNOFF PASS for
+the array's own configuration (Path array layout), and all four planted faults were caught. The
+same table, with the source of each figure (model, transistors with the extracted array, the RTL
+in Icarus or the routed netlist), is in doc/datasheet.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 5 MHz, trim code 0, shortest and longest delay | at least 1 | 2.3834 | dB | ff code=7 | 2.3834 | 3.2043 | met on the schematic |
-| Gain at 5 MHz, trim code 0, all seven delays | at least 1 | 2.8502 | dB | tt code=7 | 2.8502 | 2.9049 | met on the schematic |
-| Group-delay ripple from DC to 20 MHz about its mean, shortest and longest delay | at most 1 | 0.99179 | ns | ff code=1 | 0.14756 | 0.99179 | met on the schematic |
-| Group-delay ripple from DC to 20 MHz about its mean, all seven delays | at most 1 | 0.76462 | ns | tt code=6 | 0.15393 | 0.76462 | met on the schematic |
-| HD3 of a 400 mVpp differential 5 MHz tone | at most -46 | -52.431 | dBc | ss code=1 | -60.391 | -52.431 | met on the schematic |
-| Worst path-mismatch image of a 3 MHz input, before trim, over the mismatch samples | at most -38 | -54.386 | dBc | tt code=7 sample 8 | -58.446 | -54.386 | met on the schematic |
-| Supply power at 1.8 V, 27 C | at most 4 | 2.4637 | mW | tt code=1 | 2.4586 | 2.4637 | met on the schematic |
-| Tap gain after the trim search on test-mode readings (model) | at least 0.7, at most 1.3 |  | dB |  |  |  | not measured |
-| Magnitude of model less transistor gain at 5 MHz | at most 0.5 |  | dB |  |  |  | not measured |
-| Input-referred noise at 5 MHz, estimated from .noise plus sampled kT/C | at most 30 | 21.239 | nV/rtHz | ff | 13.678 | 21.239 | met on the schematic (stretch) |
-| Gain at 5 MHz at the slow corner | at least 3 | 3.1531 | dB | ss code=7 | 3.1531 | 3.2043 | met on the schematic (stretch) |
-| Mean group delay less (code - 1/2) x 12.5 ns, all seven delays | at least 0, at most 4 | 2.9278 | ns | tt code=7 | 2.8146 | 2.9278 | met on the schematic |
-| Mean group delay less (code - 1/2) x 12.5 ns, shortest and longest delay | at least 0, at most 4 | 3.3908 | ns | ss code=7 | 2.7779 | 3.3908 | met on the schematic |
-| Failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
-| Checks made by the self-checking sequencer bench | at least 1000 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack of the routed sequencer at ss_n40C_1v60 with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack of the routed sequencer at ff_100C_1v95 with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Least time from an enable's mid-rail to the window opening of its slot, with the routed sequencer's allowance | at least 0.2 | 0.62197 | ns | ss code=1 | 0.62197 | 0.93865 | met on the schematic |
-| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 85 C | at least 0.2 | 0.74319 | ns | ss code=7 temp=85 tlogic=7.8e-10 | 0.74319 | 0.74319 | met on the schematic |
-| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 1.98 V | at least 0.2 | 0.24505 | ns | ss code=7 tlogic=5.8e-10 vdd=1.98 | 0.24505 | 0.24505 | met on the schematic |
-| Least voltage of any path's floating plates over the tone window | at least 0 | 68.77 | mV | ss code=1 | 68.77 | 264.84 | met on the schematic |
-| Averaged DC step of paths 2 and 5 in test mode less the DC gain in use | at most 0.1 | 0.089714 | dB | ff | 0.047649 | 0.089714 | met on the schematic |
+| Gain at 5 MHz, trim code 0, shortest and longest delay | at least 1 | 2.3765 | dB | ff code=7 | 2.3765 | 3.1903 | met on the schematic |
+| Gain at 5 MHz, trim code 0, all seven delays | at least 1 | 2.8326 | dB | tt code=7 | 2.8326 | 2.8856 | met on the schematic |
+| Group-delay ripple from DC to 20 MHz about its mean, shortest and longest delay | at most 1 | 0.80219 | ns | ff code=7 | 0.28281 | 0.80219 | met on the schematic |
+| Group-delay ripple from DC to 20 MHz about its mean, all seven delays | at most 1 | 0.70705 | ns | tt code=7 | 0.22802 | 0.70705 | met on the schematic |
+| HD3 of a 400 mVpp differential 5 MHz tone | at most -46 | -51.661 | dBc | ff code=1 | -59.411 | -51.661 | met on the schematic |
+| Worst path-mismatch image of a 3 MHz input, before trim, over the mismatch samples | at most -38 | -52.741 | dBc | tt code=7 sample 3 | -60.142 | -52.741 | met on the schematic |
+| Supply power at 1.8 V, 27 C | at most 4 | 2.5059 | mW | tt code=1 | 2.5008 | 2.5059 | met on the schematic |
+| Tap gain after the trim search on test-mode readings (model) | at least 0.7, at most 1.3 | 0.88365 | dB | ff | 0.88365 | 0.99362 | met on the schematic |
+| Magnitude of model less transistor gain at 5 MHz | at most 0.5 | 0.038114 | dB | ff | 0.0020156 | 0.038114 | met on the schematic |
+| Input-referred noise at 5 MHz, estimated from .noise plus sampled kT/C | at most 30 | 21.244 | nV/rtHz | ff | 13.681 | 21.244 | met on the schematic (stretch) |
+| Gain at 5 MHz at the slow corner | at least 3 | 3.1563 | dB | ss code=7 | 3.1563 | 3.1903 | met on the schematic (stretch) |
+| Mean group delay less (code - 1/2) x 12.5 ns, all seven delays | at least 0, at most 4 | 2.9713 | ns | tt code=7 | 2.7826 | 2.9713 | met on the schematic |
+| Mean group delay less (code - 1/2) x 12.5 ns, shortest and longest delay | at least 0, at most 4 | 3.3853 | ns | ss code=7 | 2.7967 | 3.3853 | met on the schematic |
+| Failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Checks made by the self-checking sequencer bench | at least 1000 | 11364 |  | tt | 11364 | 11364 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack of the routed sequencer at ss_n40C_1v60 with 5 % derate | at least 0 | 0.2671 | ns | tt | 0.2671 | 0.2671 | met |
+| Worst setup or hold slack of the routed sequencer at ff_100C_1v95 with 5 % derate | at least 0 | 0.06253 | ns | tt | 0.06253 | 0.06253 | met |
+| Routing, DRC and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Least time from an enable's mid-rail to the window opening of its slot, with the routed sequencer's allowance | at least 0.2 | 0.61587 | ns | ss code=1 | 0.61587 | 0.92326 | met on the schematic |
+| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 85 C | at least 0.2 | 0.73603 | ns | ss code=7 temp=85 tlogic=7.8e-10 | 0.73603 | 0.73603 | met on the schematic |
+| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 1.98 V | at least 0.2 | 0.24492 | ns | ss code=7 tlogic=5.8e-10 vdd=1.98 | 0.24492 | 0.24492 | met on the schematic |
+| Least voltage of any path's floating plates over the tone window | at least 0 | 69.775 | mV | ss code=7 | 69.775 | 268.33 | met on the schematic |
+| Averaged DC step of each of the eight paths alone in test mode less its own DC gain in use | at most 0.1 | 0.058551 | dB | ss | 0.037916 | 0.058551 | met on the schematic |
+| Largest drop of the gain between neighbouring trim codes | at most 0.4 | 0.3271 | dB | tt | 0.29547 | 0.3271 | met on the schematic |
+| Gain at trim code 0 less the gain at code 15 | at least 3 | 3.3949 | dB | ff | 3.3949 | 3.7307 | met on the schematic |
+| Largest rise of the gain between neighbouring trim codes | at most 0 | -0.13624 | dB | ff | -0.18775 | -0.13624 | met on the schematic |
 
-The noise figure is an estimate (see Benches). The last five rows are the project's own: the gap
-between the sequencer's enables and the window opening, at the locked corners and with slow
-transistors hot or at 1.98 V, the least voltage of any held plate, and the agreement of a test-mode
-reading with the same path's gain in use. The group-delay ripple at ff, delay code 1 meets its
-limit by 0.008 ns only, a thin margin whose source is not isolated (doc/failures.rst).
+The noise figure is an estimate (see Benches). The trimmed gain is the whole tap on the transistors
+at the trim code that the model's search picked, and the model less transistor row compares the
+model with that run (Model). The rows from the gap margin on are the project's own: the gap between
+the sequencer's enables and the window opening, at the locked corners and with slow transistors hot
+or at 1.98 V, the least voltage of any held plate, the agreement of every path's test-mode reading
+with its own gain in use, and the trim bank's steps and range.
 
 ![5 MHz tone at tt, delay code 4](doc/tone_tt.png)
 
@@ -176,7 +178,7 @@ with the bench's follower load of 20 fF. The 20 fF stand for the output follower
 behind its switch and is bootstrapped by the follower, so a settled read sees about 10 fF of it,
 and for the switch's junctions. The run passed DRC with no violation and LVS, met both rows at
 every corner and caught the planted layout fault, so its last line was SIGNOFF PASS, as in the
-sign-off run of commit ce6b93a. The sign-off
+sign-off run of commit 50bc589, which read the same spreads. The sign-off
 run of commit 1c365e1, whose bench still loaded each bus with the 160 fF of the follower's whole
 gate, read differential spreads of 0.43, 0.37 and 0.48 % and also passed.
 
@@ -203,7 +205,7 @@ One whole-tap tone run on this extracted array (`signoff sim signoff/olatap.toml
 --at code=7`) gave a gain of 3.16 dB, HD3 at -53.9 dBc against the specification's -46 dBc, 2.03
 mW and a held-plate margin of 68.6 mV. The same run read HD3 at -46.0 dBc on the drawing before
 the keeper. Every row of the Results table above comes from this drawing, extracted, in the
-sign-off run of commit ce6b93a.
+sign-off run of commit 50bc589.
 
 ## Routed sequencer
 
@@ -329,7 +331,7 @@ packages that the project imports (requirements.txt) on first use.
 
 `.ci/run` installs make and g++ from Debian's packages when they are missing, checks that ngspice,
 Verilator, Icarus Verilog, Magic, Yosys, OpenROAD and signoff are on the machine and that
-$PDK_ROOT and $FLOW_HOME exist (it stops with "missing tool" otherwise), and calls `make check`,
+$PDK_ROOT and $FLOW_HOME exist (it stops with an error that names what is missing otherwise), and calls `make check`,
 which installs the Python packages of requirements.txt on first use. `make check` runs the two
 sign-off configurations side by side and prints each one's log when it ends. `.ci/run` then
 prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
@@ -429,25 +431,28 @@ take about half a second.
 
 ### Run time
 
-Each run is one single-threaded ngspice. The table gives the wall time of each run in the
-sign-off run of `.ci/run` on a clean clone of commit ce6b93a, with eight runs sharing the 8-core
-machine, so the figures stand for CPU minutes under full load.
+Each run is one single-threaded ngspice, except the model bench, which runs its two block decks
+beside its test-mode run, and the flow, which runs on two cores. The table gives the wall time of
+each run in the sign-off run of `.ci/run` on a clean clone of commit 50bc589, with eight runs
+sharing the 8-core machine, so the figures stand for CPU minutes under full load.
 
 | Bench | Simulated | Runs | Minutes a run |
 |---|---|---|---|
-| tone | 0.7 µs | 11 | 1.3 to 1.7 |
-| delay | 1.9 µs | 11 | 4.0 to 5.0 |
-| spur (one mismatch sample) | 1.2 µs | 10 | 2.5 to 5.1 |
-| testmode_short | 2.1 µs | 3 | 4.9 to 5.8 |
+| tone | 0.7 µs | 11 | 1.5 to 2.0 |
+| delay | 1.9 µs | 11 | 3.2 to 4.4 |
+| spur (one mismatch sample) | 1.2 µs | 10 | 1.9 to 3.7 |
+| model | 2.735 µs of whole tap and two block decks | 3 | 4.2 to 4.4 |
+| trim | block deck, 0.475 µs | 3, and 3 more for the planted fault | 0.3 to 0.4 |
 | gap | 0.2 µs | 2, and 1 more for the planted fault | 0.4 to 0.5 |
 | noise | .noise | 3 | under 0.1 |
+| flow | OpenROAD on two cores | 1 | 2.0 |
+| sequencer | Icarus | 1, and 1 more for the planted fault | under 0.1 |
 
-That is about 115 CPU minutes. `.ci/run` took 1142 s (19.0 minutes) on 8 cores: the olatap
-configuration's spec check 1021 s and its fault 28 s, the array's configuration about 75 s, and
-the tests and the builds the rest. The same machine runs the same work at different speeds: the
-runs of commits 1c365e1 and 2cd0d70, with the same circuits and a planted fault that reran the
-short test-mode bench at three corners (about 5 minutes after the spec check), took 1154 s and
-1293 s. On 2 cores the work would take about an hour.
+That is about 110 CPU minutes. `.ci/run` took 884 s (14.7 minutes) on 8 cores: the olatap
+configuration's spec check 826 s and its three faults 36 s, with the array's configuration (about
+150 s) running beside it, and the tests and the builds the rest. The same machine runs the same
+work at different speeds: earlier sign-off runs, with less work, took 1142 to 1293 s. On 2 cores the
+work would take about an hour.
 
 Block decks in bench/blocks/ exercise one block with ideal neighbours. They are run by hand with
 plain ngspice from the project's root (`ngspice -b bench/blocks/array.spice`) and are not part of
@@ -523,31 +528,32 @@ a 3 MHz tone and the noise) to model.json in its run folder. The trim bench
 (`python3 -m olatap.model_bench trim`) runs the trim deck alone for the rows trim_step,
 trim_range and trim_monotonic.
 
-The figures below are from `signoff sim signoff/olatap.toml model --corner tt` (and ss, ff) with
-the extracted array, one corner at a time, with at most two simulations on the machine.
+The figures below are from the model and trim benches of the sign-off run of commit 50bc589 (see
+Results), with the extracted array.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Model gain of the 400 mVpp 5 MHz tone at trim code 0 (dB) | 2.861 | 3.163 | 2.378 |
+| Model gain of the 400 mVpp 5 MHz tone at trim code 0 (dB) | 2.846 | 3.165 | 2.395 |
 | Trim code of the search | 7 | 8 | 6 |
-| Model gain at that code (dB) | 1.010 | 0.979 | 0.904 |
-| Whole-tap tone at that code (dB) | 1.015 | 0.938 | 0.888 |
-| Model less tone, magnitude (dB) | 0.005 | 0.040 | 0.016 |
-| Test-mode reading less own gain in use, worst of eight paths (dB) | 0.036 | 0.051 | 0.044 |
-| Worst image of a 3 MHz tone (dBc) | -57.4 | -59.4 | -61.9 |
-| Worst offset spur against a 400 mVpp 3 MHz tone (dBc) | -50.3 | -53.7 | -49.7 |
-| Mean group delay less (d - 1/2) × 12.5 ns, DC to 20 MHz (ns) | 2.81 | 3.22 | 2.68 |
-| Group-delay ripple, DC to 20 MHz, worst delay code (ns) | 0.14 | 0.08 | 0.16 |
+| Model gain at that code (dB) | 0.996 | 0.981 | 0.922 |
+| Whole-tap tone at that code (dB) | 0.994 | 0.944 | 0.884 |
+| Model less tone, magnitude (dB) | 0.002 | 0.037 | 0.038 |
+| Test-mode reading less own gain in use, worst of eight paths (dB) | 0.038 | 0.059 | 0.051 |
+| Worst image of a 3 MHz tone (dBc) | -60.6 | -58.2 | -55.4 |
+| Worst offset spur against a 400 mVpp 3 MHz tone (dBc) | -52.7 | -53.9 | -49.4 |
+| Mean group delay less (d - 1/2) × 12.5 ns, DC to 20 MHz (ns) | 2.76 | 3.21 | 2.68 |
+| Group-delay ripple, DC to 20 MHz, worst delay code (ns) | 0.13 | 0.07 | 0.14 |
 | Sampled kT/C noise, input-referred (nV/√Hz) | 10.7 | 8.9 | 12.6 |
 | Charge-path time constant τ (ns) | 0.547 | 0.534 | 0.547 |
-| Output's memory of the last sample (%) | 1.76 | 1.03 | 1.99 |
+| Output's memory of the last sample (%) | 1.62 | 0.80 | 1.69 |
 | Trim range, code 0 less code 15 (dB) | 3.58 | 3.73 | 3.39 |
 | Largest drop and largest rise between neighbouring codes (dB) | 0.33, -0.16 | 0.30, -0.19 | 0.31, -0.14 |
 
-The bench took 267, 247 and 290 s at tt, ss and ff, of which the test-mode run took 215, 195 and
-238 s and the tone 46 to 47 s, with the block decks (17 to 26 s and 7 to 11 s) beside the test-mode
-run. That is 2.735 µs of whole-tap simulation a corner. Under the full load of a sign-off run it
-will take longer. The trim bench took 29, 25 and 33 s.
+In that run the model bench took 4.2 to 4.4 minutes a corner under the full load of the sign-off
+run, for 2.735 µs of whole-tap simulation a corner, and the trim bench 0.3 to 0.4 minutes. Run
+alone (`signoff sim signoff/olatap.toml model --corner tt`, before the last change of the clock
+drivers' SCLK inverter) it took 247 to 290 s, of which the test-mode run took 195 to 238 s and the
+tone 46 to 47 s, with the block decks beside the test-mode run.
 
 The planted fault tests/faults/trim_msb_drawn_small.patch draws the largest trim capacitor at the
 size of the next one down. In signoff's faulted copy the trim bench then read 2.55 to 2.86 dB from
@@ -563,7 +569,8 @@ come from the path gains alone. The image of the 5 MHz tone about the 10 MHz pat
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with every row's figure, its source and the run that made it, and the main curves
 - doc/design_review.rst: the design review's findings and what covers each
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/corners.rst: the crossed corners of supply, temperature, transistors and passives, with their results
-- signoff/pending: every row or part of the specification that is not met or not built yet
+- signoff/pending: every row or part of the specification that is not met or not built yet (empty at commit 50bc589's sign-off run but for the datasheet, which came after it)

@@ -49,7 +49,7 @@ temperature and passives are run outside the sign-off run (doc/corners.rst).
 
 Path k charges in every slot n with n mod 8 = k and is read in slot n + d. The output holds each
 sample for one slot, so the measured group delay is (d - 1/2) × 12.5 ns plus a fixed analog
-latency of about 2.8 ns at tt and 3.4 ns at ss, the same for every code.
+latency of 2.8 to 3.0 ns at tt and up to 3.4 ns at ss (delay bench), which changes little with the code.
 
 | Code | Nominal delay (ns) | (d - 1/2) × 12.5 ns |
 |---|---|---|
@@ -64,12 +64,62 @@ latency of about 2.8 ns at tt and 3.4 ns at ss, the same for every code.
 
 ## Performance
 
-RUN_PARAGRAPH
+Every figure below is from one sign-off run: `.ci/run` on a clean clone of commit 50bc589 with an
+empty HOME, which ended SIGNOFF PASS for the tap (signoff/olatap.toml) and for the path array
+alone (signoff/olatap_array.toml), and caught all four planted faults. The tap's benches simulate
+the path array from its extracted layout (capacitance only) and every other block from its
+schematic with estimated wire and junction loads, with the sequencer's RTL in the loop through
+d_cosim. The table is written by the generator from that run's spec/table.md. Where is the corner
+and setting of the worst figure, and the limit is the specification's, or the project's own for
+the rows from the gap margin on.
 
 <!-- performance table: written by python3 -m olatap.datasheet -->
+| Row | Figure | Limit | Worst | Unit | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 5 MHz, trim code 0, shortest and longest delay | tone.gain_db | at least 1 | 2.3765 | dB | ff code=7 | extracted | met |
+| Gain at 5 MHz, trim code 0, all seven delays | tone.gain_db | at least 1 | 2.8326 | dB | tt code=7 | extracted | met |
+| Group-delay ripple from DC to 20 MHz about its mean, shortest and longest delay | delay.gd_ripple_ns | at most 1 | 0.80219 | ns | ff code=7 | extracted | met |
+| Group-delay ripple from DC to 20 MHz about its mean, all seven delays | delay.gd_ripple_ns | at most 1 | 0.70705 | ns | tt code=7 | extracted | met |
+| HD3 of a 400 mVpp differential 5 MHz tone | tone.hd3_dbc | at most -46 | -51.661 | dBc | ff code=1 | extracted | met |
+| Worst path-mismatch image of a 3 MHz input, before trim, over the mismatch samples | spur.image_dbc | at most -38 | -52.741 | dBc | tt code=7 sample 3 | extracted | met |
+| Supply power at 1.8 V, 27 C | tone.power_mw | at most 4 | 2.5059 | mW | tt code=1 | extracted | met |
+| Tap gain after the trim search on test-mode readings (model) | model.trimmed_gain_db | at least 0.7, at most 1.3 | 0.88365 | dB | ff | extracted, at the model's trim code | met |
+| Magnitude of model less transistor gain at 5 MHz | model.gain_error_db | at most 0.5 | 0.038114 | dB | ff | model against extracted | met |
+| Input-referred noise at 5 MHz, estimated from .noise plus sampled kT/C | noise.noise_nv | at most 30 | 21.244 | nV/rtHz | ff | extracted, estimate | met (stretch) |
+| Gain at 5 MHz at the slow corner | tone.gain_db | at least 3 | 3.1563 | dB | ss code=7 | extracted | met (stretch) |
+| Mean group delay less (code - 1/2) x 12.5 ns, all seven delays | delay.delay_error_ns | at least 0, at most 4 | 2.9713 | ns | tt code=7 | extracted | met |
+| Mean group delay less (code - 1/2) x 12.5 ns, shortest and longest delay | delay.delay_error_ns | at least 0, at most 4 | 3.3853 | ns | ss code=7 | extracted | met |
+| Failed checks of the self-checking sequencer bench | sequencer.failures | at most 0 | 0 |  | tt | RTL in Icarus | met |
+| Checks made by the self-checking sequencer bench | sequencer.checks | at least 1000 | 11364 |  | tt | RTL in Icarus | met |
+| Unknown outputs after reset in Icarus | sequencer.reset_unknowns | at most 0 | 0 |  | tt | RTL in Icarus | met |
+| Worst setup or hold slack of the routed sequencer at ss_n40C_1v60 with 5 % derate | flow.slack_slow_ns | at least 0 | 0.2671 | ns | tt | routed netlist in OpenSTA | met |
+| Worst setup or hold slack of the routed sequencer at ff_100C_1v95 with 5 % derate | flow.slack_fast_ns | at least 0 | 0.06253 | ns | tt | routed netlist in OpenSTA | met |
+| Routing, DRC and antenna violations of the routed sequencer | flow.violations | at most 0 | 0 |  | tt | routed netlist in OpenSTA | met |
+| Least time from an enable's mid-rail to the window opening of its slot, with the routed sequencer's allowance | tone.gap_margin_ns | at least 0.2 | 0.61587 | ns | ss code=1 | extracted | met |
+| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 85 C | gap.gap_margin_ns | at least 0.2 | 0.73603 | ns | ss code=7 temp=85 tlogic=7.8e-10 | extracted | met |
+| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 1.98 V | gap.gap_margin_ns | at least 0.2 | 0.24492 | ns | ss code=7 tlogic=5.8e-10 vdd=1.98 | extracted | met |
+| Least voltage of any path's floating plates over the tone window | tone.held_plate_mv | at least 0 | 69.775 | mV | ss code=7 | extracted | met |
+| Averaged DC step of each of the eight paths alone in test mode less its own DC gain in use | model.testmode_error_db | at most 0.1 | 0.058551 | dB | ss | extracted | met |
+| Largest drop of the gain between neighbouring trim codes | trim.trim_step_db | at most 0.4 | 0.3271 | dB | tt | model | met |
+| Gain at trim code 0 less the gain at code 15 | trim.trim_range_db | at least 3 | 3.3949 | dB | ff | model | met |
+| Largest rise of the gain between neighbouring trim codes | trim.trim_rise_db | at most 0 | -0.13624 | dB | ff | model | met |
 <!-- end of performance table -->
 
-SOURCE_PARAGRAPH
+The Source column says what each figure comes from. "extracted" is the whole tap on the
+transistors with the drawn array extracted. "model" is the behavioural model (olatap/model.py),
+fitted at the same corner in the same run from the tap's test-mode readings, short block runs of
+the array with its followers and one whole-tap run (README, Model). The trimmed gain is the whole
+tap on the transistors at the trim code that the model's search picked, and the model agreement
+compares the model with that run at 5 MHz. The test-mode agreement is the whole tap's own
+test-mode run within the model bench. The sequencer's rows come from its RTL in Icarus and from the
+routed netlist of the stock OpenROAD flow, timed one corner at a time by OpenSTA with a 5 % derate.
+Their Where column reads tt because the sign-off tool runs a command with no corners there; the
+slack rows are at the Liberty corners that they name.
+
+The group-delay ripple zigzags between neighbouring tone pairs on the transistors (0.80 ns at
+worst, at ff and code 7), while the model's response gives 0.13 to 0.14 ns. The zigzag moves by
+some tenths of a nanosecond with small changes anywhere in the tap and its source has not been
+isolated, so the row's margin of 0.2 ns is the figure to watch (doc/failures.rst).
 
 ## Curves
 
@@ -92,7 +142,9 @@ transistors at the code that the trim search picked.
 
 Output spectrum of the 3 MHz tone in the mismatch sample with the highest image, transistors with
 the drawn array. The marked bins are the path-mismatch images at 10k ± 3 MHz, k = 1 to 7. The
-held output's own images around 80 MHz lie above the plot.
+lines at 10, 20, 30 and 40 MHz are the spurs of the paths' offsets, -45.4 dBc at worst over the
+ten samples (the spur bench's offset_spur_dbc, for which the specification has no row). The held
+output's own images around 80 MHz lie above the plot.
 
 ![Path array layout](array_layout.png)
 
@@ -105,7 +157,19 @@ The sequencer after the stock OpenROAD flow on sky130hd.
 
 ## Power
 
-POWER_PARAGRAPH
+The analog blocks draw 2.50 to 2.51 mW at 1.8 V, 27 C and the typical process (tone bench,
+supply current over the window, with IBIAS drawn from VDD). That includes the clock drivers, and
+with them the SCLK inverter that drives the sequencer's clock net. The sequencer's standard cells
+are not simulated in ngspice. The stock flow's power of the routed sequencer is 0.19 mW at
+tt_025C_1v80 with an 80 MHz clock (OpenSTA's report_power on the routed netlist and parasitics,
+with the charge and read flip-flops at 0.25 transitions a cycle, the slot counter at 1, 0.5 and
+0.25, and the rest static). It leaves out the clock net's own switching, about 0.025 mW into its
+98.5 fF, which the SCLK inverter supplies. The tap therefore takes about 2.7 mW in all.
+
+| Part | Power at 1.8 V, 27 C, tt | Source |
+|---|---|---|
+| Analog blocks, clock drivers included | 2.50 to 2.51 mW | transistors, extracted array |
+| Routed sequencer | 0.19 mW | OpenROAD flow, OpenSTA |
 
 ## Noise
 
@@ -131,4 +195,16 @@ nearest 1.0 dB.
 
 ## What was not run
 
-NOT_RUN_PARAGRAPH
+- The blocks other than the path array are not drawn. They are simulated from their schematics
+  with estimated wire and junction loads.
+- Mismatch is run only in the spur bench (ten fixed-seed samples at tt, delay code 7). The model's
+  images at the corners come from the drawn array's own spread.
+- The model's block runs drive the switches from bench sources with the clock drivers' timing at
+  tt at every corner, while their transistors run at the corner.
+- The crossed corners of supply, temperature and passives run only the tone bench at delay code 7
+  and the block decks (doc/corners.rst), not the delay, spur, model or noise benches.
+- No periodic noise analysis was run; the noise figure is the estimate described above.
+- The release of RST_N is not timed, and the gate-level netlist of the routed sequencer was not
+  simulated. The RTL that the flow reads runs in every transistor bench.
+- The 5.4 µs test-mode run of every path (`make testmode`) and the tone windows run (`make
+  windows`) are outside CI and were not rerun on this design.
