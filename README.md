@@ -95,7 +95,10 @@ in Icarus or the routed netlist), is in doc/datasheet.md.
 | Gain at trim code 0 less the gain at code 15 | at least 3 | 3.3949 | dB | ff | 3.3949 | 3.7307 | met on the schematic |
 | Largest rise of the gain between neighbouring trim codes | at most 0 | -0.13624 | dB | ff | -0.18775 | -0.13624 | met on the schematic |
 
-The noise figure is an estimate (see Benches). The trimmed gain is the whole tap on the transistors
+The supply power row is the analog blocks on the transistors, clock drivers included. The routed
+sequencer's standard cells add 0.19 mW at tt_025C_1v80 by the flow's own power report (Routed
+sequencer), about 2.7 mW for the tap in all. The noise figure is an estimate (see Benches). The
+trimmed gain is the whole tap on the transistors
 at the trim code that the model's search picked, and the model less transistor row compares the
 model with that run (Model). The rows from the gap margin on are the project's own: the gap between
 the sequencer's enables and the window opening, at the locked corners and with slow transistors hot
@@ -227,7 +230,9 @@ slack_slow_ns, slack_fast_ns and violations to the specification's rows.
 | Power at tt_025C_1v80, 80 MHz | 0.188 mW |
 
 The clock net has no buffer because the clock drivers' SCLK inverter drives it directly. That
-inverter is sized for the clock net's capacitance in the results below (clock_net_ff).
+inverter (12 µm nfet and 24 µm pfet, with its own pre-driver off CLK) carries an estimated 100 fF
+on SCLK in every transistor bench, against the 90 to 104 fF of the routed clock net in the results
+below (clock_net_ff).
 
 ### Constraint
 
@@ -236,8 +241,9 @@ where tlogic is the clock-to-output of dfrtp_1 at 10 fF, and the analog gap is s
 The routed sequencer must therefore bring charge, read and mute to mid-rail within tseq of the
 rising SCLK edge at its clk port, with the clock propagated and each enable loaded as in the clock
 drivers. The SDC gives them an output delay of 12.5 ns less tseq and an output hold of 0. The
-budget counts from SCLK at mid-rail, so the clk port gets the edge of the SCLK inverter (0.15 ns
-rise and fall at every corner) and not its delay.
+budget counts from SCLK at mid-rail, so the clk port gets an edge and not the SCLK inverter's
+delay. The edge is 0.15 ns rise and fall at every corner, above that inverter's 20-80 % edges into
+100 fF in the clock-driver block deck (at most 0.058 ns rising and 0.038 ns falling, at ss).
 
 track is launched on the falling edge. Every gate in the clock drivers that takes it is held while
 CLK is low: the read window by its CLK pfet, the bus reset by clock_late, and the follower gate
