@@ -56,7 +56,7 @@ flow: deps
 
 flow-plot:
 	test -f build/flow/results/sky130hd/olatap_seq/base/6_final.gds || flow/run.sh
-	$(KLAYOUT_PYTHON) flow/plot_layout.py build/flow/results/sky130hd/olatap_seq/base/6_final.gds doc/sequencer_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py sequencer build/flow/results/sky130hd/olatap_seq/base/6_final.gds doc/sequencer_layout.png
 
 datasheet: deps
 	$(PYTHON) -m olatap.datasheet build/signoff/olatap

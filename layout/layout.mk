@@ -17,4 +17,4 @@ build/gds/olatap_array.gds: layout/olatap_array.tcl
 	test -f $@ || (cat $(LAYOUT_BUILD)/magic.log; false)
 
 layout-plot: build/gds/olatap_array.gds
-	$(KLAYOUT_PYTHON) layout/plot_array.py $< doc/array_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py array $< doc/array_layout.png

@@ -23,8 +23,13 @@ def report(name, compute, errors):
     if folder is None:
         print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
+    return command(name, lambda: compute(folder), errors)
+
+
+def command(name, compute, errors):
+    """Print the figures that compute makes, or the error that stops it; returns the exit status."""
     try:
-        figures = compute(folder)
+        figures = compute()
     except errors as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

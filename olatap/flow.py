@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from olatap.figures import emit
+from olatap.figures import command
 
 CORNERS = ("slow", "fast")
 DESIGN = Path("sky130hd/olatap_seq/base")
@@ -237,13 +237,7 @@ def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m olatap.flow WORK_HOME", file=sys.stderr)
         return 2
-    try:
-        figures = figures_of(argv[1])
-    except FlowError as error:
-        print(f"olatap.flow: {error}", file=sys.stderr)
-        return 1
-    emit(figures)
-    return 0
+    return command("olatap.flow", lambda: figures_of(argv[1]), FlowError)
 
 
 if __name__ == "__main__":

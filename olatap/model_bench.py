@@ -8,7 +8,7 @@ import time
 import numpy as np
 
 from olatap import measure, model, post, rawfile, stimulus
-from olatap.figures import emit
+from olatap.figures import command
 
 DECKS = {
     "trim": ("bench/model_trim.spice", "trim.raw"),
@@ -499,13 +499,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m olatap.model_bench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        figures = BENCHES[argv[1]](environment())
-    except ERRORS as error:
-        print(f"olatap.model_bench {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    emit(figures)
-    return 0
+    return command(f"olatap.model_bench {argv[1]}", lambda: BENCHES[argv[1]](environment()), ERRORS)
 
 
 if __name__ == "__main__":

@@ -50,7 +50,7 @@ xn6 VDD VSS INN VREF BUSN CH6 CHB6 RD6 RDB6 olatap_array_path
 xn7 VDD VSS INN VREF BUSN CH7 CHB7 RD7 RDB7 olatap_array_path
 
 * bus reset
-xresetnp BUSP RS VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; clears 430 ff at trim code 15 to about 1 % in the 0.4 ns reset
+xresetnp BUSP RS VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; at most 280 ohm at the crossed corners (switch deck), so 430 ff at trim code 15 settles in 0.12 ns, a tenth of the reset
 xresetpp BUSP RSB VREF VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; feedthrough partner only
 xresetnn BUSN RS VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as xresetnp
 xresetpn BUSN RSB VREF VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as xresetpp

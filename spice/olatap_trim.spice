@@ -7,7 +7,7 @@ xc2 BUS bottom2 sky130_fd_pr__cap_mim_m3_1 w=3 l=15.09 ; 96 ff
 xc3 BUS bottom3 sky130_fd_pr__cap_mim_m3_1 w=3 l=30.33 ; 192 ff, at least 3.3 db over the full code range at every corner
 
 * switches to ground
-xs0 bottom0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; source at ground so full drive, 30 ps with its capacitor at ss
+xs0 bottom0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; source at ground so full drive, about 30 ps with a 20 ff unit at ss and so well under 0.1 ns with 24 ff
 xs1 bottom1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; scaled with the capacitor
 xs2 bottom2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; scaled with the capacitor
 xs3 bottom3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; scaled with the capacitor, the reset must clear bit 3 through it
