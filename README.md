@@ -57,8 +57,10 @@ adc_bridge and dac_bridge elements.
 ## Results
 
 The table is signoff's spec/table.md from the sign-off run of `.ci/run` on a clean clone of
-commit 50bc589 with an empty HOME (ngspice 45, sky130A). The same run of commit 7cf7bc8, which
-changed only documents, the datasheet's generator and its tests, gave the same two tables. The
+commit 50bc589 with an empty HOME (ngspice 45, sky130A). The same run of commits 7cf7bc8 and d86c179,
+which changed only documents, the datasheet's generator, plot scripts, the command benches' entry
+point and size comments, gave the same two tables. The run of d86c179 was made in a clone with
+nothing beside it, so its lock check had no shared folder to compare and was not applicable. The
 path array is simulated from its
 extracted layout (capacitance only), and every other block from its schematic netlist with
 estimated wire and junction loads. signoff's Status column says "on the schematic" because those
@@ -458,8 +460,8 @@ sharing the 8-core machine, so the figures stand for CPU minutes under full load
 
 That is about 110 CPU minutes. `.ci/run` took 884 s (14.7 minutes) on 8 cores: the olatap
 configuration's spec check 826 s and its three faults 36 s, with the array's configuration (about
-150 s) running beside it, and the tests and the builds the rest. The run of commit 7cf7bc8 took
-916 s. The same machine runs the same
+150 s) running beside it, and the tests and the builds the rest. The runs of commits 7cf7bc8 and d86c179
+took 916 s and 883 s. The same machine runs the same
 work at different speeds: earlier sign-off runs, with less work, took 1142 to 1293 s. On 2 cores the
 work would take about an hour.
 

@@ -66,8 +66,8 @@ latency of 2.8 to 3.0 ns at tt and up to 3.4 ns at ss (delay bench), which chang
 
 Every figure below is from one sign-off run: `.ci/run` on a clean clone of commit 50bc589 with an
 empty HOME, which ended SIGNOFF PASS for the tap (signoff/olatap.toml) and for the path array
-alone (signoff/olatap_array.toml), and caught all four planted faults. The same run of commit
-7cf7bc8, whose changes were documents and this generator, gave the same tables. The tap's benches simulate
+alone (signoff/olatap_array.toml), and caught all four planted faults. The same run of commits
+7cf7bc8 and d86c179, whose changes did not touch a circuit or a bench, gave the same tables. The tap's benches simulate
 the path array from its extracted layout (capacitance only) and every other block from its
 schematic with estimated wire and junction loads, with the sequencer's RTL in the loop through
 d_cosim. The table is written by the generator from that run's spec/table.md. Where is the corner
