@@ -1,5 +1,8 @@
 import sys
 
+import math
+
+import klayout.db as db
 import klayout.lay as lay
 
 # gds layer, datatype: colour and whether it is filled, with the margin and the image width of each plot
@@ -37,6 +40,20 @@ STYLES = {
 }
 
 
+def scale_bar(cell):
+    """A ruler under the cell's lower left corner, a round length near a fifth of its width."""
+    target = cell.width() / 5
+    step = 10 ** math.floor(math.log10(target))
+    length = max(factor * step for factor in (1, 2, 5) if factor * step <= target)
+    height = cell.bottom - 0.03 * cell.height()
+    ruler = lay.Annotation()
+    ruler.p1 = db.DPoint(cell.left, height)
+    ruler.p2 = db.DPoint(cell.left + length, height)
+    ruler.style = lay.Annotation.StyleRuler
+    ruler.fmt = f"{length:g} um"
+    return ruler
+
+
 def plot(style, source, target):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -44,7 +61,10 @@ def plot(style, source, target):
     view.set_config("text-visible", "false")
     view.load_layout(source, True)
     view.max_hier()
-    box = view.cellview(0).layout().top_cell().dbbox().enlarged(style["margin"], style["margin"])
+    cell = view.cellview(0).layout().top_cell().dbbox()
+    box = cell.enlarged(style["margin"], style["margin"])
+    box = db.DBox(box.left, box.bottom - 0.06 * box.height(), box.right, box.top)
+    view.insert_annotation(scale_bar(cell))
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current()

@@ -14,8 +14,7 @@ from olatap import measure, model, rawfile, stimulus  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 CODES = range(1, 8)
-BEGIN = "<!-- performance table: written by python3 -m olatap.datasheet -->"
-END = "<!-- end of performance table -->"
+TABLES = ("performance", "delay")
 
 
 class DatasheetError(ValueError):
@@ -70,7 +69,9 @@ def source(row):
         return "extracted"
     if bench == "model" and name == "gain_error_db":
         return "model against extracted"
-    if bench in ("model", "trim"):
+    if bench == "trim":
+        return "extracted, trim deck"
+    if bench == "model":
         return "model"
     if bench == "sequencer":
         return "RTL in Icarus"
@@ -94,16 +95,73 @@ def performance_table(config, table_path):
     return "\n".join(lines)
 
 
-def fill(document, table):
-    """Put the table between the datasheet's markers."""
+def markers(name):
+    return f"<!-- {name} table: written by python3 -m olatap.datasheet -->", f"<!-- end of {name} table -->"
+
+
+def fill(document, table, name="performance"):
+    """Put the table between the datasheet's markers of that name."""
+    begin, end = markers(name)
     with open(document) as handle:
         text = handle.read()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise DatasheetError(f"{document}: the table markers are missing or repeated")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise DatasheetError(f"{document}: the {name} table markers are missing or repeated")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
     with open(document, "w") as handle:
-        handle.write(f"{head}{BEGIN}\n{table}\n{END}{tail}")
+        handle.write(f"{head}{begin}\n{table}\n{end}{tail}")
+
+
+def values(values_path):
+    """(row, where, value) of every figure in the sign-off tool's spec/values.csv."""
+    try:
+        with open(values_path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{values_path}: {error.strerror}") from error
+    if not lines or not lines[0].startswith("row,where,value"):
+        raise DatasheetError(f"{values_path}: no header row,where,value")
+    found = []
+    for line in lines[1:]:
+        cells = line.split(",")
+        try:
+            found.append((cells[0], cells[1], float(cells[2])))
+        except (IndexError, ValueError):
+            raise DatasheetError(f"{values_path}: unreadable line {line!r}") from None
+    return found
+
+
+def delay_errors(values_path, row):
+    """Delay error of a delay row by corner and code."""
+    errors = {}
+    for name, where, value in values(values_path):
+        match = re.fullmatch(r"(\w+) code=(\d)", where)
+        if name == row and match:
+            errors[(match.group(1), int(match.group(2)))] = value
+    if not errors:
+        raise DatasheetError(f"{values_path}: no {row} row")
+    return errors
+
+
+def delay_table(values_path):
+    """Measured group delay of every code at tt, and the analog latency at each corner and at codes 1 and 7."""
+    typical = delay_errors(values_path, "delay_all_codes")
+    corners = delay_errors(values_path, "delay")
+    lines = ["| Code | (d - 1/2) x 12.5 ns | Measured group delay at tt (ns) | Analog latency at tt (ns) |", "|---|---|---|---|"]
+    for code in CODES:
+        if ("tt", code) not in typical:
+            raise DatasheetError(f"{values_path}: no delay_all_codes figure at tt, code {code}")
+        nominal = 1e9 * measure.nominal_delay(code)
+        lines.append(f"| {code} | {nominal:.2f} | {nominal + typical[('tt', code)]:.2f} | {typical[('tt', code)]:.2f} |")
+    lines += ["", "| Corner | Analog latency, code 1 (ns) | Analog latency, code 7 (ns) |", "|---|---|---|"]
+    for corner in CORNERS:
+        cells = []
+        for code in (1, 7):
+            if (corner, code) not in corners:
+                raise DatasheetError(f"{values_path}: no delay figure at {corner}, code {code}")
+            cells.append(f"{corners[(corner, code)]:.2f}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
 
 
 def run_folder(spec, bench, label):
@@ -161,19 +219,24 @@ def plot_response(spec, target):
     frequency = np.asarray(record["frequencies_hz"], dtype=float)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(CODES)))
+    band = frequency <= 20e6
     for code, colour in zip(CODES, colours):
         upper.plot(1e-6 * frequency, record["gain_db"][str(code)], color=colour, lw=1)
-        lower.plot(1e-6 * frequency, record["group_delay_ns"][str(code)], color=colour, lw=1, label=f"code {code}")
+        modelled = np.asarray(record["group_delay_ns"][str(code)], dtype=float)
+        lower.plot(1e-6 * frequency, modelled - modelled[band].mean(), color=colour, lw=1, label=f"code {code}")
         tones, gains, middles, delays = measured_response(run_folder(spec, "delay", f"tt_code_{code}"))
         upper.plot(1e-6 * tones, gains, "o", color=colour, ms=3)
-        lower.plot(1e-6 * middles, 1e9 * delays, "o", color=colour, ms=3)
+        lower.plot(1e-6 * middles, 1e9 * (delays - delays.mean()), "o", color=colour, ms=3)
+    for limit in (-1, 1):
+        lower.axhline(limit, color="C3", lw=0.8, ls="--")
+    lower.set_ylim(-1.2, 1.2)
     upper.set_ylabel("gain (dB)")
-    lower.set_ylabel("group delay (ns)")
+    lower.set_ylabel("group delay less its mean (ns)")
     lower.set_xlabel("frequency (MHz)")
     upper.set_title("tt, trim code 0: model (lines), transistors with the drawn array (dots)", fontsize=9)
     for axis in (upper, lower):
         axis.grid(True, alpha=0.3)
-    lower.legend(fontsize=7, ncol=4, loc="upper left")
+    lower.legend(fontsize=7, ncol=4, loc="lower left")
     save(figure, target)
 
 
@@ -196,18 +259,10 @@ def plot_trim(spec, target):
 
 def worst_sample(values_path):
     """The spur run whose worst image is the highest, from the sign-off tool's spec/values.csv."""
-    worst = None
-    try:
-        with open(values_path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{values_path}: {error.strerror}") from error
-    for line in lines[1:]:
-        row, where, value = line.split(",")[:3]
-        if row == "image_spur" and (worst is None or float(value) > worst[1]):
-            worst = (where, float(value))
-    if worst is None:
+    images = [(where, value) for name, where, value in values(values_path) if name == "image_spur"]
+    if not images:
         raise DatasheetError(f"{values_path}: no image_spur row")
+    worst = max(images, key=lambda image: image[1])
     match = re.fullmatch(r"(\w+) code=(\d) sample (\d+)", worst[0])
     if not match:
         raise DatasheetError(f"{values_path}: image_spur at {worst[0]!r} is not a corner, a code and a sample")
@@ -230,9 +285,13 @@ def plot_images(spec, values_path, target):
     frequency = np.arange(top + 1) / record
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.vlines(1e-6 * frequency[1:], -120, relative[1:top + 1], lw=0.8, color="grey")
-    images = sorted(stimulus.images(tone, int(round(stimulus.PATH_RATE_HZ * record))))
-    images = [index for index in images if 0 < index <= top]
-    axis.plot(1e-6 * frequency[images], relative[images], "v", color="C3", ms=5, label="path-mismatch images, 10k +- 3 MHz")
+    per_path_rate = int(round(stimulus.PATH_RATE_HZ * record))
+    orders = [k for k in range(1, measure.PATHS) if k * per_path_rate + tone <= top]
+    images = sorted(index for index in stimulus.images(tone, per_path_rate, orders) if 0 < index <= top)
+    offsets = [k * per_path_rate for k in range(1, measure.PATHS) if k * per_path_rate <= top]
+    axis.plot(1e-6 * frequency[images], relative[images], "v", color="C3", ms=5,
+              label=f"path-mismatch images, 10k +- 3 MHz, k = 1 to {max(orders)}")
+    axis.plot(1e-6 * frequency[offsets], relative[offsets], "s", color="C0", mfc="none", ms=5, label="path-offset spurs, 10k MHz")
     axis.axhline(-38, color="C3", lw=0.8, ls="--", label="limit, -38 dBc")
     axis.set_ylim(-110, 5)
     axis.set_xlabel("frequency (MHz)")
@@ -258,6 +317,7 @@ def main(argv):
     spec = os.path.join(run, "spec")
     try:
         fill("doc/datasheet.md", performance_table("signoff/olatap.toml", os.path.join(spec, "table.md")))
+        fill("doc/datasheet.md", delay_table(os.path.join(spec, "values.csv")), "delay")
         plot_response(spec, "doc/datasheet_response.png")
         plot_trim(spec, "doc/datasheet_trim.png")
         plot_images(spec, os.path.join(spec, "values.csv"), "doc/datasheet_images.png")

@@ -25,7 +25,7 @@ def test_sources_of_each_kind_of_figure():
     assert datasheet.source({"figure": "model.gain_error_db"}) == "model against extracted"
     assert datasheet.source({"figure": "model.testmode_error_db"}) == "extracted"
     assert datasheet.source({"figure": "model.model_gain_db"}) == "model"
-    assert datasheet.source({"figure": "trim.trim_range_db"}) == "model"
+    assert datasheet.source({"figure": "trim.trim_range_db"}) == "extracted, trim deck"
     assert datasheet.source({"figure": "flow.slack_slow_ns"}) == "routed netlist in OpenSTA"
     assert datasheet.source({"figure": "noise.noise_nv"}) == "extracted, estimate"
     assert datasheet.source({"figure": "spur.image_dbc"}) == "extracted"
@@ -70,3 +70,35 @@ def test_fill_replaces_only_the_marked_table(tmp_path):
 def test_missing_model_run_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.model_file(str(tmp_path), "tt")
+
+
+def test_delay_table_adds_the_nominal_delay_to_each_error():
+    table = datasheet.delay_table(case("delay_values.csv"))
+    lines = table.splitlines()
+    assert "| 1 | 6.25 | 9.05 | 2.80 |" in lines
+    assert "| 7 | 81.25 | 84.22 | 2.97 |" in lines
+    assert "| ss | 3.21 | 3.39 |" in lines
+    assert "| ff | 2.79 | 2.68 |" in lines
+
+
+def test_delay_table_fails_on_a_missing_code_or_corner(tmp_path):
+    lines = open(case("delay_values.csv")).read().splitlines()
+    for dropped in ("delay_all_codes,tt code=5,", "delay,ff code=7,"):
+        partial = tmp_path / "values.csv"
+        partial.write_text("\n".join(line for line in lines if not line.startswith(dropped)) + "\n")
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.delay_table(str(partial))
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value,unit,netlist\ndelay,tt code=1,not a number,ns,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.delay_table(str(garbled))
+
+
+def test_fill_finds_each_table_by_its_name(tmp_path):
+    document = tmp_path / "datasheet.md"
+    begin, end = datasheet.markers("delay")
+    document.write_text(f"head\n{begin}\nold delays\n{end}\ntail\n")
+    datasheet.fill(str(document), "| delays |", "delay")
+    assert document.read_text() == f"head\n{begin}\n| delays |\n{end}\ntail\n"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.fill(str(document), "| rows |")
