@@ -214,6 +214,32 @@ def figure_of(record, name):
     return value
 
 
+MODEL_FIGURES = (
+    ("model_gain_db", "Model gain of the 400 mVpp 5 MHz tone at trim code 0 (dB)", "{:.3f}"),
+    ("trim_code", "Trim code of the search", "{:.0f}"),
+    ("trimmed_model_gain_db", "Model gain at that code (dB)", "{:.3f}"),
+    ("trimmed_gain_db", "Whole-tap tone at that code, transistors (dB)", "{:.3f}"),
+    ("gain_error_db", "Model less tone, magnitude (dB)", "{:.3f}"),
+    ("testmode_error_db", "Test-mode reading less own gain in use, worst of eight paths, transistors (dB)", "{:.3f}"),
+    ("model_image_dbc", "Worst image of a 3 MHz tone (dBc)", "{:.1f}"),
+    ("model_offset_spur_dbc", "Worst offset spur against a 400 mVpp 3 MHz tone (dBc)", "{:.1f}"),
+    ("model_delay_error_ns", "Mean group delay less (d - 1/2) x 12.5 ns, DC to 20 MHz (ns)", "{:.2f}"),
+    ("model_gd_ripple_ns", "Group-delay ripple, DC to 20 MHz, worst delay code (ns)", "{:.2f}"),
+    ("kt_noise_nv", "Sampled kT/C noise, input-referred (nV/rtHz)", "{:.1f}"),
+    ("charge_tau_ns", "Charge-path time constant (ns)", "{:.3f}"),
+    ("hold_memory_pct", "Output's memory of the last sample (%)", "{:.2f}"),
+)
+
+
+def model_table(spec):
+    """The model's fitted figures at each corner, from the model bench's model.json."""
+    records = [model_file(spec, corner) for corner in CORNERS]
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name, label, form in MODEL_FIGURES:
+        lines.append(f"| {label} | " + " | ".join(form.format(figure_of(record, name)) for record in records) + " |")
+    return "\n".join(lines)
+
+
 def plot_response(spec, target):
     record = model_file(spec, "tt")
     frequency = np.asarray(record["frequencies_hz"], dtype=float)
@@ -318,6 +344,7 @@ def main(argv):
     try:
         fill("doc/datasheet.md", performance_table("signoff/olatap.toml", os.path.join(spec, "table.md")))
         fill("doc/datasheet.md", delay_table(os.path.join(spec, "values.csv")), "delay")
+        fill("doc/model.md", model_table(spec), "model")
         plot_response(spec, "doc/datasheet_response.png")
         plot_trim(spec, "doc/datasheet_trim.png")
         plot_images(spec, os.path.join(spec, "values.csv"), "doc/datasheet_images.png")

@@ -1,6 +1,7 @@
 import os
 import shutil
 
+import numpy as np
 import pytest
 
 from olatap import datasheet
@@ -102,3 +103,30 @@ def test_fill_finds_each_table_by_its_name(tmp_path):
     assert document.read_text() == f"head\n{begin}\n| delays |\n{end}\ntail\n"
     with pytest.raises(datasheet.DatasheetError):
         datasheet.fill(str(document), "| rows |")
+
+
+def model_run(spec, corner, figures):
+    from tests.test_model import ideal_tap
+    tap = ideal_tap()
+    folder = spec / "model" / f"{corner}_model"
+    folder.mkdir(parents=True)
+    predicted = datasheet.model.predictions(tap, np.linspace(0, 20e6, 5), 5e6, 0.1, 3e6)
+    datasheet.model.save(folder / "model.json", corner, tap, figures, predicted)
+
+
+def test_model_table_puts_each_corner_in_its_own_column(tmp_path):
+    figures = {name: 0.0 for name, _, _ in datasheet.MODEL_FIGURES}
+    for corner, value in zip(datasheet.CORNERS, (1.25, 2.5, 5.0)):
+        model_run(tmp_path, corner, {**figures, "model_gain_db": value, "trim_code": value})
+    lines = datasheet.model_table(str(tmp_path)).splitlines()
+    assert lines[0] == "| Figure | tt | ss | ff |"
+    assert "| Model gain of the 400 mVpp 5 MHz tone at trim code 0 (dB) | 1.250 | 2.500 | 5.000 |" in lines
+    assert "| Trim code of the search | 1 | 2 | 5 |" in lines
+
+
+def test_model_table_fails_on_a_missing_figure_or_corner(tmp_path):
+    figures = {name: 0.0 for name, _, _ in datasheet.MODEL_FIGURES}
+    model_run(tmp_path, "tt", figures)
+    model_run(tmp_path, "ss", {name: value for name, value in figures.items() if name != "kt_noise_nv"})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_table(str(tmp_path))

@@ -1,0 +1,79 @@
+# Behavioural model
+
+The behavioural model in olatap/model.py describes path k of each side by the sample that it
+holds for the side's input x about the common mode,
+
+    v(k) = g(k) (u(x) + r(x)) + o(k)
+
+where u is the input as the charge path delivers it and r is the bend of the charge injection
+beyond the straight line through the two test levels. The charge path lags the input with the
+time constant τ and leaves ε = exp(-W/τ) of the path's sample of one path period earlier at the
+close of its window W. The output holds the differential stream of samples from their read in slot
+n + d. Within a slot it is α(u) Y(n-1) + β(u) v(n), with Y the level held late in a slot, so its
+memory of the last sample is the late value of α. The tap's response at delay code d is then
+
+    H(f) = mean(g) / (1 + j2πfτ) × (1 - ε) / (1 - ε exp(-j2πf·8T)) × Hout(f) × exp(-j2πf((d - 1)T - tc))
+
+with T the slot, tc the sampling edge after the clock edge and Hout the held output's response made
+from α and β. The eight path gains put images of a tone at f at 10k ± f MHz (k = 1 to 7) in the
+ratio of their k-th Fourier coefficient to their mean, weighted by Hout at the image, and the
+offsets put spurs at 10k MHz. A trim code scales the gain by its factor from the trim deck. The
+sampled noise is kT/C1 + kT/C2 of each stacked pair with the bus reset's kT/C shared onto it,
+referred to the input and spread over the 40 MHz Nyquist band.
+
+| Term | Taken from, at the corner of the run |
+|---|---|
+| g(k), o(k) of each side | test-mode readings of the whole tap, used as they are |
+| τ, and ε through W | settling of the differential stacked sample in the paths deck, W and tc from the charge drive of the test-mode run |
+| r | cubic fit of the jump of the stacked sample at the close of the charge window, at five levels of the paths deck |
+| α, β | the in-use levels and the first read after the input steps, test-mode run |
+| trim factors | gain of each code against code 0 in the trim deck |
+| C1, C2 and the bus | MIM sizes and extracted capacitance in the simulated netlist, MIM density of the corner's models |
+
+The readings are DC, so they already hold the DC part of injection and settling and the gain of
+both followers. τ, ε and r add only what a DC reading cannot see, and none of them moves the gain at
+DC.
+
+The trim deck and the paths deck (bench/model_trim.spice and bench/model_paths.spice) include
+bench/model_block.spice, the path array with its input and output followers, trim banks and bias
+generator, switched from bench sources with 100 ps edges at the clock drivers' typical timing.
+Paths 0 and 1 take turns. The trim deck reads every code at two levels while the trim pins count
+up once a slot, and the paths deck charges both paths at five levels from -100 to +100 mV a side.
+
+The test-mode run (bench/model_testmode.spice, delay code 1, trim code 0) holds level A (+100 mV)
+and then B (-100 mV) in use for one path period each, and then tests each path alone at B and,
+after one more step of the input, again at A. Each window is one path period from the first read
+of the tested path's sample. TEST and TPATH move in the middle of a slot, so the next path is read
+straight after its own charge and each change of path costs one slot, in which the output shows the
+last path's next sample. The output keeps about 1 to 2 % of the last sample on every read (α late
+in the slot), so the input steps only where the following windows then start from a sample at
+their own level: in use, and in path 7's own charge slot at the turn from B to A. The readings take
+the input over the slots in which their samples were charged.
+
+The model bench (`python3 -m olatap.model_bench model`) runs both block decks beside the
+test-mode run, fits the model, predicts the gain of the 400 mVpp 5 MHz tone at every trim code and
+takes the code nearest 1.0 dB. It then runs one whole-tap tone at that code (bench/model_tone.spice,
+window 0.3 to 0.5 µs) and compares. It writes every fitted parameter and the predicted curves (gain
+and group delay from DC to 20 MHz for delay codes 1 to 7, the gain at each trim code, the images of
+a 3 MHz tone and the noise) to model.json in its run folder. The trim bench
+(`python3 -m olatap.model_bench trim`) runs the trim deck alone for the rows trim_step,
+trim_range and trim_monotonic.
+
+The figures below are written by `make datasheet` from the model bench's model.json at each corner
+of the sign-off run that doc/datasheet.md names, with the extracted array.
+
+<!-- model table: written by python3 -m olatap.datasheet -->
+<!-- end of model table -->
+
+The planted fault tests/faults/trim_msb_drawn_small.patch draws the largest trim capacitor at the
+size of the next one down. In signoff's faulted copy the trim bench then read 2.55 to 2.86 dB from
+code 0 to code 15 over the three corners, so trim_range failed at each of them, and a run at tt also
+read a rise of 0.77 dB from code 7 to code 8.
+
+The model's group delay at tt agrees with the delay bench's 2.81 to 2.93 ns. Single reads of the
+block decks scatter by about 0.4 % from slot to slot at every solver setting that was tried
+(reltol 1e-4 and 1e-5, trtol 7 and 40, trapezoidal and Gear integration), so a trim step is known
+to about ±0.06 dB. The model leaves out any skew of the sampling edge between paths, so its images
+come from the path gains alone. The image of the 5 MHz tone about the 10 MHz path rate falls on
+5 MHz itself, which the model's tone gain leaves out (about -57 dBc, so at most 0.02 dB).
+
