@@ -39,7 +39,7 @@ The tap's response at the frequency f (w = 2 pi f, T the slot) is then
 
 with A and B the Fourier integrals of alpha and beta over one slot. The eight path gains put images of
 a tone at f at 10k +- f MHz (k = 1 to 7) with |G_k / G_0| |Hout(f_image) / Hout(f)|, G_k being their
-discrete Fourier coefficients, and the offsets put spurs at 10k MHz. A trim code c scales the gain by
+discrete Fourier coefficients, and the offsets O_k put spurs at 10k MHz of 2 |O_k| |Hout(10k MHz)|. A trim code c scales the gain by
 the factor that the trim deck gives it against code 0.
 """
 
@@ -192,11 +192,16 @@ def images_dbc(tap, frequency):
 
 
 def offset_spurs_dbc(tap, frequency, amplitude):
-    """Spurs of the path offsets at k x 10 MHz against a differential tone of this amplitude (each side's peak)."""
+    """Spurs of the path offsets at k x 10 MHz against a differential tone of this amplitude (each side's peak).
+
+    The held output is continuous, so its line at k x 10 MHz has the one-sided amplitude 2 |O_k| |Hout|
+    for every k from 1 to 7, k = 4 included, as the tone has against its own peak. Only the sample
+    stream, which the model never measures, has a single Nyquist bin at 40 MHz.
+    """
     coefficients = fourier(tap.differential_offsets())
     rate = 1 / (PATHS * tap.slot)
     tone = abs(response(tap, frequency, 1)) * 2 * amplitude
-    return {str(k): 20 * math.log10(max(abs(coefficients[k]) * abs(hold(tap, k * rate)), 1e-30) / tone) for k in range(1, PATHS)}
+    return {str(k): 20 * math.log10(max(2 * abs(coefficients[k]) * abs(hold(tap, k * rate)), 1e-30) / tone) for k in range(1, PATHS)}
 
 
 def kt_noise(tap):

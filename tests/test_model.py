@@ -119,11 +119,43 @@ def test_offsets_are_p_less_n():
 
 
 def test_offset_spurs_of_one_path():
+    # one path e high puts e/4 at every 10k MHz, 40 MHz included, against the tone's 0.2 V peak
     tap = ideal_tap(offsets={"p": [2e-3] + [0.0] * 7, "n": [0.0] * 8})
     spurs = model.offset_spurs_dbc(tap, 3e6, 0.1)
     for k in range(1, 8):
-        expected = 20 * math.log10(2e-3 / 8 * abs(np.sinc(k / 8)) / (0.2 * abs(np.sinc(3e6 * SLOT))))
+        expected = 20 * math.log10(2e-3 / 4 * abs(np.sinc(k / 8)) / (0.2 * abs(np.sinc(3e6 * SLOT))))
         assert spurs[str(k)] == pytest.approx(expected, abs=0.01)
+
+
+def held_stream(offset, memory, read_steps=25, frequency=3e6, points=10000):
+    """Differential output on the 0.1 ns grid of a tone of 0.2 V peak and one path offset by offset.
+
+    Each slot shows the last held level until the read, then the new one, which keeps memory of the
+    last, as ideal_tap describes. The stream runs four path periods before its record starts.
+    """
+    per_slot = int(round(SLOT / STEP))
+    lead = 4 * 8
+    samples = np.arange(-lead, points // per_slot + 1)
+    values = 0.2 * np.sin(2 * np.pi * frequency * samples * SLOT) + offset * (np.mod(samples, 8) == 0)
+    levels = np.empty_like(values)
+    level = 0.0
+    for index, value in enumerate(values):
+        level = memory * level + (1 - memory) * value
+        levels[index] = level
+    steps = np.arange(points)
+    slot, within = steps // per_slot + lead, steps % per_slot
+    return np.where(within >= read_steps, levels[slot], levels[slot - 1])
+
+
+@pytest.mark.parametrize("memory, read", [(0.0, 2.5e-9), (0.4, 3.7e-9)])
+def test_offset_spurs_agree_with_the_spur_measurement(memory, read):
+    tap = ideal_tap(offsets={"p": [3e-3] + [0.0] * 7, "n": [0.0] * 8}, memory=memory, read=read)
+    predicted = model.offset_spurs_dbc(tap, 3e6, 0.1)
+    stream = held_stream(3e-3, memory, read_steps=int(round(read / STEP)))
+    # a 1 us record: the tone in bin 3, the path rate in bin 10
+    for k in range(1, 8):
+        assert predicted[str(k)] == pytest.approx(measure.worst_spur_dbc(stream, 3, [10 * k]), abs=0.01)
+    assert max(predicted.values()) == pytest.approx(measure.offset_spur_dbc(stream, 3, 10), abs=0.01)
 
 
 def test_kt_noise_of_two_one_picofarad_capacitors():
