@@ -5,6 +5,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl layout
 
+# targets that read the kit stop here when PDK_ROOT does not lead to it, rather than in the tool
+KIT_GOALS := all layout layout-plot build/gds/olatap_array.gds sim delay testmode corners windows flow flow-plot signoff check
+ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; these targets need the SKY130 kit, for example PDK_ROOT=/opt/pdk)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no sky130A)
+endif
+endif
+
 include rtl/rtl.mk
 include layout/layout.mk
 

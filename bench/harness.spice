@@ -5,6 +5,20 @@
 * tt (-55 dbc against -72 dbc), and xspice would otherwise force trtol to 1 and triple the time points
 .options klu reltol=1e-4
 
+* a code outside its range would put a level other than VDD or VSS on the code pins, so the run
+* stops before it simulates
+.csparam code={code} trim={trim}
+.control
+if code < 0 | code > 7 | code ne floor(code)
+  echo "Error: delay code $&code is not a whole number from 0 to 7"
+  quit 1
+end
+if trim < 0 | trim > 15 | trim ne floor(trim)
+  echo "Error: trim code $&trim is not a whole number from 0 to 15"
+  quit 1
+end
+.endc
+
 vdd vdd 0 {vdd}
 vcode code 0 {code}
 

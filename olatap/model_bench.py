@@ -39,7 +39,26 @@ class BenchError(ValueError):
 ERRORS = (BenchError, measure.MeasureError, rawfile.RawError, model.ModelError)
 
 
+# codes that a run may be handed, each with the largest that its pins carry
+CODES = {"code": ("delay", 7), "trim": ("trim", 15)}
+
+
+def check_codes(environ):
+    """Delay and trim codes handed to a run must be whole numbers in range, because a deck turns them into pin levels."""
+    for name, (label, top) in CODES.items():
+        text = environ.get(f"SIGNOFF_{name.upper()}")
+        if text is None:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not (value.is_integer() and 0 <= value <= top):
+            raise BenchError(f"{label} code {text} is not a whole number from 0 to {top}")
+
+
 def environment():
+    check_codes(os.environ)
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
     values = {name: os.environ.get(name) for name in names}
     missing = [name for name, value in values.items() if not value]
