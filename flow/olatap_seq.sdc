@@ -43,8 +43,11 @@ set_input_delay -clock sclk 0 $static
 set_max_delay -ignore_clock_latency 2.0 -from $static
 set_false_path -hold -from $static
 
-# asynchronous reset
-# rst_n is asynchronous and its release is not timed here, so it has no recovery or removal check
+# reset release
+# rst_n reaches only the two flip-flops of the reset synchroniser, whose output releases every other
+# flip-flop and is timed from the clock. rst_n is released in the low phase of the clock, at least
+# 2 ns before the rising edge, so its own recovery and removal checks take that window. a release
+# outside it is still safe, because the second flip-flop resolves a metastable first one.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_n]
-set_input_delay -clock sclk 0 [get_ports rst_n]
-set_false_path -from [get_ports rst_n]
+set_input_delay -clock sclk -clock_fall -max 4.25 [get_ports rst_n]
+set_input_delay -clock sclk -clock_fall -min 0 [get_ports rst_n]

@@ -23,7 +23,6 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME
 fi
 
 # each corner alone on the routed netlist and the flow's parasitics
-# rst_n is asynchronous, and its release is not timed
 for corner in slow:ss_n40C_1v60 fast:ff_100C_1v95 typical:tt_025C_1v80; do
     name=${corner%%:*}
     mkdir -p "$work/sta/$name"

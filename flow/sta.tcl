@@ -22,7 +22,8 @@ check_setup -verbose > $out/check_setup.rpt
 
 # power
 # in use each enable rises and falls once in eight slots and the slot counter counts, while
-# the static pins, their flip-flops, mute and track stay put
+# the static pins, their flip-flops, mute, track, the reset synchroniser and filled stay
+# put
 if {$::env(SEQUENCER_CORNER) eq "typical"} {
     set_power_activity -input -activity 0
     foreach register [all_registers -cells] {
@@ -31,7 +32,7 @@ if {$::env(SEQUENCER_CORNER) eq "typical"} {
             set activity 0.25
         } elseif {[regexp {^slot\[([0-2])\]} $name -> bit]} {
             set activity [expr {1.0 / (1 << $bit)}]
-        } elseif {[regexp {^(meta|held)\[[0-6]\]|^(mute|track)\M} $name]} {
+        } elseif {[regexp {^(meta|held)\[[0-6]\]|^(mute|track)\M|^release_sync\[[01]\]|^filled\M} $name]} {
             set activity 0
         } else {
             error "register $name has no stated activity"

@@ -8,9 +8,8 @@ from pathlib import Path
 RTL = "rtl/olatap_seq.sv"
 BENCHES = {
     "sequencer_tb": (["bench/sequencer/sequencer_model.sv", "bench/sequencer/sequencer_tb.sv"], ["checks", "failures"]),
-    "reset_tb": (["bench/sequencer/reset_tb.sv"], ["reset_unknowns"]),
+    "reset_tb": (["bench/sequencer/sequencer_model.sv", "bench/sequencer/reset_tb.sv"], ["reset_checks", "reset_failures", "reset_unknowns"]),
 }
-FIGURES = ["failures", "checks", "reset_unknowns"]
 FIGURE = re.compile(r"(\w+) = (.*)")
 
 
@@ -69,8 +68,14 @@ def main():
         print(f"sequencer bench: {error}", file=sys.stderr)
         return 1
 
-    for name in FIGURES:
-        print(f"{name} = {values[name]}")
+    totals = {
+        "failures": values["failures"] + values["reset_failures"],
+        "checks": values["checks"] + values["reset_checks"],
+        "reset_unknowns": values["reset_unknowns"],
+        "reset_failures": values["reset_failures"],
+    }
+    for name, value in totals.items():
+        print(f"{name} = {value}")
     return 0
 
 

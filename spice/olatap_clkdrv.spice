@@ -33,7 +33,7 @@ xclockinp clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd
 
 * sequencer clock
 * the routed sequencer has no clock tree, whose buffers took 0.7 ns of its budget at ss, so this
-* chain drives the clock pins of its 35 flip-flops directly, off CLK and apart from clkb.
+* chain drives the clock pins of its 38 flip-flops directly, off CLK and apart from clkb.
 xsclk_pren sclkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fanout of three into the driver
 xsclk_prep sclkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the nfet
 xsclkn SCLK sclkb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; fanout of three into the clock net
@@ -130,7 +130,7 @@ xpath6 VDD VSS wcharge wread CE6 RE6 CH6 CHB6 RD6 RDB6 olatap_clkdrv_path
 xpath7 VDD VSS wcharge wread CE7 RE7 CH7 CHB7 RD7 RDB7 olatap_clkdrv_path
 
 * wire loads
-cwire_sclk SCLK VSS 100f ; estimate, 35 clock pins of 1.8 ff and the routed clock net
+cwire_sclk SCLK VSS 100f ; estimate, 38 clock pins of 1.8 ff and the routed clock net
 cwire_wcharge wcharge VSS 20f ; estimate, runs past eight paths
 cwire_wread wread VSS 20f ; estimate
 cwire_rs RS VSS 15f ; estimate

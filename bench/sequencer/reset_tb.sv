@@ -1,8 +1,11 @@
 `timescale 1ns / 10ps
 
 module reset_tb;
+    import sequencer_model::*;
 
-    localparam real HALF = 6.25;
+    // ticks of 0.25 ns; a running clock moves every 25 ticks
+    localparam int HALF = 25;
+    localparam int RESETS = 60;
     localparam int REPORTED = 10;
 
     // every register and input unknown at power-up
@@ -18,105 +21,205 @@ module reset_tb;
 
     olatap_seq dut (.*);
 
-    bit running;
+    // fixed-seed xorshift
+    int unsigned state = 32'h6a09e667;
 
-    initial
-        forever begin
-            #HALF;
-            if (running)
-                clk = !clk;
-        end
+    function automatic int draw(int range);
+        state ^= state << 13;
+        state ^= state >> 17;
+        state ^= state << 5;
+        return state % range;
+    endfunction
 
-    // check points every 0.5 ns from the first reset on, off the clock edges
-    bit watching;
-    int points;
+    // reference state, kept from the clock edges and RST_N as the stimulus moves them
+    bit         running;
+    int         phase;
+    int         released;
+    logic [6:0] sampled[$];
+    logic       expected_track;
+    bit         watching;
+
+    int checks;
+    int failures;
     int unknowns;
-    int resets;
+    int resets[3];
+    int held_back[2];
+    int fresh_reads[2];
 
-    initial
-        forever begin
-            #0.5;
-            if (watching) begin
-                logic [17:0] outputs;
-                int seen;
+    function automatic settings_t at_edge(int edge_count);
+        return edge_count >= 1 ? settings_t'(sampled[edge_count - 1]) : settings_t'(0);
+    endfunction
 
-                outputs = {track, mute, charge, read};
-                seen = 0;
-                for (int k = 0; k < 18; k++)
-                    seen += outputs[k] === 1'bx || outputs[k] === 1'bz;
-                points++;
-                if (seen != 0) begin
-                    if (unknowns < REPORTED)
-                        $display("%0t: track %b mute %b charge %b read %b", $realtime, track, mute, charge, read);
-                    unknowns += seen;
-                end
-            end
+    task automatic rising();
+        if (rst_n !== 1'b1)
+            return;
+        if (released < SYNCHRONISER)
+            released++;
+        else
+            sampled.push_back({delay, test, tpath});
+    endtask
+
+    task automatic falling();
+        int edge_count;
+
+        edge_count = sampled.size();
+        if (rst_n === 1'b1 && released == SYNCHRONISER)
+            expected_track = sequencer_model::track(edge_count, at_edge(edge_count - 1));
+    endtask
+
+    // every output against the reference, unknown bits counted apart
+    task automatic check();
+        int edge_count;
+        settings_t settings;
+        enables_t enabled;
+        logic [17:0] expected;
+        logic [17:0] outputs;
+        int seen;
+
+        edge_count = sampled.size();
+        settings = at_edge(edge_count - 2);
+        enabled = enables(edge_count, settings);
+        expected = {expected_track, enabled.mute, enabled.charge, enabled.read};
+        outputs = {track, mute, charge, read};
+
+        seen = 0;
+        for (int k = 0; k < 18; k++)
+            seen += outputs[k] === 1'bx || outputs[k] === 1'bz;
+        unknowns += seen;
+
+        checks++;
+        if (outputs !== expected) begin
+            failures++;
+            if (failures <= REPORTED)
+                $display("%0t: %0d edges after the release, delay %0d test %0d tpath %0d: track mute charge read expected %b %b %b %b, got %b %b %b %b",
+                         $realtime, edge_count, settings.delay, settings.test, settings.tpath,
+                         expected[17], expected[16], expected[15:8], expected[7:0], track, mute, charge, read);
         end
 
-    task automatic assert_reset();
-        rst_n = 1'b0;
-        resets++;
-        watching = 1'b1;
+        if (edge_count >= 3 && settings.delay != 0) begin
+            if (muted(edge_count, settings))
+                held_back[settings.test]++;
+            else if (!fresh(read_path(edge_count, settings), edge_count - 1))
+                fresh_reads[settings.test]++;
+        end
     endtask
 
-    task automatic settle(int slots);
-        #(2 * HALF * slots);
+    // the clock moves at the start of a tick, the stimulus 0.1 ns later and the check after that, so
+    // no input or reset ever moves on a clock edge
+    typedef enum {IDLE, ASSERT, RELEASE, SETTINGS, UNKNOWN} action_t;
+
+    task automatic step(action_t action = IDLE, settings_t next = '0);
+        if (running && ++phase == HALF) begin
+            phase = 0;
+            clk = !clk;
+            if (clk)
+                rising();
+            else
+                falling();
+        end
+
+        #0.1;
+        case (action)
+            ASSERT: begin
+                rst_n = 1'b0;
+                released = 0;
+                sampled.delete();
+                expected_track = 1'b1;
+                watching = 1'b1;
+            end
+            RELEASE:
+                rst_n = 1'b1;
+            SETTINGS:
+                {delay, test, tpath} = next;
+            UNKNOWN:
+                {delay, test, tpath} = 7'bx;
+            default: ;
+        endcase
+
+        #0.05;
+        if (watching)
+            check();
+        #0.1;
     endtask
+
+    task automatic idle(int ticks);
+        repeat (ticks)
+            step();
+    endtask
+
+    function automatic settings_t random_settings();
+        return {3'(draw(8)), 1'(draw(2)), 3'(draw(8))};
+    endfunction
+
+    // one reset with the clock running (0), stopped low (1) or stopped high (2) when RST_N falls
+    task automatic reset_once(int clock);
+        idle(draw(4 * HALF));
+        if (clock != 0) begin
+            do
+                step();
+            while (phase != 0 || clk !== (clock == 2));
+            idle(draw(HALF - 1));
+            running = 1'b0;
+            idle(draw(40));
+        end
+
+        step(ASSERT);
+        resets[clock]++;
+        if (draw(3) == 0)
+            step(UNKNOWN);
+        idle(draw(60));
+
+        // the clock may restart before the release, or only after it
+        if (clock != 0 && draw(2) == 0) begin
+            running = 1'b1;
+            idle(draw(6 * HALF));
+        end
+        step(SETTINGS, random_settings());
+        step(RELEASE);
+        idle(draw(40));
+        running = 1'b1;
+
+        // long enough after the release for the first fresh read at code 7 in most runs
+        repeat (4 + draw(16)) begin
+            if (draw(6) == 0)
+                step(SETTINGS, random_settings());
+            idle(2 * HALF - 1);
+        end
+    endtask
+
+    int holes;
 
     initial begin
-        // power-up with the clock running, reset mid-slot, the inputs still unknown through it
-        #1.1 clk = 1'b0;
+        // power-up: the clock starts low and runs, every register and input is unknown until the first
+        // reset, and the first reset starts with the inputs still unknown
+        clk = 1'b0;
         running = 1'b1;
-        settle(3);
-        #8.1 assert_reset();
-        settle(3);
-        {delay, test, tpath} = {3'd3, 1'b0, 3'd0};
-        #2.3 rst_n = 1'b1;
-        settle(12);
+        idle(3 * 2 * HALF + draw(2 * HALF));
+        step(ASSERT);
+        resets[0]++;
+        idle(draw(2 * HALF));
+        step(SETTINGS, random_settings());
+        step(RELEASE);
+        idle(12 * 2 * HALF);
 
-        // test mode, reset just after a rising edge and released before the next
-        {delay, test, tpath} = {3'd5, 1'b1, 3'd6};
-        settle(10);
-        @(posedge clk) #0.6 assert_reset();
-        #7.7 rst_n = 1'b1;
-        settle(12);
+        repeat (RESETS)
+            reset_once(draw(3));
 
-        // reset from the low phase over two edges, released just after a falling edge
-        {delay, test, tpath} = {3'd0, 1'b1, 3'd2};
-        @(negedge clk) #3.3 assert_reset();
-        {delay, test, tpath} = 7'bx;
-        settle(2);
-        @(negedge clk) {delay, test, tpath} = {3'd7, 1'b0, 3'd1};
-        #0.3 rst_n = 1'b1;
-        settle(12);
+        holes = 0;
+        for (int k = 0; k < 3; k++)
+            holes += resets[k] < 5;
+        for (int k = 0; k < 2; k++)
+            holes += (held_back[k] == 0) + (fresh_reads[k] == 0);
+        if (holes != 0) begin
+            failures += holes;
+            $display("coverage holes: %0d", holes);
+        end
 
-        // clock stopped low
-        @(negedge clk) running = 1'b0;
-        #20.2 assert_reset();
-        #15.1 rst_n = 1'b1;
-        #30.4 running = 1'b1;
-        settle(12);
-
-        // clock stopped high
-        @(posedge clk) running = 1'b0;
-        #4.9 assert_reset();
-        #11.3 rst_n = 1'b1;
-        #18.2 running = 1'b1;
-        settle(12);
-
-        // a short pulse with the clock stopped high, then the clock restarts in reset
-        {delay, test, tpath} = {3'd2, 1'b1, 3'd4};
-        settle(4);
-        @(posedge clk) running = 1'b0;
-        #3.1 assert_reset();
-        #0.2 rst_n = 1'b1;
-        #5.4 assert_reset();
-        #2.2 running = 1'b1;
-        settle(2);
-        #1.3 rst_n = 1'b1;
-        settle(12);
-
-        $display("%0d check points, %0d resets", points, resets);
+        $display("%0d check points, %0d resets with the clock running, %0d stopped low, %0d stopped high",
+                 checks, resets[0], resets[1], resets[2]);
+        $display("muted after a release: %0d check points in use, %0d in test mode", held_back[0], held_back[1]);
+        $display("reset_checks = %0d", checks);
+        $display("reset_failures = %0d", failures);
         $display("reset_unknowns = %0d", unknowns);
         $finish(0);
     end

@@ -36,7 +36,9 @@ module sequencer_tb;
         return {3'(code), 1'(mode), 3'(path)};
     endfunction
 
-    // reference state: the inputs at every rising edge since reset
+    // reference state: rising edges since the release of RST_N that the synchroniser took, and the
+    // inputs at every rising edge since then
+    int released;
     logic [6:0] sampled[$];
 
     function automatic settings_t at_edge(int edge_count);
@@ -60,6 +62,7 @@ module sequencer_tb;
     int entered[8];
     int left[8];
     int changed[8];
+    int held_back[2];
 
     function automatic string bits(logic [7:0] value, int width);
         string text = $sformatf("%b", value);
@@ -80,6 +83,9 @@ module sequencer_tb;
 
     task automatic tally(int edge_count, settings_t settings);
         settings_t previous;
+
+        if (settings.delay != 0 && muted(edge_count, settings))
+            held_back[settings.test]++;
 
         if (testing(settings))
             tested[settings.tpath]++;
@@ -118,7 +124,7 @@ module sequencer_tb;
 
         edge_count = sampled.size();
         settings = at_edge(edge_count - 1);
-        compare("track", {7'd0, track}, {7'd0, sequencer_model::track(edge_count % 8, settings)}, 1,
+        compare("track", {7'd0, track}, {7'd0, sequencer_model::track(edge_count, settings)}, 1,
                 edge_count, settings);
     endtask
 
@@ -127,7 +133,9 @@ module sequencer_tb;
         for (int tick = 0; tick < TICKS; tick++) begin
             if (tick == 0) begin
                 clk = 1'b1;
-                if (rst_n)
+                if (rst_n && released < SYNCHRONISER)
+                    released++;
+                else if (rst_n)
                     sampled.push_back({delay, test, tpath});
             end
             if (tick == FALL)
@@ -140,6 +148,7 @@ module sequencer_tb;
 
             if (tick == reset_tick) begin
                 rst_n = 1'b0;
+                released = 0;
                 sampled.delete();
                 resets++;
                 reset_tick = -1;
@@ -211,7 +220,7 @@ module sequencer_tb;
         repeat (1500)
             random_slot();
 
-        holes = resets < 10;
+        holes = (resets < 10) + (held_back[0] == 0) + (held_back[1] == 0);
         for (int k = 0; k < 8; k++)
             holes += (in_use[k] == 0) + (tested[k] == 0) + (entered[k] == 0) + (left[k] == 0) + (changed[k] == 0);
         if (holes != 0) begin
@@ -219,7 +228,8 @@ module sequencer_tb;
             $display("coverage holes: %0d", holes);
         end
 
-        $display("%0d slots, %0d resets", slot, resets);
+        $display("%0d slots, %0d resets, %0d slots muted after a release in use and %0d in test mode", slot, resets,
+                 held_back[0], held_back[1]);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish(0);
