@@ -42,8 +42,9 @@ vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
-* reset released after two slots
-vreset rst_n 0 pwl(0 0 25n 0 25.1n {vdd})
+* reset released in the middle of the first low phase of the clock, which the sequencer's timing
+* requires, so its first slot begins at the fourth rising edge (37.5 ns)
+vreset rst_n 0 pwl(0 0 9.325n 0 9.425n {vdd})
 
 xdut vdd 0 inp inn outp outn clk ibias delay2 delay1 delay0 trim3 trim2 trim1 trim0
 + test tpath2 tpath1 tpath0 rst_n olatap

@@ -347,7 +347,7 @@ def schedule():
     """For each slot, the path whose sample the output shows, and the slot in which it was charged."""
     shown = {}
     for slot in range(4, stimulus.MODEL_TEST_FIRST - 1):
-        shown[slot] = ((slot - 3) % 8, slot - 1)
+        shown[slot] = ((slot - 4) % 8, slot - 1)
     shown[stimulus.MODEL_TEST_FIRST - 1] = shown[stimulus.MODEL_TEST_FIRST - 2]
     for index in range(16):
         first = stimulus.MODEL_TEST_FIRST + stimulus.MODEL_TEST_SPACING * index
@@ -389,8 +389,8 @@ def tap_run(folder, gains, offsets, memory=0.0, read=2.5e-9, close=0.33e-9, open
         "time": time, "v(inp)": 0.9 + level / 2, "v(inn)": 0.9 - level / 2,
         "v(outp)": output["p"], "v(outn)": output["n"], "v(vdd)": np.full(time.size, 1.8),
         "v(code)": np.full(time.size, 1.0), "v(clk)": np.where(phase < SLOT / 2, 1.8, 0.0),
-        "v(xdut.ch0)": np.where((np.mod(slot - 2, 8) == 0) & (phase > opening) | (np.mod(slot - 3, 8) == 0) & (phase < close), 1.8, 0.0),
-        "v(xdut.ce0)": np.where(np.mod(slot - 2, 8) == 0, 1.8, 0.0),
+        "v(xdut.ch0)": np.where((np.mod(slot - 3, 8) == 0) & (phase > opening) | (np.mod(slot - 4, 8) == 0) & (phase < close), 1.8, 0.0),
+        "v(xdut.ce0)": np.where(np.mod(slot - 3, 8) == 0, 1.8, 0.0),
         **{f"v(xdut.re{k})": np.where((reading == k) & (in_use | (phase > 0)), 1.8, 0.0) for k in range(8)},
     }
     write_raw(folder / "tap.raw", list(columns), np.column_stack(list(columns.values())))
@@ -530,11 +530,11 @@ def test_testmode_deck_matches_its_schedule():
     text = deck("model_testmode.spice")
     for slot in (stimulus.MODEL_STEP_SLOT, stimulus.MODEL_LEVEL_SLOT):
         assert f"{(slot * SLOT + 3e-9) * 1e9:g}n" in text
-    assert "{31.5*tslot}" in text and ".param tcount={32.5*tslot}" in text
-    # TEST set in slot 31 reaches the logic at the edge of slot 33, so slot 34 is path 0's charge slot
-    assert (31 + 3 - 2) % 8 == 0 and stimulus.MODEL_TEST_FIRST == 35
-    # TPATH counts up in the middle of slot 41 + 9p
-    assert 32.5 + stimulus.MODEL_TEST_SPACING == stimulus.MODEL_TEST_FIRST + 6.5
+    assert "{32.5*tslot}" in text and ".param tcount={33.5*tslot}" in text
+    # TEST set in slot 32 reaches the logic at the edge of slot 34, so slot 35 is path 0's charge slot
+    assert (32 + 3 - 3) % 8 == 0 and stimulus.MODEL_TEST_FIRST == 36
+    # TPATH counts up in the middle of slot 42 + 9p
+    assert 33.5 + stimulus.MODEL_TEST_SPACING == stimulus.MODEL_TEST_FIRST + 6.5
     assert f"tran 0.5n {stimulus.MODEL_TESTMODE_STOP * 1e9:g}n" in text
     assert ".param code=1 trim=0" in text
 
@@ -547,8 +547,8 @@ def test_model_test_windows_cover_each_path_at_both_levels():
     assert windows[7][1] + 7 == stimulus.MODEL_LEVEL_SLOT
     assert (firsts[-1] + 8) * SLOT < stimulus.MODEL_TESTMODE_STOP
     for path, (at_a, at_b) in windows.items():
-        # the first slot of a window reads the path charged in the slot before, slot 2 + path modulo 8
-        assert (at_a - 1 - 2) % 8 == path and (at_b - 1 - 2) % 8 == path
+        # the first slot of a window reads the path charged in the slot before, slot 3 + path modulo 8
+        assert (at_a - 1 - 3) % 8 == path and (at_b - 1 - 3) % 8 == path
 
 
 def test_trim_deck_matches_its_schedule():

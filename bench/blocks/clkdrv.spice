@@ -79,8 +79,12 @@ option noinit
 
 * comparisons are written gt, lt, eq and ne because > and < redirect output in control lines
 let half = vsupply/2
-let nslot = 14
-let tstop = tfirst + (nslot + 1)*tslot + 1e-9
+let nslot = 15
+
+* slot n is the one that the sequencer's (n + 1)th rising edge begins, two edges after RST_N rises
+* because of the reset synchroniser
+let lead = 2
+let tstop = tfirst + (nslot + 1 + lead)*tslot + 1e-9
 set tstop = "$&tstop"
 set gapmin = 100
 set closemin = 100
@@ -128,10 +132,14 @@ foreach run 0 1 2 3
   set tpath = "$&tpath"
   tran 20p $tstop 0 100p
 
-  * edges of every slot in use from slot 3 on, in the runs that read
+  * edges of every slot in use from slot 3 on, in the runs that read, once the slot before also
+  * read a path charged since the release
   if ($test eq 0) and ($code gt 0)
     let code = $code
     let first = 3
+    if code ge first
+      let first = code + 1
+    end
     let last = nslot - 1
     let td_all = vector(nslot)
     let close_all = vector(nslot)
@@ -151,7 +159,7 @@ foreach run 0 1 2 3
     let missing = 0
     let n = first
     while n le last
-      let tstart = tfirst + (n + 1)*tslot - 1e-9
+      let tstart = tfirst + (n + 1 + lead)*tslot - 1e-9
       let now = n - 8*floor(n/8)
       let before = n + 7 - 8*floor((n + 7)/8)
       let tclk = -1
@@ -242,7 +250,7 @@ foreach run 0 1 2 3
     end
 
     echo
-    echo "run: delay $code, test $test, slots 3 to 13 timed from the CLK rising edge"
+    echo "run: delay $code, test $test, slots $&first to $&last timed from the CLK rising edge"
     echo "missing_edges $&missing"
     let x = 1e9*vecmin(td_all[first,last])
     let y = 1e9*vecmax(td_all[first,last])
@@ -294,7 +302,7 @@ foreach run 0 1 2 3
     if x lt $closemin
       set closemin = "$&x"
     end
-    let x = tfirst + 4*tslot - 1e-9
+    let x = tfirst + (4 + lead)*tslot - 1e-9
     let y = x + 8*tslot
     meas tran isup avg i(vsup) from=$&x to=$&y
     let x = -1e6*isup
@@ -323,16 +331,32 @@ foreach run 0 1 2 3
   let reset_errors = 0
   let n = 2
   while n lt nslot
-    let tedge = tfirst + (n + 1)*tslot
+    let tedge = tfirst + (n + 1 + lead)*tslot
     let window = floor((tedge + 7e-9)/step + 0.5)
     let gapmid = floor((tedge + $tgapmid)/step + 0.5)
     let resetmid = floor((tedge + $tresetmid)/step + 0.5)
     let now = n - 8*floor(n/8)
     let reading = n - code + 8 - 8*floor((n - code + 8)/8)
-    * a muted tap holds the reset, and a test-mode slot with no read has none
+    * a muted tap holds the reset, and a test-mode slot with no read has none. a slot is also muted
+    * until the path that it reads has been charged since the release, which in use is from slot
+    * code on and in test mode from the slot after TPATH's charge
     let muted = 0
+    let was_muted = n eq 2
     if code eq 0
       let muted = 1
+      let was_muted = 1
+    end
+    if (test eq 0) and (n lt code)
+      let muted = 1
+    end
+    if (test eq 0) and (n le code)
+      let was_muted = 1
+    end
+    if (test eq 1) and (n le tpath)
+      let muted = 1
+    end
+    if (test eq 1) and (n le tpath + 1)
+      let was_muted = 1
     end
     * in test mode only the slot after TPATH's charge resets the bus, and TPATH is read in every slot
     * but its charge slot
@@ -342,10 +366,9 @@ foreach run 0 1 2 3
       let unread = 1
     end
     let want_mid = 1 - unread*(1 - muted)
-    * MUTE falls tseq after the edge of slot 2, the first slot with the codes through the flip-flops,
-    * and the reset lasts until then, past the check point at the slow corners, so slot 2's reset is
-    * not judged in the middle
-    let unmuting = (n eq 2) and (code gt 0)
+    * MUTE falls tseq after the edge of the first slot that reads, and the reset lasts until then,
+    * past the check point at the slow corners, so that slot's reset is not judged in the middle
+    let unmuting = (muted eq 0) and (was_muted eq 1)
     let bad = (((v(RS)[resetmid] gt half) ne want_mid) or ((v(RSB)[resetmid] lt half) ne want_mid)) and (unmuting eq 0)
     let bad = bad or ((v(RS)[window] gt half) ne muted) or ((v(RSB)[window] lt half) ne muted)
     let reset_errors = reset_errors + bad
@@ -355,15 +378,15 @@ foreach run 0 1 2 3
       let got = v(CH$&k)[window] gt half
       let gotb = v(CHB$&k)[window] lt half
       let charge_errors = charge_errors + (got ne want) + (gotb ne want)
-      let want = (code gt 0) and (k eq reading) and (test eq 0)
-      if (test eq 1) and (code gt 0)
+      let want = (muted eq 0) and (k eq reading) and (test eq 0)
+      if (test eq 1) and (muted eq 0)
         let want = (k eq tpath) and (now ne tpath)
       end
       let got = v(RD$&k)[window] gt half
       let gotb = v(RDB$&k)[window] lt half
       let read_errors = read_errors + (got ne want) + (gotb ne want)
       * TPATH's read stays on across the clock edge in a test-mode slot without a reset
-      let held = (k eq tpath) and (unread eq 1)
+      let held = (k eq tpath) and (unread eq 1) and (muted eq 0)
       let open = (v(CH$&k)[gapmid] gt half) or (v(CHB$&k)[gapmid] lt half)
       let open = open or (((v(RD$&k)[gapmid] gt half) or (v(RDB$&k)[gapmid] lt half)) and (held eq 0))
       let gap_errors = gap_errors + open
@@ -373,7 +396,7 @@ foreach run 0 1 2 3
   end
 
   * paths that charge or read at all once the static pins have passed the flip-flops
-  let from = floor((tfirst + 3*tslot + $tgapmid)/step)
+  let from = floor((tfirst + (3 + lead)*tslot + $tgapmid)/step)
   let to = length(time) - 1
   let charged = 0
   let read = 0
@@ -384,7 +407,8 @@ foreach run 0 1 2 3
     let k = k + 1
   end
   echo
-  echo "run: delay $code, test $test, tpath $tpath, slots 2 to 13 checked"
+  let last = nslot - 1
+  echo "run: delay $code, test $test, tpath $tpath, slots 2 to $&last checked"
   echo "charge_errors $&charge_errors read_errors $&read_errors gap_errors $&gap_errors reset_errors $&reset_errors"
   echo "paths_charged $&charged paths_read $&read"
 end
