@@ -381,3 +381,52 @@ with the other three bits scaled to 48, 96 and 192 fF and their bottom-plate est
 and the trim bench reads 3.58, 3.73 and 3.39 dB with steps of at most 0.33 dB. At code 0 the unused
 capacitors are shorted onto the bus, so only their bottom plates (about 0.5 fF more a bus) reach
 the gain in use.
+
+Model offset spurs 6 dB low
+---------------------------
+
+The model took each offset spur as |O_k| |Hout(10k MHz)|, half the held output's one-sided line,
+against the tone's one-sided amplitude, and its own test expected the same figure. One path high
+by e puts e/4 at every 10k MHz, k = 4 included, because the held output is continuous and its
+40 MHz line is no Nyquist bin. The model bench at ff (schematic blocks with the extracted array,
+offsets from the test-mode run of 0dcecff) gave a worst spur of -49.4 dBc, and -43.4 dBc at
+20 MHz with the one-sided amplitude. A test now holds the model to the spur measurement on a
+synthetic held stream with one path offset, within 0.01 dB at every k.
+
+Stale samples after a reset
+---------------------------
+
+Every bench released RST_N from 25.0 to 25.1 ns, as CLK rose, and the flow kept the release out
+of timing. The release reached the sequencer about 0.1 ns before SCLK rose, so the whole-tap runs
+took that edge as the sequencer's first. After a release the sequencer read each path as soon as the delay code reached it, so the
+first reads came from paths charged before the reset. RST_N now passes a two-flip-flop
+synchroniser, and a slot stays muted, with the bus held in reset as at code 0, until the path
+that it reads has been charged since the release. The harness releases RST_N at 9.375 ns, in the
+first low phase of the clock, so the sequencer's first slot begins at 37.5 ns and path p is
+charged in slot 3 + p + 8k, one slot later than before. The model bench's test-mode run moved its
+test pins and its second input step one slot later to follow.
+
+The reset bench (tt, delay code 7) charges every path at +100 mV, asserts RST_N and releases it
+with the input at -100 mV. With the previous sequencer it counts 5 output slots after the release
+at the earlier level (142 mV) before the first fresh one, 91 ns after the release. With the
+synchroniser and the muting it counts none, and the first fresh slot follows 116 ns after the
+release.
+
+The flow now times the release. rst_n reaches only the synchroniser, and its recovery and removal
+checks take a release in the low phase of the clock, at most 4.25 ns after the falling edge
+(2.44 ns of recovery slack at ss_n40C_1v60). The synchroniser's output releases every other
+flip-flop and is timed from the clock like any other path. The worst slack at the slow corner
+went from 0.267 ns (setup, a charge enable) to 0.085 ns (removal at a static pin's first
+flip-flop), and at the fast corner from 0.063 to 0.057 ns (setup, mute), with no routing
+violation. The clock net carries three more flip-flops, 98.8 and 113.6 fF at the slow and fast
+corners against 90.3 and 103.9 fF.
+
+A delay code of 9 simulated
+---------------------------
+
+`signoff sim` of the tone bench at delay code 9 ran for 268 s and passed the gain row, with 3.6 V
+on DELAY2 while the sequencer ran code 5. The harness now stops ngspice before the run with an
+error that names any delay code outside 0 to 7 or trim code outside 0 to 15, or one that is not
+a whole number, and the model bench's command runs check the codes that they are handed in the
+same way. The gap bench at code 9 now stops in about 10 s. A missing PDK_ROOT gave a Magic error
+that did not name it, and every make target that needs the kit now stops with a message that does.
