@@ -406,6 +406,33 @@ first low phase of the clock, so the sequencer's first slot begins at 37.5 ns an
 charged in slot 3 + p + 8k, one slot later than before. The model bench's test-mode run moved its
 test pins and its second input step one slot later to follow.
 
+The later start moves the model bench's per-path readings by up to 0.6 mV and 0.06 dB, because the
+in-use windows from 200 ns on still carry part of the start-up and each path now sits one slot
+further along it. The table gives the model bench at tt (schematic blocks, extracted array) on
+0dcecff and after the change, with the offset spur at the one-sided amplitude in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0dcecff
+     - after
+   * - Test-mode reading less own gain in use, worst path (dB)
+     - 0.038
+     - 0.052
+   * - Model less tone at the trimmed code (dB)
+     - 0.002
+     - 0.007
+   * - Model worst offset spur (dBc)
+     - -46.7
+     - -44.1
+   * - Model mean group delay less (d - 1/2) T (ns)
+     - 2.764
+     - 2.805
+   * - Model group-delay ripple, worst code (ns)
+     - 0.132
+     - 0.141
+
 The reset bench (tt, delay code 7) charges every path at +100 mV, asserts RST_N and releases it
 with the input at -100 mV. With the previous sequencer it counts 5 output slots after the release
 at the earlier level (142 mV) before the first fresh one, 91 ns after the release. With the
