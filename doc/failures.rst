@@ -385,8 +385,8 @@ the gain in use.
 Model offset spurs 6 dB low
 ---------------------------
 
-The model took each offset spur as |O_k| |Hout(10k MHz)|, half the held output's one-sided line,
-against the tone's one-sided amplitude, and its own test expected the same figure. One path high
+The model took each offset spur as ``|O_k| |Hout(10k MHz)|``, half the held output's one-sided
+line, against the tone's one-sided amplitude, and its own test expected the same figure. One path high
 by e puts e/4 at every 10k MHz, k = 4 included, because the held output is continuous and its
 40 MHz line is no Nyquist bin. The model bench at ff (schematic blocks with the extracted array,
 offsets from the test-mode run of 0dcecff) gave a worst spur of -49.4 dBc, and -43.4 dBc at
