@@ -433,6 +433,12 @@ further along it. The table gives the model bench at tt (schematic blocks, extra
      - 0.132
      - 0.141
 
+The gap bench's window (0.1 to 0.2 us, delay code 7) now holds the last muted slots after the
+release, in which the charge window opens 15 to 20 ps earlier against the enables than in a slot
+that reads, as at code 0. The gap rows at ss read 0.234 ns at 1.98 V (0.245 ns on 0dcecff) and
+0.730 ns at 85 C (0.736 ns), with the least margin in the last muted slot at 1.98 V. The reading
+slots of the same run keep 0.239 to 0.247 ns.
+
 The reset bench (tt, delay code 7) charges every path at +100 mV, asserts RST_N and releases it
 with the input at -100 mV. With the previous sequencer it counts 5 output slots after the release
 at the earlier level (142 mV) before the first fresh one, 91 ns after the release. With the
