@@ -10,16 +10,16 @@ slack_slow_ns, slack_fast_ns and violations to the specification's rows.
 
 | Figure | Value |
 |---|---|
-| Flip-flops | 35 (34 dfrtp, one dfrtn for track) |
-| Cells, without fill and tap cells | 90 |
-| Their area | 1350 µm² |
-| Die | 68.5 × 68.5 µm |
-| Clock buffers | none (the clk port drives the 35 clock pins) |
-| Power at tt_025C_1v80, 80 MHz | 0.188 mW |
+| Flip-flops | 38 (37 dfrtp, one dfrtn for track) |
+| Cells, without fill and tap cells | 114 |
+| Their area | 1475 µm² |
+| Die | 5103 µm² (71.4 × 71.4 µm) |
+| Clock buffers | none (the clk port drives the 38 clock pins) |
+| Power at tt_025C_1v80, 80 MHz | 0.204 mW |
 
 The clock net has no buffer because the clock drivers' SCLK inverter drives it directly. That
 inverter (12 µm nfet and 24 µm pfet, with its own pre-driver off CLK) carries an estimated 100 fF
-on SCLK in every transistor bench, against the 90 to 104 fF of the routed clock net in the results
+on SCLK in every transistor bench, against the 99 to 114 fF of the routed clock net in the results
 below (clock_net_ff).
 
 ## Constraint
@@ -58,8 +58,14 @@ wire estimate.
 
 The static pins delay, test and tpath change rarely and at any time, and each passes two
 flip-flops, so no clock edge is theirs. They get an input delay of 0 and a 2 ns bound to the first
-flip-flop, which only keeps that route short, and no hold check. rst_n is asynchronous, and its
-release is not timed here, so it has no recovery or removal check.
+flip-flop, which only keeps that route short, and no hold check.
+
+RST_N is asserted asynchronously and reaches only the two flip-flops of the reset synchroniser,
+whose output resets every other flip-flop and is timed from the clock like any other path
+(recovery and removal). The chip releases RST_N in the low phase of CLK, at least 2 ns before the
+rising edge, so rst_n gets an input delay of 0 to 4.25 ns after the falling edge. A release
+outside that window is still safe, because the second flip-flop resolves a metastable first one,
+and the tap then starts one slot later. No path of the sequencer is a false path.
 
 The flow runs with CORNERS = slow fast and the two Liberty files of the table. Its one SDC carries
 the slow corner's budget, where the delays are longest, and the fast corner is judged after the
@@ -82,32 +88,35 @@ late.
 | Figure | slow | fast |
 |---|---|---|
 | tseq (ns) | 1.35 | 0.432 |
-| Clock-to-output, charge (ns) | 1.083 | 0.370 |
-| Clock-to-output, read (ns) | 1.054 | 0.353 |
-| Clock-to-output, mute (ns) | 1.082 | 0.366 |
-| Clock-to-output, track, from the falling edge (ns) | 1.644 | 0.550 |
-| Worst setup slack (ns) | 0.267 | 0.063 |
-| Worst hold slack (ns) | 0.706 | 0.240 |
-| Clock net, pins and wire (fF) | 90.3 | 103.9 |
+| Clock-to-output, charge (ns) | 1.086 | 0.373 |
+| Clock-to-output, read (ns) | 1.066 | 0.361 |
+| Clock-to-output, mute (ns) | 1.096 | 0.375 |
+| Clock-to-output, track, from the falling edge (ns) | 1.690 | 0.575 |
+| Worst setup slack (ns) | 0.255 | 0.057 |
+| Worst hold or removal slack (ns) | 0.085 | 0.117 |
+| Clock net, pins and wire (fF) | 98.8 | 113.6 |
 
-The router left no DRC violation, no antenna violation and no unrouted net, and both slack rows are
-met. The worst path at both corners is a charge enable, driven straight from its dfrtp_2, and the
-fast corner keeps the smaller margin. Every launching clock path in the timing after the route runs
-from the clk port to the flip-flop's clock pin with no cell between them, and `python3 -m
-olatap.flow` fails otherwise. The wire adds at most 4 ps to the clock.
+The figures are from `make flow` at commit 2245292. The router left no DRC violation, no antenna
+violation and no unrouted net, and both slack rows are met. The worst setup path at both corners is
+an enable driven straight from its flip-flop, and the fast corner keeps the smaller margin. The
+worst hold-side check is the removal of the synchronised reset at the static pins' first
+flip-flops: the synchroniser's dfrtp_2 takes 1.07 ns from the clock at ss_n40C_1v60 against a
+removal time of 0.99 ns. Every launching clock path in the timing after the route runs from the
+clk port to the flip-flop's clock pin with no cell between them, and `python3 -m olatap.flow` fails
+otherwise. The wire adds at most 5 ps to the clock.
 
 The clock net's capacitance is OpenSTA's report_net on the routed parasitics, the larger of its rise
-and fall figures. 33.1 fF of it is wire, and the rest is the 35 clock pins, which are larger in the
-fast Liberty. clock_net_ff is the larger of the two corners, 103.9 fF.
+and fall figures. The rest beside the wire is the 38 clock pins, which are larger in the fast
+Liberty. clock_net_ff is the larger of the two corners, 113.6 fF.
 
 The power is OpenSTA's report_power at tt_025C_1v80 on the routed netlist and the flow's
 parasitics, with the 80 MHz clock and the activity of use with a fixed delay code: each charge and
 read flip-flop toggles 0.25 times a clock cycle, the slot counter's bits 1, 0.5 and 0.25 times, and
 the static pins, their flip-flops, mute and track not at all. OpenSTA carries these through the
-logic. Four fifths of the power is in the flip-flops. The clock net's own switching, about 0.025 mW
-into 98.5 fF at tt_025C_1v80, is supplied by the SCLK inverter and is not in the figure.
+logic. The clock net's own switching, about 0.025 mW
+into about 100 fF at tt_025C_1v80, is supplied by the SCLK inverter and is not in the figure.
 
-![Routed sequencer](doc/sequencer_layout.png)
+![Routed sequencer](sequencer_layout.png)
 
 The figure is drawn by `make flow-plot` from the flow's GDS (diffusion, poly, li1 and metal1 to
 metal5).
