@@ -61,7 +61,12 @@ flow-plot:
 datasheet: deps
 	$(PYTHON) -m olatap.datasheet build/signoff/olatap
 
-test: deps
+# the coupling test reads the extracted array
+build/extracted/olatap_array.spice: build/gds/olatap_array.gds spice/olatap_array.spice signoff/olatap_array.toml
+	signoff extract signoff/olatap_array.toml olatap_array
+	test -f $@
+
+test: deps build/extracted/olatap_array.spice
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, so that the array's short run fills cores that the tap's

@@ -381,3 +381,49 @@ with the other three bits scaled to 48, 96 and 192 fF and their bottom-plate est
 and the trim bench reads 3.58, 3.73 and 3.39 dB with steps of at most 0.33 dB. At code 0 the unused
 capacitors are shorted onto the bus, so only their bottom plates (about 0.5 fF more a bus) reach
 the gain in use.
+
+Offset spur from the read drive beside INP
+------------------------------------------
+
+In the extracted array INP coupled 12.8 fF to RDB3, the last drive track of the upper group, which
+ran beside it along the whole channel, while every other drive coupled at most 0.92 fF to INP and
+RDB3 coupled 0.72 fF to INN. RDB3 rises at the sampling edge of path (d + 3) mod 8, so that path's
+differential sample, and with it the output, sat 3.9 to 6.5 mV off the others. The tone bench at ff,
+delay code 1, read the worst offset spur of 10 to 40 MHz at -42.7 dBc, inside the band. The drive
+tracks also ended at their last drop, so a drop of BUSP crossed fewer of them than a drop of BUSN,
+and the two buses took up to 0.26 fF apart from one drive.
+
+INP and INN now lie between a VSS shield track and VREF, each with the same neighbours. BUSP and
+BUSN share one line of the channel, each in its own half, and every drive and supply track runs the
+whole width of the channel, as far past the BUSP reset gate as past the BUSN one. The extracted array
+then couples at most 0.72 fF from any drive to INP or INN, and each drive couples equally to the two
+buses within 0.001 fF. A test reads the extraction and holds both rules. The runs below are
+`signoff sim` tone runs on the extracted array of commit 0dcecff (before) and of the shielded
+channel (after).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone bench, extracted array
+     - Gain (dB)
+     - HD3 (dBc)
+     - Offset spur (dBc)
+   * - tt, delay code 4, before
+     - 2.862
+     - -54.4
+     - -46.1
+   * - tt, delay code 4, after
+     - 2.802
+     - -59.6
+     - -65.5
+   * - ff, delay code 1, before
+     - 2.447
+     - -51.7
+     - -42.7
+   * - ff, delay code 1, after
+     - 2.378
+     - -68.0
+     - -63.7
+
+The kick had also been the largest part of HD3 at ff. The gain fell by 0.06 to 0.07 dB because BUSP
+now has a VSS track on both sides at the same spacing as BUSN, which adds 3.9 fF to BUSP.

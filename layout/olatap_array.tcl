@@ -233,7 +233,9 @@ set upper_tracks {{VDD_hi 0.4} {VSS_hi 0.4} {RS 0.25} {RSB 0.25}}
 foreach path {0 1 2 3} {
     foreach signal {CH CHB RD RDB} {lappend upper_tracks [list $signal$path 0.25]}
 }
-set shared_tracks {{INP 0.5} {INN 0.5} {VREF 0.5} {BUSP 0.25} {BUSN 0.25}}
+# INP and INN each lie between a VSS shield and VREF, so that no drive runs beside either. BUSP and
+# BUSN share one line, each in its own half, so that every drive sees the two alike
+set shared_tracks {{VSS_above 0.4} {INP 0.5} {VREF 0.5} {INN 0.5} {VSS_below 0.4} {BUS 0.25}}
 set lower_tracks {{VSS_lo 0.4}}
 foreach path {4 5 6 7} {
     foreach signal {CH CHB RD RDB} {lappend lower_tracks [list $signal$path 0.25]}
@@ -286,6 +288,19 @@ foreach track $tracks {
     set track_reach($name) {}
     set edge [expr {$edge - $width}]
     set previous $name
+}
+foreach bus {BUSP BUSN} {
+    set track_y($bus) $track_y(BUS)
+    set track_w($bus) $track_w(BUS)
+    set track_reach($bus) {}
+}
+set nets {}
+foreach track $tracks {
+    if {[lindex $track 0] eq "BUS"} {
+        lappend nets {BUSP 0.25} {BUSN 0.25}
+    } else {
+        lappend nets $track
+    }
 }
 set left_x [expr {$column_x(-1) + $plate_x0 - $pin_margin}]
 
@@ -616,16 +631,22 @@ set x_tie [expr {$column_x(-1) + 0.1}]
 stack $x_tie $track_y(VSS_hi) 1 3
 lappend track_reach(VSS_hi) $x_tie
 
-# channel tracks and pins: every track but the buses runs to the pins at the left edge,
-# and each bus ends at its reset gate, where its pin is
+# channel tracks and pins: every track but the buses runs the whole width of the channel, as far
+# past the BUSP reset gate as past the BUSN one, so that the drops of the two buses cross the same
+# tracks. each bus ends at its reset gate, where its pin is
 set pin_x [expr {$left_x + 2.0}]
-foreach track $tracks {
+set right_x [expr {$column_x(-1) + $column_x(8) - $left_x}]
+foreach name {VSS_above VSS_below} {
+    lappend track_reach($name) [expr {$left_x + 1.3}]
+    via via1 [expr {$left_x + 1.3}] $track_y($name)
+}
+foreach track $nets {
     lassign $track name width
     if {[llength $track_reach($name)] == 0} {error "track $name reaches nothing"}
     if {[info exists bus_pin($name)]} {
         set reach $track_reach($name)
     } else {
-        set reach [concat $track_reach($name) $left_x]
+        set reach [concat $track_reach($name) $left_x $right_x]
         set label_x($name) $pin_x
     }
     set left [expr {[tcl::mathfunc::min {*}$reach] - 0.3}]
@@ -644,9 +665,9 @@ foreach {bus x} [array get bus_pin] {
     set label_x($bus) [expr {$x > 0 ? $x - 0.8 : $x + 0.6}]
 }
 set port_index 0
-foreach track $tracks {
+foreach track $nets {
     set name [lindex $track 0]
-    if {[string match *_lo $name]} continue
+    if {[regexp {^V(DD|SS)_} $name] && ![string match *_hi $name]} continue
     regsub {_hi$} $name {} port
     set y $track_y($name)
     set half [expr {$track_w($name) / 2.0}]

@@ -117,8 +117,25 @@ def image_dbc(vout, tone_bin, bins_per_path_rate):
     return worst_spur_dbc(vout, tone_bin, image_bins(tone_bin, bins_per_path_rate))
 
 
-def offset_spur_dbc(vout, tone_bin, bins_per_path_rate):
-    return worst_spur_dbc(vout, tone_bin, [k * bins_per_path_rate for k in range(1, PATHS)])
+def offset_spur_dbc(vout, tone_bin, bins_per_path_rate, orders=range(1, PATHS)):
+    """Worst spur of the path offsets at k x 10 MHz for the given orders k."""
+    return worst_spur_dbc(vout, tone_bin, [k * bins_per_path_rate for k in orders])
+
+
+def latency(vin, vout, tone_bin, frequency, nominal):
+    """Phase delay of a tone from input to output less the nominal delay, in s.
+
+    The phase left after the nominal delay is taken out is wrapped into half a period either side, so
+    the answer is unique while the latency lies within half a period of the tone.
+    """
+    if frequency <= 0:
+        raise MeasureError("latency needs a tone above dc")
+    x = _bin(phasors(vin), tone_bin)
+    y = _bin(phasors(vout), tone_bin)
+    if abs(x) == 0 or abs(y) == 0:
+        raise MeasureError("no tone at the input or the output")
+    residual = np.angle(y / x * np.exp(2j * np.pi * frequency * nominal))
+    return float(-residual / (2 * np.pi * frequency))
 
 
 def mean_power_mw(time, current, vdd, start, stop):

@@ -86,14 +86,21 @@ def held_plate_mv(data, span):
     return 1e3 * float(min(np.min(plate_trace(data, plate)[inside]) for plate in PLATES))
 
 
+# offset spurs inside the 20 MHz band and the next two above it (10 to 40 MHz)
+BAND_ORDERS = range(1, 5)
+
+
 def tone(data, code, vdd):
     span = stimulus.TONE_WINDOW
     vin = differential(data, span, "v(inp)", "v(inn)")
     vout = differential(data, span, "v(outp)", "v(outn)")
     index = tone_bin(stimulus.TONE_HZ, span)
+    per_path_rate = tone_bin(stimulus.PATH_RATE_HZ, span)
     return {
         "gain_db": measure.gain_db(vin, vout, index),
         "hd3_dbc": measure.harmonic_dbc(vout, index, 3),
+        "offset_spur_dbc": measure.offset_spur_dbc(vout, index, per_path_rate, BAND_ORDERS),
+        "latency_ns": 1e9 * measure.latency(vin, vout, index, stimulus.TONE_HZ, measure.nominal_delay(code)),
         "power_mw": measure.mean_power_mw(trace(data, "time"), trace(data, "i(vdd)"), vdd, *span),
         "gap_margin_ns": gap_margin_ns(data, vdd),
         "held_plate_mv": held_plate_mv(data, span),
@@ -136,7 +143,7 @@ def spur(data, code, vdd):
     per_path_rate = tone_bin(stimulus.PATH_RATE_HZ, span)
     return {
         "image_dbc": measure.image_dbc(vout, index, per_path_rate),
-        "offset_spur_dbc": measure.offset_spur_dbc(vout, index, per_path_rate),
+        "offset_spur_dbc": measure.offset_spur_dbc(vout, index, per_path_rate, BAND_ORDERS),
     }
 
 

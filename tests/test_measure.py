@@ -107,6 +107,49 @@ def test_offset_spur():
     assert measure.offset_spur_dbc(vout, 3, 10) == pytest.approx(-60.0, abs=1e-6)
 
 
+def test_offset_spur_of_the_chosen_orders_only():
+    _, vout = record([3e6, 20e6, 50e6], [1.0, 0.001, 0.01])
+    assert measure.offset_spur_dbc(vout, 3, 10) == pytest.approx(-40.0, abs=1e-6)
+    assert measure.offset_spur_dbc(vout, 3, 10, range(1, 5)) == pytest.approx(-60.0, abs=1e-6)
+    _, vout = record([3e6, 10e6, 40e6], [1.0, 0.003, 0.001])
+    assert measure.offset_spur_dbc(vout, 3, 10, range(1, 5)) == pytest.approx(20 * np.log10(0.003), abs=1e-6)
+    _, vout = record([3e6, 10e6, 40e6], [1.0, 0.001, 0.003])
+    assert measure.offset_spur_dbc(vout, 3, 10, range(1, 5)) == pytest.approx(20 * np.log10(0.003), abs=1e-6)
+
+
+def tone_pair(latency, code=4, gain=1.4, frequency=5e6, sign=1.0):
+    nominal = measure.nominal_delay(code)
+    _, vin = record([frequency], [0.2], span=0.4e-6, points=4000)
+    _, vout = record([frequency], [sign * gain * 0.2], span=0.4e-6, points=4000, delay=nominal + latency)
+    return vin, vout, nominal
+
+
+@pytest.mark.parametrize("latency", [3e-9, 6e-9, -3e-9, 0.0])
+def test_latency_of_a_known_delay(latency):
+    vin, vout, nominal = tone_pair(latency)
+    assert measure.latency(vin, vout, 2, 5e6, nominal) == pytest.approx(latency, abs=1e-13)
+
+
+def test_latency_of_the_longest_code_and_another_tone():
+    vin, vout, nominal = tone_pair(3.9e-9, code=7, frequency=2.5e6)
+    assert measure.latency(vin, vout, 1, 2.5e6, nominal) == pytest.approx(3.9e-9, abs=1e-13)
+
+
+def test_latency_of_an_inverted_output_is_half_a_period_off():
+    vin, vout, nominal = tone_pair(3e-9, sign=-1.0)
+    assert abs(measure.latency(vin, vout, 2, 5e6, nominal)) == pytest.approx(100e-9 - 3e-9, abs=1e-12)
+
+
+def test_latency_without_a_tone_fails():
+    vin, vout, nominal = tone_pair(3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.latency(vin, np.zeros_like(vout), 2, 5e6, nominal)
+    with pytest.raises(measure.MeasureError):
+        measure.latency(np.zeros_like(vin), vout, 2, 5e6, nominal)
+    with pytest.raises(measure.MeasureError):
+        measure.latency(vin, vout, 2, 0.0, nominal)
+
+
 def test_power_from_a_supply_current_of_either_sign():
     time = np.linspace(0, 1e-6, 1001)
     current = np.full(time.size, -1e-3)

@@ -506,3 +506,27 @@ def test_spur_without_a_running_sequencer_fails(tmp_path, monkeypatch, capsys, n
     status, figures, error = run_post(monkeypatch, capsys, tmp_path, "spur")
     assert status != 0 and not figures
     assert name in error
+
+
+@pytest.mark.parametrize("offset", [4e-3, -2e-3])
+def test_tone_offset_spur_of_one_path(tmp_path, monkeypatch, capsys, offset):
+    tone_run(tmp_path, gain=1.3)
+    data = post.load(tmp_path)
+    slot = np.floor(data["time"] / SLOT).astype(int)
+    data["v(outp)"] = data["v(outp)"] + np.where(slot % 8 == 3, offset / 2, 0.0)
+    data["v(outn)"] = data["v(outn)"] - np.where(slot % 8 == 3, offset / 2, 0.0)
+    write_columns(tmp_path, data)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "tone")
+    assert status == 0
+    expected = 20 * np.log10(2 * abs(offset) / 8 * hold(10e6) / (1.3 * 0.2))
+    assert figures["offset_spur_dbc"] == pytest.approx(expected, abs=0.05)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(1.3), abs=0.01)
+
+
+@pytest.mark.parametrize("code", [1, 4, 7])
+def test_tone_latency_is_the_phase_delay_less_the_nominal_delay(tmp_path, monkeypatch, capsys, code):
+    tone_run(tmp_path, code=code)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "tone")
+    assert status == 0
+    assert figures["latency_ns"] == pytest.approx(40.0 - (code - 0.5) * 12.5, abs=1e-3)
+    assert figures["offset_spur_dbc"] < -120
