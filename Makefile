@@ -24,7 +24,8 @@ delay: deps rtl layout
 testmode: deps rtl layout
 	signoff sim signoff/olatap.toml testmode --corner tt
 
-# crossed corners: the block decks in plain ngspice and the tone bench at delay code 7, one run at a time
+# crossed corners: the block decks in plain ngspice and the tone bench at delay code 7, one run at a
+# time, then the delay bench at slow transistors and 85 C, where the latency is longest
 CROSSED := ss_n40C_1v98 ff_85C_1v62 ss_85C_1v62 ss_rc_low ff_rc_high
 BLOCK_DECKS := array array_switch clkdrv followers
 
@@ -43,6 +44,9 @@ corners: deps rtl layout
 	  signoff sim bench/crossed.toml tone --corner $$corner --at code=7 > build/corners/$$corner/tone.log 2>&1 || failed="$$failed $$corner/tone"; \
 	  cat build/corners/$$corner/tone.log; \
 	done; \
+	echo "ss_85C_1v62 delay"; \
+	signoff sim bench/crossed.toml delay --corner ss_85C_1v62 --at code=1,7 -j 1 > build/corners/ss_85C_1v62/delay.log 2>&1 || failed="$$failed ss_85C_1v62/delay"; \
+	cat build/corners/ss_85C_1v62/delay.log; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 windows: deps rtl

@@ -427,3 +427,78 @@ channel (after).
 
 The kick had also been the largest part of HD3 at ff. The gain fell by 0.06 to 0.07 dB because BUSP
 now has a VSS track on both sides at the same spacing as BUSN, which adds 3.9 fF to BUSP.
+
+Latency at slow transistors and 85 C
+------------------------------------
+
+At slow transistors, 1.62 V and 85 C the delay bench read a mean group delay 3.983 ns past
+(code - 1/2) x 12.5 ns at delay code 7 and 3.922 ns at code 1, against the specification's 4 ns.
+Tone runs with the follower outputs, buses and clock-driver nodes saved split the latency (phase
+delay of the 5 MHz tone less the nominal delay) at delay code 7 into the lag of the held sample
+behind the clock edge, the window opening t2, and the read and output follower after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slow transistors, 1.62 V, code 7 (ns)
+     - -40 C
+     - 85 C
+   * - Phase delay of the input follower's output
+     - 0.633
+     - 0.789
+   * - Lag of the sample read on the bus
+     - 0.206
+     - 0.508
+   * - t2 (charge window opening)
+     - 2.180
+     - 2.337
+   * - Output step (t2, read and output follower)
+     - 2.965
+     - 3.220
+   * - Latency
+     - 3.250
+     - 3.816
+
+From -40 to 85 C the sample's lag grew by 0.30 ns, because the input follower runs near weak
+inversion, where its gm at a fixed current falls with temperature, and t2 grew by 0.16 ns, because
+the long lvt nfet of the gap timer slows when hot while the sequencer's clock-to-output hardly
+moves. The gap margin there was 0.74 ns, against 0.25 ns at slow transistors and 1.98 V. Four
+changes were tried, each in one tone run at 85 C on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Latency (ns)
+     - HD3 (dBc)
+     - Kept
+   * - None
+     - 3.816
+     - -65.1
+     - reference
+   * - Input follower at 1.5 times the width and current (450 uA)
+     - 3.647
+     - -65.3
+     - yes
+   * - Input follower at twice the width and current (600 uA)
+     - 3.546
+     - -67.2
+     - no, 1.1 mW more
+   * - Twice the follower, output gate switches closed with the read gates
+     - 3.491
+     - -59.4
+     - no, 0.1 dB of gain lost for 0.06 ns
+   * - Twice the follower, charge window closed two gates after the clock edge
+     - 3.446
+     - -59.4
+     - no
+
+The gap timer's lvt ramp now shares its discharge with four bias mirror units (20 uA), which are
+steady with temperature and supply, and its length went from 9 to 10 um to hold the gap at 1.98 V.
+With the 1.5 times follower the gap margin at slow transistors and 85 C fell from 0.74 to 0.31 ns
+and rose from 0.245 to 0.261 ns at 1.98 V, t2 at 85 C fell from 2.34 to 1.91 ns, and the latency
+to 3.21 ns. The delay bench at the same crossing then read 3.440 ns at delay code 7, against
+3.983 ns before. HD3 at that crossing moved from -65.1 to -53.2 dBc with the shorter gap, and the
+15 and 25 MHz images of the tone rose with it, so part of it is a path-dependent gain error whose
+cause has not been found. A ramp with a 60 um res_high_po in place of the mirror gave -51.8 dBc
+with a gap margin of 0.13 ns and was not kept.

@@ -16,7 +16,7 @@ xclkdrv VDD VSS CLK sclk
 + ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 re0 re1 re2 re3 re4 re5 re6 re7 mute track
 + ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 chb0 chb1 chb2 chb3 chb4 chb5 chb6 chb7
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rdb0 rdb1 rdb2 rdb3 rdb4 rdb5 rdb6 rdb7
-+ rs rsb follow followb olatap_clkdrv
++ rs rsb follow followb nbias olatap_clkdrv
 
 * path array
 xarray VDD VSS ap an vref busp busn

@@ -13,7 +13,7 @@ xrcmp INP CM VSS sky130_fd_pr__res_high_po w=1 l=60 ; about 20 kohm
 xrcmn INN CM VSS sky130_fd_pr__res_high_po w=1 l=60 ; about 20 kohm
 
 * replica follower, own deep-n-well p-well with the body on the source
-xreplica VDD CM VREF VREF sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 nf=2 ad=3.63 as=3.63 pd=25.58 ps=25.58 ; two of the input follower's eight fingers, same density at a quarter current
+xreplica VDD CM VREF VREF sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 nf=2 ad=3.63 as=3.63 pd=25.58 ps=25.58 ; two of the input follower's twelve fingers, same density at a sixth of its current
 xrtail VREF NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 m=15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 15 units for 75 ua
 xpw2dn VREF VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=98 perim=42 ; estimate, 7 x 14 um p-well
 xdn2sub VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=198 perim=58 ; estimate, 11 x 18 um deep n-well

@@ -25,7 +25,7 @@ cwire_rdb RDB VSS 15f ; estimate
 
 .subckt olatap_clkdrv VDD VSS CLK SCLK CE0 CE1 CE2 CE3 CE4 CE5 CE6 CE7 RE0 RE1 RE2 RE3 RE4 RE5 RE6 RE7 MUTE TRACK
 + CH0 CH1 CH2 CH3 CH4 CH5 CH6 CH7 CHB0 CHB1 CHB2 CHB3 CHB4 CHB5 CHB6 CHB7
-+ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RDB0 RDB1 RDB2 RDB3 RDB4 RDB5 RDB6 RDB7 RS RSB FOLLOW FOLLOWB
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RDB0 RDB1 RDB2 RDB3 RDB4 RDB5 RDB6 RDB7 RS RSB FOLLOW FOLLOWB NBIAS
 
 * clock input
 xclockinn clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; ramp gates and reset delay only
@@ -44,9 +44,13 @@ xsclkp SCLK sclkb VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.
 * many fast ones. a long lvt nfet discharges it, whose current grows with the supply about as the
 * logic's speed does; a pfet ramp, whose threshold lies near 1 V at ss and -40 C, doubled its speed
 * from 1.62 to 1.98 V and left the enables behind.
+* the lvt nfet alone slowed by 0.16 ns from -40 to 85 C at ss while the logic hardly moved, and
+* tracked the supply more than the logic does, so a mirror of the bias current shares the discharge.
+* it is steady with temperature and supply, so t2 shortens where the enables had time to spare.
 xgap_startn gap_start clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the ramp gates apart from the windows
 xgap_startp gap_start clkb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
-xgap_rampn gap_ramp gap_start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=9 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; long lvt channel sets the gap
+xgap_rampn gap_ramp gap_start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=10 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; long lvt channel sets the gap at 1.98 v
+xgap_rampi gap_ramp NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 4 bias diode units, 20 ua, shorten t2 by 0.44 ns at ss and 85 c
 xgap_rampp gap_ramp gap_start VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; precharges the ramp while the clock is low
 xgap_risen gap_rise gap_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; loads the ramp, sets t2 with the pfet
 xgap_risep gap_rise gap_ramp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the nfet, threshold near mid-rail

@@ -33,7 +33,11 @@ xsequencer VDD 0 SCLK RST_N D2 D1 D0 TEST P2 P1 P0
 
 xdrivers VDD 0 CLK SCLK CE0 CE1 CE2 CE3 CE4 CE5 CE6 CE7 RE0 RE1 RE2 RE3 RE4 RE5 RE6 RE7 MUTE TRACK
 + CH0 CH1 CH2 CH3 CH4 CH5 CH6 CH7 CHB0 CHB1 CHB2 CHB3 CHB4 CHB5 CHB6 CHB7
-+ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RDB0 RDB1 RDB2 RDB3 RDB4 RDB5 RDB6 RDB7 RS RSB FOLLOW FOLLOWB olatap_clkdrv
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RDB0 RDB1 RDB2 RDB3 RDB4 RDB5 RDB6 RDB7 RS RSB FOLLOW FOLLOWB NBIAS olatap_clkdrv
+
+* bias diode as in the bias generator, for the gap timer's mirror
+ibias VDD NBIAS 20u
+xbias NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * switch gate loads
 * six charge gates, four read gates and two reset gates a drive, each about 6 um at 1.4 fF/um
