@@ -501,4 +501,8 @@ to 3.21 ns. The delay bench at the same crossing then read 3.440 ns at delay cod
 3.983 ns before. HD3 at that crossing moved from -65.1 to -53.2 dBc with the shorter gap, and the
 15 and 25 MHz images of the tone rose with it, so part of it is a path-dependent gain error whose
 cause has not been found. A ramp with a 60 um res_high_po in place of the mirror gave -51.8 dBc
-with a gap margin of 0.13 ns and was not kept.
+with a gap margin of 0.13 ns and was not kept. At the locked corners the tone bench then read HD3
+of -74.5 and -62.2 dBc at tt (delay codes 1 and 7), -58.9 and -56.6 dBc at ss and -57.3 and
+-60.4 dBc at ff, where ff, delay code 1, had read -68.0 dBc with the shielded channel alone. The
+supply power at tt rose from 2.53 to 3.08 mW, and the gap margins of the locked corners fell to
+0.72, 0.43 and 0.81 ns at tt, ss and ff.
