@@ -35,7 +35,8 @@ delay: deps rtl layout
 testmode: deps rtl layout
 	signoff sim signoff/olatap.toml testmode --corner tt
 
-# crossed corners: the block decks in plain ngspice and the tone bench at delay code 7, one run at a time
+# crossed corners: the block decks in plain ngspice and the tone bench at delay code 7, one run at a
+# time, then the delay bench at slow transistors and 85 C, where the latency is longest
 CROSSED := ss_n40C_1v98 ff_85C_1v62 ss_85C_1v62 ss_rc_low ff_rc_high
 BLOCK_DECKS := array array_switch clkdrv followers
 
@@ -54,6 +55,9 @@ corners: deps rtl layout
 	  signoff sim bench/crossed.toml tone --corner $$corner --at code=7 > build/corners/$$corner/tone.log 2>&1 || failed="$$failed $$corner/tone"; \
 	  cat build/corners/$$corner/tone.log; \
 	done; \
+	echo "ss_85C_1v62 delay"; \
+	signoff sim bench/crossed.toml delay --corner ss_85C_1v62 --at code=1,7 -j 1 > build/corners/ss_85C_1v62/delay.log 2>&1 || failed="$$failed ss_85C_1v62/delay"; \
+	cat build/corners/ss_85C_1v62/delay.log; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 windows: deps rtl
@@ -72,7 +76,12 @@ flow-plot:
 datasheet: deps
 	$(PYTHON) -m olatap.datasheet build/signoff/olatap
 
-test: deps
+# the coupling test reads the extracted array
+build/extracted/olatap_array.spice: build/gds/olatap_array.gds spice/olatap_array.spice signoff/olatap_array.toml
+	signoff extract signoff/olatap_array.toml olatap_array
+	test -f $@
+
+test: deps build/extracted/olatap_array.spice
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, so that the array's short run fills cores that the tap's
