@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim delay testmode corners windows seq-bench flow flow-plot datasheet test check signoff clean
+.PHONY: all deps sim delay single-tones testmode corners windows seq-bench flow flow-plot datasheet test check signoff clean
 
 all: rtl layout
 
@@ -20,6 +20,11 @@ sim: deps rtl layout
 
 delay: deps rtl layout
 	signoff sim signoff/olatap.toml delay --corner tt --at code=4
+
+# the delay bench and two of its tones alone, at the corner where the ripple is largest
+single-tones: deps rtl layout
+	signoff sim signoff/olatap.toml delay --corner ff --at code=7
+	signoff sim signoff/olatap.toml delay_single --corner ff --at code=7 --at tone=3.125e6,8.125e6
 
 testmode: deps rtl layout
 	signoff sim signoff/olatap.toml testmode --corner tt

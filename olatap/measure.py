@@ -121,6 +121,35 @@ def offset_spur_dbc(vout, tone_bin, bins_per_path_rate):
     return worst_spur_dbc(vout, tone_bin, [k * bins_per_path_rate for k in range(1, PATHS)])
 
 
+def floor_bins(tone_bins, bins_per_path_rate, top_bin):
+    """Bins below top_bin that hold no tone, no image k x path rate +- tone of any order and no multiple of the path rate."""
+    period = bins_per_path_rate
+    if period <= 0 or not tone_bins:
+        raise MeasureError("the floor needs tones and a path rate")
+    return [index for index in range(1, top_bin)
+            if index % period and all((index - tone) % period and (index + tone) % period for tone in tone_bins)]
+
+
+def floor_rms(vout, tone_bins, bins_per_path_rate, top_bin):
+    """Rms of the one-sided amplitudes in the floor bins, in the unit of vout."""
+    bins = floor_bins(tone_bins, bins_per_path_rate, top_bin)
+    if not bins:
+        raise MeasureError(f"no bin below {top_bin} is clear of the tones, their images and the path rate")
+    spectrum = phasors(vout)
+    amplitudes = np.array([abs(_bin(spectrum, index)) for index in bins])
+    return float(np.sqrt(np.mean(amplitudes ** 2)))
+
+
+def phase_delay(frequencies, response, nominal):
+    """Delay that each tone's phase alone gives, from the phase left after the nominal delay is taken out."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequencies.size == 0 or frequencies.shape != response.shape or np.any(frequencies <= 0):
+        raise MeasureError("phase delay needs one response at each positive frequency")
+    residual = np.angle(response * np.exp(2j * np.pi * frequencies * nominal))
+    return nominal - residual / (2 * np.pi * frequencies)
+
+
 def mean_power_mw(time, current, vdd, start, stop):
     """Average supply power over a window, from the supply's current trace."""
     time = np.asarray(time, dtype=float)

@@ -108,12 +108,31 @@ def delay(data, code, vdd):
     bins = [tone_bin(index * stimulus.DELAY_GRID_HZ, span) for index in stimulus.DELAY_BINS]
     frequencies = np.array(stimulus.DELAY_BINS) * stimulus.DELAY_GRID_HZ
     nominal = measure.nominal_delay(code)
-    middles, delays = measure.group_delay(frequencies, measure.transfer(vin, vout, bins), nominal)
+    response = measure.transfer(vin, vout, bins)
+    middles, delays = measure.group_delay(frequencies, response, nominal)
+    per_path_rate = tone_bin(stimulus.PATH_RATE_HZ, span)
     return {
         "gd_ripple_ns": 1e9 * measure.ripple(delays),
+        "floor_uv": 1e6 * measure.floor_rms(vout, bins, per_path_rate, tone_bin(stimulus.DELAY_FLOOR_HZ, span)),
         "delay_error_ns": 1e9 * (delays.mean() - nominal),
         "gap_margin_ns": gap_margin_ns(data, vdd),
         **{f"gd_{int(middle // 1e3)}khz_ns": 1e9 * value for middle, value in zip(middles, delays)},
+        **{f"pd_{int(frequency // 1e3)}khz_ns": 1e9 * value
+           for frequency, value in zip(frequencies, measure.phase_delay(frequencies, response, nominal))},
+    }
+
+
+def delay_single(data, code, vdd):
+    """Gain and phase delay of the one tone of a single-tone delay run, at the frequency that the deck carries."""
+    span = stimulus.DELAY_WINDOW
+    frequency = 1e6 * setting(data, "v(frequency)")
+    index = tone_bin(frequency, span)
+    vin = differential(data, span, "v(inp)", "v(inn)")
+    vout = differential(data, span, "v(outp)", "v(outn)")
+    response = measure.transfer(vin, vout, [index])
+    return {
+        "gain_db": float(20 * np.log10(abs(response[0]))),
+        "pd_ns": 1e9 * float(measure.phase_delay([frequency], response, measure.nominal_delay(code))[0]),
     }
 
 
@@ -263,7 +282,7 @@ def testmode_short(data, code, vdd):
     return test_readings(data, short_testmode_windows(), SHORT_TESTMODE_PATHS, vdd)
 
 
-BENCHES = {"tone": tone, "delay": delay, "spur": spur, "testmode": testmode, "testmode_short": testmode_short, "gap": gap, "tone_windows": tone_windows}
+BENCHES = {"tone": tone, "delay": delay, "delay_single": delay_single, "spur": spur, "testmode": testmode, "testmode_short": testmode_short, "gap": gap, "tone_windows": tone_windows}
 
 
 def setting(data, name):

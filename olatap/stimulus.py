@@ -1,16 +1,33 @@
 """Tone plans of the benches, which the decks repeat by hand and the tests compare."""
 
+import numpy as np
+
+FULL_SCALE = 0.4
+
+# the output repeats every 200 ns (one period of the tone, two path periods), so one period is the record
 TONE_HZ = 5e6
-TONE_WINDOW = (0.3e-6, 0.7e-6)
+TONE_WINDOW = (0.3e-6, 0.5e-6)
 
 SPUR_HZ = 3e6
 SPUR_WINDOW = (0.2e-6, 1.2e-6)
 
 DELAY_GRID_HZ = 625e3
-DELAY_WINDOW = (0.3e-6, 1.9e-6)
+DELAY_WINDOW = (0.25e-6, 1.85e-6)
 DELAY_BINS = (1, 5, 9, 13, 20, 26, 30)
 
+# amplitude of each tone a side, and phases in degrees: Schroeder's, moved to lower the peak of the sum
+DELAY_AMPLITUDE = 26e-3
+DELAY_PHASES = (0, 319, 218, 42, 184, 268, 0)
+DELAY_FLOOR_HZ = 40e6
+
 PATH_RATE_HZ = 10e6
+
+
+def delay_peak(amplitude=DELAY_AMPLITUDE, phases=DELAY_PHASES, points=160000):
+    """Peak of the delay bench's differential input about its common mode, over one record."""
+    time = np.arange(points) / (points * DELAY_GRID_HZ)
+    total = sum(np.sin(2 * np.pi * index * DELAY_GRID_HZ * time + np.radians(phase)) for index, phase in zip(DELAY_BINS, phases))
+    return 2 * amplitude * float(np.max(np.abs(total)))
 
 
 def images(index, grid_per_path_rate, orders=range(1, 8)):

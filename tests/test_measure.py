@@ -161,3 +161,55 @@ def test_gap_margin_without_movement_fails():
     opening = ramp_trace(time, [13.7e-9, 14.1e-9])
     with pytest.raises(measure.MeasureError):
         measure.gap_margin(time, [np.zeros_like(time)], clock, opening, 0.9)
+
+
+FLOOR_TONES = [1, 5, 9, 13, 20, 26, 30]
+
+
+def test_floor_bins_on_the_delay_plan():
+    assert measure.floor_bins(FLOOR_TONES, 16, 64) == [8, 24, 40, 56]
+    # with 15 bins to the path rate, seven tones can fill every class and leave nothing
+    assert measure.floor_bins(range(1, 8), 15, 60) == []
+
+
+def test_floor_of_a_known_spectrum():
+    grid = 625e3
+    tones = list(np.array(FLOOR_TONES) * grid)
+    images = [10e6 - tones[0], 20e6 + tones[3], 70e6 - tones[6]]
+    offsets = [10e6, 20e6]
+    floor = [5e6, 15e6, 25e6, 35e6]
+    for level in (30e-6, 60e-6):
+        _, vout = record(tones + images + offsets + floor, [0.03] * 7 + [1e-3] * 3 + [2e-3] * 2 + [level] * 4,
+                         span=1.6e-6, points=16000)
+        assert measure.floor_rms(vout, FLOOR_TONES, 16, 64) == pytest.approx(level, rel=1e-6)
+
+
+def test_floor_is_the_rms_of_unequal_bins_in_either_order():
+    for levels in ([40e-6, 0, 0, 0], [0, 0, 0, 40e-6]):
+        _, vout = record([5e6, 15e6, 25e6, 35e6], levels, span=1.6e-6, points=16000)
+        assert measure.floor_rms(vout, FLOOR_TONES, 16, 64) == pytest.approx(20e-6, rel=1e-6)
+
+
+def test_floor_without_free_bins_or_record_fails():
+    _, vout = record([5e6], [1e-3], span=1.6e-6, points=16000)
+    with pytest.raises(measure.MeasureError):
+        measure.floor_rms(vout, range(1, 8), 15, 60)
+    with pytest.raises(measure.MeasureError):
+        measure.floor_rms(vout, [], 16, 64)
+    _, short = record([5e6], [1e-3], span=1.6e-6, points=64)
+    with pytest.raises(measure.MeasureError):
+        measure.floor_rms(short, FLOOR_TONES, 16, 64)
+
+
+def test_phase_delay_of_a_pure_delay_and_its_sign():
+    frequencies = np.array([3.125e6, 8.125e6, 18.75e6])
+    for true_delay, nominal in ((46.0e-9, 43.75e-9), (84.0e-9, 81.25e-9), (41.0e-9, 43.75e-9)):
+        response = 1.3 * np.exp(-2j * np.pi * frequencies * true_delay)
+        assert measure.phase_delay(frequencies, response, nominal) == pytest.approx(np.full(3, true_delay), abs=1e-15)
+
+
+def test_phase_delay_of_a_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_delay([3e6, 0.0], [1, 1], 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_delay([3e6], [1, 1], 1e-9)

@@ -122,15 +122,26 @@ def test_unknown_bench_fails(tmp_path, monkeypatch, capsys):
     assert status != 0
 
 
-def deck_tones(name):
+def deck_tones(name, side="p"):
     text = (ROOT / "bench" / name).read_text()
-    return [float(value) * 1e3 for value in re.findall(r"^vtonep\d+ \S+ \S+ sin\(0 5m ([0-9.]+)k", text, re.M)]
+    found = re.findall(rf"^vtone{side}\d+ \S+ \S+ sin\(0 (-?[0-9.]+)m ([0-9.]+)k 0 0 ([0-9.]+)\)$", text, re.M)
+    return [(float(level) * 1e-3, float(frequency) * 1e3, float(phase)) for level, frequency, phase in found]
 
 
 def test_delay_deck_matches_the_plan():
-    frequencies = deck_tones("delay.spice")
-    assert frequencies == pytest.approx([b * stimulus.DELAY_GRID_HZ for b in stimulus.DELAY_BINS])
-    assert max(frequencies) <= 20e6
+    tones = deck_tones("delay.spice")
+    assert [frequency for _, frequency, _ in tones] == pytest.approx([b * stimulus.DELAY_GRID_HZ for b in stimulus.DELAY_BINS])
+    assert [level for level, _, _ in tones] == pytest.approx([stimulus.DELAY_AMPLITUDE] * 7)
+    assert [phase for _, _, phase in tones] == pytest.approx(stimulus.DELAY_PHASES)
+    assert [-level for level, _, _ in deck_tones("delay.spice", "n")] == pytest.approx([level for level, _, _ in tones])
+    assert max(frequency for _, frequency, _ in tones) <= 20e6
+
+
+def test_delay_tones_fill_the_full_scale():
+    peak = stimulus.delay_peak()
+    assert 0.9 * stimulus.FULL_SCALE / 2 <= peak <= 0.97 * stimulus.FULL_SCALE / 2
+    # the phases matter: all in phase, the same tones would reach seven times their own amplitude
+    assert stimulus.delay_peak(phases=[90] * 7) == pytest.approx(14 * stimulus.DELAY_AMPLITUDE, rel=1e-3)
 
 
 def test_delay_tones_avoid_each_others_images():
@@ -156,7 +167,23 @@ def test_delay_tones_span_the_band():
     assert frequencies.min() <= 1e6 and 18e6 <= frequencies.max() <= 20e6
     record = stimulus.DELAY_WINDOW[1] - stimulus.DELAY_WINDOW[0]
     assert record * stimulus.DELAY_GRID_HZ == pytest.approx(1.0)
-    assert f"tran 0.5n {stimulus.DELAY_WINDOW[1] * 1e6:g}u" in (ROOT / "bench" / "delay.spice").read_text()
+    assert re.search(rf"^tran 0.5n {stimulus.DELAY_WINDOW[1] * 1e6:g}u \S+$", (ROOT / "bench" / "delay.spice").read_text(), re.M)
+
+
+def test_delay_record_leaves_floor_bins():
+    span = stimulus.DELAY_WINDOW
+    per_path_rate = post.tone_bin(stimulus.PATH_RATE_HZ, span)
+    floor = post.measure.floor_bins(stimulus.DELAY_BINS, per_path_rate, post.tone_bin(stimulus.DELAY_FLOOR_HZ, span))
+    assert [index * stimulus.DELAY_GRID_HZ for index in floor] == pytest.approx([5e6, 15e6, 25e6, 35e6])
+
+
+def test_tone_deck_ends_with_its_window():
+    tone = (ROOT / "bench" / "tone.spice").read_text()
+    assert re.search(rf"^tran 0.5n {stimulus.TONE_WINDOW[1] * 1e6:g}u \S+$", tone, re.M)
+    # the record holds whole periods of the tone and of the eight paths
+    record = stimulus.TONE_WINDOW[1] - stimulus.TONE_WINDOW[0]
+    assert post.tone_bin(stimulus.TONE_HZ, stimulus.TONE_WINDOW) >= 1
+    assert post.tone_bin(stimulus.PATH_RATE_HZ, stimulus.TONE_WINDOW) == pytest.approx(record * stimulus.PATH_RATE_HZ)
 
 
 def test_tone_and_spur_decks_match_the_plan():
@@ -375,11 +402,12 @@ def test_tone_windows_short_run_fails(tmp_path, monkeypatch, capsys):
 RIPPLE_HZ = 40e6
 
 
-def delay_run(folder, delay, code=4, ripple=0.0, gain=1.3, vdd=1.8):
+def delay_run(folder, delay, code=4, ripple=0.0, gain=1.3, vdd=1.8, floor=0.0):
     """A synthetic run of the delay bench: the tones delayed by `delay` plus a group-delay ripple of
-    `ripple` x cos(2 pi f / RIPPLE_HZ), which neighbouring tones average over their span."""
+    `ripple` x cos(2 pi f / RIPPLE_HZ), which neighbouring tones average over their span, and a
+    component of amplitude `floor` at 15 MHz, a bin of the floor."""
     step = 0.1e-9
-    time = np.arange(0.25e-6, stimulus.DELAY_WINDOW[1] + step / 2, step)
+    time = np.arange(0.2e-6, stimulus.DELAY_WINDOW[1] + step / 2, step)
     frequencies = np.array(stimulus.DELAY_BINS) * stimulus.DELAY_GRID_HZ
     vin = np.zeros(time.size)
     vout = np.zeros(time.size)
@@ -388,6 +416,7 @@ def delay_run(folder, delay, code=4, ripple=0.0, gain=1.3, vdd=1.8):
         lag = 2 * np.pi * (delay * frequency + ripple * RIPPLE_HZ / (2 * np.pi) * np.sin(2 * np.pi * frequency / RIPPLE_HZ))
         vin += 0.01 * np.cos(2 * np.pi * frequency * time + start)
         vout += gain * 0.01 * np.cos(2 * np.pi * frequency * time + start - lag)
+    vout += floor * np.sin(2 * np.pi * 15e6 * time)
     write_columns(folder, tap_columns(time, vin, vout, vdd, code, **logic(time, code, vdd)))
 
 
@@ -406,6 +435,19 @@ def test_delay_of_a_pure_delay(tmp_path, monkeypatch, capsys, code):
     assert figures["delay_error_ns"] == pytest.approx(2.8, abs=1e-3)
     assert figures["gd_ripple_ns"] < 1e-3
     assert figures["gap_margin_ns"] == pytest.approx(0.5, abs=0.03)
+    assert figures["floor_uv"] < 0.1
+    phase_delays = [value for name, value in figures.items() if re.fullmatch(r"pd_\d+khz_ns", name)]
+    assert phase_delays == pytest.approx([1e9 * true_delay] * 7, abs=1e-3)
+
+
+def test_delay_floor_of_a_known_component(tmp_path, monkeypatch, capsys):
+    for level in (100e-6, 200e-6):
+        delay_run(tmp_path, 46.5e-9, floor=level)
+        status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "delay")
+        assert status == 0
+        # one of the four floor bins below 40 MHz carries it
+        assert figures["floor_uv"] == pytest.approx(1e6 * level / 2, rel=0.02)
+        assert figures["gd_ripple_ns"] < 1e-3
 
 
 def test_delay_error_twice_as_large_and_of_either_sign(tmp_path, monkeypatch, capsys):
@@ -506,3 +548,42 @@ def test_spur_without_a_running_sequencer_fails(tmp_path, monkeypatch, capsys, n
     status, figures, error = run_post(monkeypatch, capsys, tmp_path, "spur")
     assert status != 0 and not figures
     assert name in error
+
+
+def single_run(folder, frequency, delay, code=7, gain=1.3, vdd=1.8, carried=None):
+    """A synthetic single-tone delay run, with the tone's frequency in MHz on its own trace."""
+    step = 0.1e-9
+    time = np.arange(0.2e-6, stimulus.DELAY_WINDOW[1] + step / 2, step)
+    vin = 0.052 * np.sin(2 * np.pi * frequency * time)
+    vout = gain * 0.052 * np.sin(2 * np.pi * frequency * (time - delay))
+    carried = frequency if carried is None else carried
+    write_columns(folder, tap_columns(time, vin, vout, vdd, code, **{"v(frequency)": np.full(time.size, carried * 1e-6)}))
+
+
+@pytest.mark.parametrize("frequency", [3.125e6, 8.125e6])
+def test_single_tone_phase_delay_either_side_of_nominal(tmp_path, monkeypatch, capsys, frequency):
+    for delay in (84.0e-9, 80.0e-9):
+        single_run(tmp_path, frequency, delay, gain=1.4)
+        status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "delay_single")
+        assert status == 0
+        assert figures["pd_ns"] == pytest.approx(1e9 * delay, abs=1e-3)
+        assert figures["gain_db"] == pytest.approx(20 * np.log10(1.4), abs=1e-3)
+
+
+def test_single_tone_off_the_grid_or_unnamed_fails(tmp_path, monkeypatch, capsys):
+    single_run(tmp_path, 3.125e6, 84e-9, carried=3.3e6)
+    status, figures, error = run_post(monkeypatch, capsys, tmp_path, "delay_single")
+    assert status != 0 and not figures and "coherent" in error
+    single_run(tmp_path, 3.125e6, 84e-9)
+    data = post.load(tmp_path)
+    del data["v(frequency)"]
+    write_raw(tmp_path / "tap.raw", list(data), np.column_stack(list(data.values())))
+    status, figures, error = run_post(monkeypatch, capsys, tmp_path, "delay_single")
+    assert status != 0 and not figures and "v(frequency)" in error
+
+
+def test_single_tone_deck_matches_the_delay_bench():
+    text = (ROOT / "bench" / "delay_single.spice").read_text()
+    level = re.search(r"^\.param .*\blevel=([0-9.]+)m\b", text, re.M)
+    assert level and float(level.group(1)) * 1e-3 == pytest.approx(stimulus.DELAY_AMPLITUDE)
+    assert re.search(rf"^tran 0.5n {stimulus.DELAY_WINDOW[1] * 1e6:g}u \S+$", text, re.M)

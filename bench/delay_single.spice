@@ -1,0 +1,33 @@
+olatap single-tone delay bench: one tone of the delay bench alone
+
+.param code=7 trim=0 tone=3.125meg level=26m
+.param tseq={1.8*tlogic}
+.model olatap_seq_cosim d_cosim(simulation="$ROOT/build/rtl/olatap_seq_cosim.so" delay={tseq})
+.include $ROOT/spice/olatap.spice
+.include $ROOT/spice/olatap_seq.spice
+.include $ROOT/bench/harness.spice
+.include $ROOT/bench/in_use.spice
+
+vcmp cmp 0 0.9
+vcmn cmn 0 0.9
+vfrequency frequency 0 {tone*1e-6}
+
+* one tone at the level of each of the delay bench's seven, so that its phase delay can be set beside
+* the same tone's in that bench
+vtonep sigp cmp sin(0 {level} {tone} 0 0 0)
+vtonen sign cmn sin(0 {-level} {tone} 0 0 0)
+
+.control
+set num_threads=1
+set xtrtol=40
+
+* the sequencer's library, built once under a lock when runs start together
+shell mkdir -p $ROOT/build
+shell flock $ROOT/build/rtl.lock make -s -C $ROOT rtl
+
+save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code) v(frequency)
+tran 0.5n 1.85u 0.2u
+set filetype=binary
+write tap.raw
+.endc
+.end
