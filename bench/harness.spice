@@ -3,10 +3,9 @@
 * newton converges to a reltol of 1e-4, and every deck sets xtrtol=40 so that the time step follows a
 * truncation tolerance of 4e-3 (trtol x reltol). a reltol of 2e-3 in newton set the tone bench's hd3 at
 * tt (-55 dbc against -72 dbc), and xspice would otherwise force trtol to 1 and triple the time points.
-* a charge tolerance of 5e-14 (5 times the default) and bypass halve the cost of a run. the looser charge
-* tolerance reaches only charges under 50 fc, the logic's small gates rather than the held plates, and
-* 1e-13 moved the gap margin by 0.08 ns at tt
-.options klu reltol=1e-4 chgtol=5e-14 bypass=1
+* bypass skips the models of devices whose terminals have not moved, for about a quarter of a run's time.
+* the charge tolerance stays at its default, because 5e-14 halved the time points but set hd3 at ss
+.options klu reltol=1e-4 bypass=1
 
 vdd vdd 0 {vdd}
 vcode code 0 {code}
