@@ -40,7 +40,7 @@ shell flock $ROOT/build/rtl.lock make -s -C $ROOT rtl
 save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code) v(clk) v(xdut.xclkdrv.wcharge)
 + v(xdut.ce0) v(xdut.ce1) v(xdut.ce2) v(xdut.ce3) v(xdut.ce4) v(xdut.ce5) v(xdut.ce6) v(xdut.ce7)
 + v(xdut.re0) v(xdut.re1) v(xdut.re2) v(xdut.re3) v(xdut.re4) v(xdut.re5) v(xdut.re6) v(xdut.re7)
-tran 0.5n 1.85u 0.2u
+tran 0.5n 1.9u 0.25u
 set filetype=binary
 write tap.raw
 .endc

@@ -26,7 +26,7 @@ shell mkdir -p $ROOT/build
 shell flock $ROOT/build/rtl.lock make -s -C $ROOT rtl
 
 save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code) v(frequency)
-tran 0.5n 1.85u 0.2u
+tran 0.5n 1.9u 0.25u
 set filetype=binary
 write tap.raw
 .endc

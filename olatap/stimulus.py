@@ -12,7 +12,7 @@ SPUR_HZ = 3e6
 SPUR_WINDOW = (0.2e-6, 1.2e-6)
 
 DELAY_GRID_HZ = 625e3
-DELAY_WINDOW = (0.25e-6, 1.85e-6)
+DELAY_WINDOW = (0.3e-6, 1.9e-6)
 DELAY_BINS = (1, 5, 9, 13, 20, 26, 30)
 
 # amplitude of each tone a side, and phases in degrees: Schroeder's, moved to lower the peak of the sum
