@@ -3,8 +3,9 @@
 * newton converges to a reltol of 1e-4, and every deck sets xtrtol=40 so that the time step follows a
 * truncation tolerance of 4e-3 (trtol x reltol). a reltol of 2e-3 in newton set the tone bench's hd3 at
 * tt (-55 dbc against -72 dbc), and xspice would otherwise force trtol to 1 and triple the time points.
-* bypass skips the models of devices whose terminals have not moved, for about a quarter of a run's time.
-* the charge tolerance stays at its default, because 5e-14 halved the time points but set hd3 at ss
+* bypass reuses a device's last evaluation while its terminals stay within those tolerances, which saves
+* about a quarter of a run. the charge tolerance stays at its default, because 5e-14 halved the time
+* points but set hd3 at ss, code 7 (-52 against -59 dbc)
 .options klu reltol=1e-4 bypass=1
 
 vdd vdd 0 {vdd}

@@ -46,7 +46,7 @@ save v(xdut.xarray.xn4_b1) v(xdut.xarray.xn4.b1) v(xdut.xarray.xn4_b2) v(xdut.xa
 save v(xdut.xarray.xn5_b1) v(xdut.xarray.xn5.b1) v(xdut.xarray.xn5_b2) v(xdut.xarray.xn5.b2) v(xdut.xarray.xn5_a2) v(xdut.xarray.xn5.a2)
 save v(xdut.xarray.xn6_b1) v(xdut.xarray.xn6.b1) v(xdut.xarray.xn6_b2) v(xdut.xarray.xn6.b2) v(xdut.xarray.xn6_a2) v(xdut.xarray.xn6.a2)
 save v(xdut.xarray.xn7_b1) v(xdut.xarray.xn7.b1) v(xdut.xarray.xn7_b2) v(xdut.xarray.xn7.b2) v(xdut.xarray.xn7_a2) v(xdut.xarray.xn7.a2)
-tran 0.5n 0.6u 0.35u
+tran 0.5n 0.7u 0.25u
 set filetype=binary
 write tap.raw
 .endc

@@ -381,3 +381,103 @@ with the other three bits scaled to 48, 96 and 192 fF and their bottom-plate est
 and the trim bench reads 3.58, 3.73 and 3.39 dB with steps of at most 0.33 dB. At code 0 the unused
 capacitors are shorted onto the bus, so only their bottom plates (about 0.5 fF more a bus) reach
 the gain in use.
+
+Charge tolerance at the slow corner
+-----------------------------------
+
+Most time points of a whole-tap run fall within 2.5 ns of the clock's two edges, where the step is
+set by the truncation error of small charges, the gates of the logic and of the path switches. A
+charge tolerance (chgtol) of 5e-14, five times the default, therefore nearly halved the time points,
+and with bypass it cut the tone bench to about 0.43 of its time. At tt it moved no tone figure by
+more than the spread that a 0.49 ns step cap gives. At ss, delay code 7, it set HD3. The table gives
+the tone bench of commit 0dcecff (extracted array, schematic blocks, 0.7 us run) with each setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt gain (dB)
+     - tt HD3 (dBc)
+     - tt gap margin (ns)
+     - tt time points
+     - ss gain (dB)
+     - ss HD3, 0.3 to 0.7 us (dBc)
+     - ss gap margin (ns)
+   * - default
+     - 2.862
+     - -54.4
+     - 0.846
+     - 10456
+     - 3.156
+     - -59.4
+     - 0.616
+   * - default, 0.49 ns step cap
+     - 2.866
+     - -55.2
+     - 0.838
+     - 10302
+     -
+     -
+     -
+   * - bypass (now)
+     - 2.868
+     - -57.5
+     - 0.850
+     - 10237
+     - 3.164
+     - -60.0
+     - 0.618
+   * - chgtol 5e-14
+     -
+     -
+     -
+     -
+     - 3.174
+     - -51.8
+     - 0.646
+   * - chgtol 5e-14, bypass
+     - 2.872
+     - -56.6
+     - 0.836
+     - 5925
+     -
+     -
+     -
+   * - chgtol 2e-14, bypass
+     -
+     -
+     -
+     -
+     - 3.152
+     - -56.2
+     - 0.611
+   * - chgtol 1e-13
+     - 2.857
+     - -50.8
+     - 0.770
+     - 5125
+     -
+     -
+     -
+
+The channel charge of a charge gate is about 20 fC, under the looser tolerance, so the tolerance
+reaches the sampling edge itself. The same setting moved the gap bench at ss, 1.98 V, from 0.245 to
+0.231 ns, against 0.247 and 0.249 ns with a truncation tolerance of 1e-3 or a charge tolerance of
+1e-15. On the delay bench with full-scale tones at ss, code 7, it moved the mean delay error from
+3.420 to 3.477 ns and the floor from 36 to 55 uV, and on the spur bench at tt (mismatch sample 2)
+the image from -58.7 to -57.1 dBc. The whole-tap benches now keep the default charge tolerance and
+use bypass alone, which costs about a quarter less time on the same points. The gap bench also goes
+without bypass, because its margin at 1.98 V lies within 0.05 ns of the limit. A 0.25 ns or 2 ns step
+cap, vntol 1e-5, xmu 0.45 and gear integration each took more iterations than the default.
+
+Tone record of one period
+-------------------------
+
+The tap's output repeats every 200 ns, one period of the 5 MHz tone and two path periods, so a
+record of one period was tried in the tone bench. In the run of commit 0dcecff at ss, delay code 7
+(default solver), HD3 read -56.8 dBc over 0.3 to 0.5 us, -61.5 dBc over 0.4 to 0.6 us and -60.7 dBc
+over 0.5 to 0.7 us, against -59.4 dBc over the 0.4 us window from 0.3 us, while the gain stayed
+within 0.005 dB of 3.156 dB. The spread is no start-up transient. The held output of one slot
+differs from the same slot 200 ns later by 0.2 to 1.2 mV in no order through the whole run, which
+is the solver's own noise, and a record half as long averages it over half as many samples. The
+tone bench therefore keeps its 0.4 us window from 0.3 us.

@@ -6,10 +6,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from olatap import rawfile, stimulus  # noqa: E402
+from olatap import rawfile  # noqa: E402
 
 
-def waveform(folder, target, start=stimulus.TONE_WINDOW[0], stop=stimulus.TONE_WINDOW[1]):
+def waveform(folder, target, start=0.4e-6, stop=0.7e-6):
     data = rawfile.read(os.path.join(folder, "tap.raw"))
     time = data["time"]
     inside = (time >= start) & (time <= stop)

@@ -4,9 +4,8 @@ import numpy as np
 
 FULL_SCALE = 0.4
 
-# the output repeats every 200 ns (one period of the tone, two path periods), so one period is the record
 TONE_HZ = 5e6
-TONE_WINDOW = (0.4e-6, 0.6e-6)
+TONE_WINDOW = (0.3e-6, 0.7e-6)
 
 SPUR_HZ = 3e6
 SPUR_WINDOW = (0.2e-6, 1.2e-6)
