@@ -29,6 +29,10 @@ vtpath2 tpath2 0 pulse(0 {vdd} {tcount+36*tslot} {edge} {edge} {36*tslot-edge} {
 set num_threads=1
 set xtrtol=40
 
+* bypass moved the test-mode readings of single paths by up to 0.05 dB at tt, against a 0.1 dB row,
+* so the model's whole-tap runs do without it
+option bypass=0
+
 * the sequencer's library, built once under a lock when runs start together
 shell mkdir -p $ROOT/build
 shell flock $ROOT/build/rtl.lock make -s -C $ROOT rtl

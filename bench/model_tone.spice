@@ -15,6 +15,10 @@ vsign sign 0 sin(0.9 -0.1 5meg)
 set num_threads=1
 set xtrtol=40
 
+* bypass moved the test-mode readings of single paths by up to 0.05 dB at tt, against a 0.1 dB row,
+* so the model's whole-tap runs do without it
+option bypass=0
+
 * the sequencer's library, built once under a lock when runs start together
 shell mkdir -p $ROOT/build
 shell flock $ROOT/build/rtl.lock make -s -C $ROOT rtl

@@ -389,8 +389,9 @@ Most time points of a whole-tap run fall within 2.5 ns of the clock's two edges,
 set by the truncation error of small charges, the gates of the logic and of the path switches. A
 charge tolerance (chgtol) of 5e-14, five times the default, therefore nearly halved the time points,
 and with bypass it cut the tone bench to about 0.43 of its time. At tt it moved no tone figure by
-more than the spread that a 0.49 ns step cap gives. At ss, delay code 7, it set HD3. The table gives
-the tone bench of commit 0dcecff (extracted array, schematic blocks, 0.7 us run) with each setting.
+more than the spread between settings that should not matter. At ss, delay code 7, it set HD3. The
+table gives the tone bench of commit 0dcecff (extracted array, schematic blocks, 0.7 us run) with
+each setting, in plain ngspice runs of the deck that signoff wrote.
 
 .. list-table::
    :header-rows: 1
@@ -401,12 +402,12 @@ the tone bench of commit 0dcecff (extracted array, schematic blocks, 0.7 us run)
      - tt gap margin (ns)
      - tt time points
      - ss gain (dB)
-     - ss HD3, 0.3 to 0.7 us (dBc)
+     - ss HD3 (dBc)
      - ss gap margin (ns)
    * - default
-     - 2.862
-     - -54.4
-     - 0.846
+     - 2.864
+     - -56.5
+     - 0.855
      - 10456
      - 3.156
      - -59.4
@@ -460,15 +461,19 @@ the tone bench of commit 0dcecff (extracted array, schematic blocks, 0.7 us run)
      -
      -
 
+The ss default is signoff's own run. The same deck gives slightly different figures under signoff
+and in plain ngspice (at tt, default: 2.862 dB, -54.4 dBc and 0.846 ns under signoff), by about as
+much as the step cap moves them, so settings are compared within one of the two.
+
 The channel charge of a charge gate is about 20 fC, under the looser tolerance, so the tolerance
 reaches the sampling edge itself. The same setting moved the gap bench at ss, 1.98 V, from 0.245 to
 0.231 ns, against 0.247 and 0.249 ns with a truncation tolerance of 1e-3 or a charge tolerance of
 1e-15. On the delay bench with full-scale tones at ss, code 7, it moved the mean delay error from
-3.420 to 3.477 ns and the floor from 36 to 55 uV, and on the spur bench at tt (mismatch sample 2)
-the image from -58.7 to -57.1 dBc. The whole-tap benches now keep the default charge tolerance and
-use bypass alone, which costs about a quarter less time on the same points. The gap bench also goes
-without bypass, because its margin at 1.98 V lies within 0.05 ns of the limit. A 0.25 ns or 2 ns step
-cap, vntol 1e-5, xmu 0.45 and gear integration each took more iterations than the default.
+3.420 to 3.477 ns and the floor from 36 to 55 uV. The whole-tap benches keep the default charge
+tolerance and use bypass alone, which costs about 30 % less time on the same points. The gap bench
+also goes without bypass, because its margin at 1.98 V lies within 0.05 ns of the limit. A 0.25 ns or
+2 ns step cap, vntol 1e-5, xmu 0.45 and gear integration each took more iterations than the
+default.
 
 Tone record of one period
 -------------------------
@@ -481,3 +486,47 @@ within 0.005 dB of 3.156 dB. The spread is no start-up transient. The held outpu
 differs from the same slot 200 ns later by 0.2 to 1.2 mV in no order through the whole run, which
 is the solver's own noise, and a record half as long averages it over half as many samples. The
 tone bench therefore keeps its 0.4 us window from 0.3 us.
+
+Delay bench tones at full scale
+-------------------------------
+
+With tones of 5 mV a side the group-delay ripple read the solver's noise floor, as the zigzag of the
+previous notes showed. Each of the seven tones is now 26 mV a side. Their phases start from
+Schroeder's and were moved to lower the peak of the sum, which reaches 193 mV of the 200 mV that the
+400 mVpp differential full scale allows (crest factor 1.98). The bench prints the floor beside the
+ripple (floor_uv), the rms of the output's one-sided amplitudes in the bins below 40 MHz that hold
+no tone, no image of a tone about any multiple of the 10 MHz path rate and no multiple of the path
+rate itself. On the 625 kHz grid these are the bins at 5, 15, 25 and 35 MHz. The bench also prints
+each tone's phase delay (pd_..._ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic blocks, extracted array)
+     - Ripple (ns)
+     - Delay error (ns)
+     - Floor (uV)
+     - Tone at the output (mV)
+   * - tt, code 4, 5 mV tones, commit 0dcecff
+     - 0.508
+     - 2.920
+     - 28
+     - 12.5 to 14.0
+   * - tt, code 4, 26 mV tones
+     - 0.477
+     - 2.864
+     - 41
+     - 65.2 to 72.6
+   * - ss, code 7, 26 mV tones (record from 0.25 us)
+     - 0.355
+     - 3.420
+     - 36
+     - 67.6 to 75.4
+
+The floor of the first run is computed from its raw file with the same bins. The floor rose by
+about 45 % with five times the tones, so the phase noise of a tone fell from about 2 mrad to about
+0.6 mrad, and the delay error moved by 0.056 ns, within the 0.06 ns that the old floor allowed it.
+The ripple at tt, code 4, did not fall with the floor. The group delay of the six pairs (46.50,
+46.47, 46.80, 47.09, 46.69 and 46.14 ns) is now a smooth hump with its top near 10 MHz, no zigzag,
+so about 0.48 ns of ripple there is the transistors' own response and not noise. The model gives
+0.13 to 0.14 ns over the same band.
