@@ -10,7 +10,7 @@ olatap single-tone delay bench: one tone of the delay bench alone
 
 vcmp cmp 0 0.9
 vcmn cmn 0 0.9
-vfrequency frequency 0 {tone*1e-6}
+vtonemhz tonemhz 0 {tone*1e-6}
 
 * one tone at the level of each of the delay bench's seven, so that its phase delay can be set beside
 * the same tone's in that bench
@@ -25,7 +25,7 @@ set xtrtol=40
 shell mkdir -p $ROOT/build
 shell flock $ROOT/build/rtl.lock make -s -C $ROOT rtl
 
-save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code) v(frequency)
+save time v(inp) v(inn) v(outp) v(outn) v(vdd) v(code) v(tonemhz)
 tran 0.5n 1.9u 0.25u
 set filetype=binary
 write tap.raw

@@ -470,10 +470,11 @@ reaches the sampling edge itself. The same setting moved the gap bench at ss, 1.
 0.231 ns, against 0.247 and 0.249 ns with a truncation tolerance of 1e-3 or a charge tolerance of
 1e-15. On the delay bench with full-scale tones at ss, code 7, it moved the mean delay error from
 3.420 to 3.477 ns and the floor from 36 to 55 uV. The whole-tap benches keep the default charge
-tolerance and use bypass alone, which costs about 30 % less time on the same points. The gap bench
-also goes without bypass, because its margin at 1.98 V lies within 0.05 ns of the limit. A 0.25 ns or
-2 ns step cap, vntol 1e-5, xmu 0.45 and gear integration each took more iterations than the
-default.
+tolerance and use bypass alone, which costs about 30 % less time on the same points. Bypass moved
+the model bench's test-mode readings of single paths by up to 0.05 dB at tt (testmode_error_db from
+0.038 to 0.068 dB, against the 0.1 dB row), so the model's whole-tap runs go without it, and so does
+the gap bench, whose margin at 1.98 V lies within 0.05 ns of the limit. A 0.25 ns or 2 ns step cap,
+vntol 1e-5, xmu 0.45 and gear integration each took more iterations than the default.
 
 Tone record of one period
 -------------------------

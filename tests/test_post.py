@@ -557,7 +557,7 @@ def single_run(folder, frequency, delay, code=7, gain=1.3, vdd=1.8, carried=None
     vin = 0.052 * np.sin(2 * np.pi * frequency * time)
     vout = gain * 0.052 * np.sin(2 * np.pi * frequency * (time - delay))
     carried = frequency if carried is None else carried
-    write_columns(folder, tap_columns(time, vin, vout, vdd, code, **{"v(frequency)": np.full(time.size, carried * 1e-6)}))
+    write_columns(folder, tap_columns(time, vin, vout, vdd, code, **{"v(tonemhz)": np.full(time.size, carried * 1e-6)}))
 
 
 @pytest.mark.parametrize("frequency", [3.125e6, 8.125e6])
@@ -576,10 +576,10 @@ def test_single_tone_off_the_grid_or_unnamed_fails(tmp_path, monkeypatch, capsys
     assert status != 0 and not figures and "coherent" in error
     single_run(tmp_path, 3.125e6, 84e-9)
     data = post.load(tmp_path)
-    del data["v(frequency)"]
+    del data["v(tonemhz)"]
     write_raw(tmp_path / "tap.raw", list(data), np.column_stack(list(data.values())))
     status, figures, error = run_post(monkeypatch, capsys, tmp_path, "delay_single")
-    assert status != 0 and not figures and "v(frequency)" in error
+    assert status != 0 and not figures and "v(tonemhz)" in error
 
 
 def test_single_tone_deck_matches_the_delay_bench():
