@@ -526,8 +526,21 @@ each tone's phase delay (pd_..._ns).
 
 The floor of the first run is computed from its raw file with the same bins. The floor rose by
 about 45 % with five times the tones, so the phase noise of a tone fell from about 2 mrad to about
-0.6 mrad, and the delay error moved by 0.056 ns, within the 0.06 ns that the old floor allowed it.
+0.6 mrad. The delay error moved by 0.056 ns. The old floor alone accounts for about 0.02 ns of that,
+and the rest was not split between the larger tones and bypass, which came in the same step.
 The ripple at tt, code 4, did not fall with the floor. The group delay of the six pairs (46.50,
 46.47, 46.80, 47.09, 46.69 and 46.14 ns) is now a smooth hump with its top near 10 MHz, no zigzag,
 so about 0.48 ns of ripple there is the transistors' own response and not noise. The model gives
 0.13 to 0.14 ns over the same band.
+
+Single tones of the delay bench
+-------------------------------
+
+With 5 mV and 20 mV tones the phases at 3.125 and 8.125 MHz sat about 5 mrad off a smooth curve at
+ff, delay code 7. `make single-tones` runs the delay bench and each of those two tones alone at that
+corner, at the same 26 mV a side, and prints each tone's phase delay, so that a residual that the
+other tones cause can be told from the tap's own. It has not been run at ff, code 7. At tt, delay
+code 4 (schematic blocks, extracted array), the single tones gave phase delays of 46.287 ns at
+3.125 MHz and 46.542 ns at 8.125 MHz, against 46.337 and 46.520 ns for the same tones among the
+seven, 1.0 and 1.1 mrad apart, against a floor of about 0.6 mrad. At that setting the other tones
+leave no residual of the size seen at ff.
