@@ -588,3 +588,166 @@ of -74.5 and -62.2 dBc at tt (delay codes 1 and 7), -58.9 and -56.6 dBc at ss an
 -60.4 dBc at ff, where ff, delay code 1, had read -68.0 dBc with the shielded channel alone. The
 supply power at tt rose from 2.53 to 3.08 mW, and the gap margins of the locked corners fell to
 0.72, 0.43 and 0.81 ns at tt, ss and ff.
+
+Charge tolerance at the slow corner
+-----------------------------------
+
+Most time points of a whole-tap run fall within 2.5 ns of the clock's two edges, where the step is
+set by the truncation error of small charges, the gates of the logic and of the path switches. A
+charge tolerance (chgtol) of 5e-14, five times the default, therefore nearly halved the time points,
+and with bypass it cut the tone bench to about 0.43 of its time. At tt it moved no tone figure by
+more than the spread between settings that should not matter. At ss, delay code 7, it set HD3. The
+table gives the tone bench of commit 0dcecff (extracted array, schematic blocks, 0.7 us run) with
+each setting, in plain ngspice runs of the deck that signoff wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt gain (dB)
+     - tt HD3 (dBc)
+     - tt gap margin (ns)
+     - tt time points
+     - ss gain (dB)
+     - ss HD3 (dBc)
+     - ss gap margin (ns)
+   * - default
+     - 2.864
+     - -56.5
+     - 0.855
+     - 10456
+     - 3.156
+     - -59.4
+     - 0.616
+   * - default, 0.49 ns step cap
+     - 2.866
+     - -55.2
+     - 0.838
+     - 10302
+     -
+     -
+     -
+   * - bypass (now)
+     - 2.868
+     - -57.5
+     - 0.850
+     - 10237
+     - 3.164
+     - -60.0
+     - 0.618
+   * - chgtol 5e-14
+     -
+     -
+     -
+     -
+     - 3.174
+     - -51.8
+     - 0.646
+   * - chgtol 5e-14, bypass
+     - 2.872
+     - -56.6
+     - 0.836
+     - 5925
+     -
+     -
+     -
+   * - chgtol 2e-14, bypass
+     -
+     -
+     -
+     -
+     - 3.152
+     - -56.2
+     - 0.611
+   * - chgtol 1e-13
+     - 2.857
+     - -50.8
+     - 0.770
+     - 5125
+     -
+     -
+     -
+
+The ss default is signoff's own run. The same deck gives slightly different figures under signoff
+and in plain ngspice (at tt, default: 2.862 dB, -54.4 dBc and 0.846 ns under signoff), by about as
+much as the step cap moves them, so settings are compared within one of the two.
+
+The channel charge of a charge gate is about 20 fC, under the looser tolerance, so the tolerance
+reaches the sampling edge itself. The same setting moved the gap bench at ss, 1.98 V, from 0.245 to
+0.231 ns, against 0.247 and 0.249 ns with a truncation tolerance of 1e-3 or a charge tolerance of
+1e-15. On the delay bench with full-scale tones at ss, code 7, it moved the mean delay error from
+3.420 to 3.477 ns and the floor from 36 to 55 uV. The whole-tap benches keep the default charge
+tolerance and use bypass alone, which costs about 30 % less time on the same points. Bypass moved
+the model bench's test-mode readings of single paths by up to 0.05 dB at tt (testmode_error_db from
+0.038 to 0.068 dB, against the 0.1 dB row), so the model's whole-tap runs go without it, and so does
+the gap bench, whose margin at 1.98 V lies within 0.05 ns of the limit. A 0.25 ns or 2 ns step cap,
+vntol 1e-5, xmu 0.45 and gear integration each took more iterations than the default.
+
+Tone record of one period
+-------------------------
+
+The tap's output repeats every 200 ns, one period of the 5 MHz tone and two path periods, so a
+record of one period was tried in the tone bench. In the run of commit 0dcecff at ss, delay code 7
+(default solver), HD3 read -56.8 dBc over 0.3 to 0.5 us, -61.5 dBc over 0.4 to 0.6 us and -60.7 dBc
+over 0.5 to 0.7 us, against -59.4 dBc over the 0.4 us window from 0.3 us, while the gain stayed
+within 0.005 dB of 3.156 dB. The spread is no start-up transient. The held output of one slot
+differs from the same slot 200 ns later by 0.2 to 1.2 mV in no order through the whole run, which
+is the solver's own noise, and a record half as long averages it over half as many samples. The
+tone bench therefore keeps its 0.4 us window from 0.3 us.
+
+Delay bench tones at full scale
+-------------------------------
+
+With tones of 5 mV a side the group-delay ripple read the solver's noise floor, as the zigzag of the
+previous notes showed. Each of the seven tones is now 26 mV a side. Their phases start from
+Schroeder's and were moved to lower the peak of the sum, which reaches 193 mV of the 200 mV that the
+400 mVpp differential full scale allows (crest factor 1.98). The bench prints the floor beside the
+ripple (floor_uv), the rms of the output's one-sided amplitudes in the bins below 40 MHz that hold
+no tone, no image of a tone about any multiple of the 10 MHz path rate and no multiple of the path
+rate itself. On the 625 kHz grid these are the bins at 5, 15, 25 and 35 MHz. The bench also prints
+each tone's phase delay (pd_..._ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic blocks, extracted array)
+     - Ripple (ns)
+     - Delay error (ns)
+     - Floor (uV)
+     - Tone at the output (mV)
+   * - tt, code 4, 5 mV tones, commit 0dcecff
+     - 0.508
+     - 2.920
+     - 28
+     - 12.5 to 14.0
+   * - tt, code 4, 26 mV tones
+     - 0.477
+     - 2.864
+     - 41
+     - 65.2 to 72.6
+   * - ss, code 7, 26 mV tones (record from 0.25 us)
+     - 0.355
+     - 3.420
+     - 36
+     - 67.6 to 75.4
+
+The floor of the first run is computed from its raw file with the same bins. The floor rose by
+about 45 % with five times the tones, so the phase noise of a tone fell from about 2 mrad to about
+0.6 mrad. The delay error moved by 0.056 ns. The old floor alone accounts for about 0.02 ns of that,
+and the rest was not split between the larger tones and bypass, which came in the same step.
+The ripple at tt, code 4, did not fall with the floor. The group delay of the six pairs (46.50,
+46.47, 46.80, 47.09, 46.69 and 46.14 ns) is now a smooth hump with its top near 10 MHz, no zigzag,
+so about 0.48 ns of ripple there is the transistors' own response and not noise. The model gives
+0.13 to 0.14 ns over the same band.
+
+Single tones of the delay bench
+-------------------------------
+
+With 5 mV and 20 mV tones the phases at 3.125 and 8.125 MHz sat about 5 mrad off a smooth curve at
+ff, delay code 7. `make single-tones` runs the delay bench and each of those two tones alone at that
+corner, at the same 26 mV a side, and prints each tone's phase delay, so that a residual that the
+other tones cause can be told from the tap's own. It has not been run at ff, code 7. At tt, delay
+code 4 (schematic blocks, extracted array), the single tones gave phase delays of 46.287 ns at
+3.125 MHz and 46.542 ns at 8.125 MHz, against 46.337 and 46.520 ns for the same tones among the
+seven, 1.0 and 1.1 mrad apart, against a floor of about 0.6 mrad. At that setting the other tones
+leave no residual of the size seen at ff.
