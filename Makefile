@@ -1,12 +1,13 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim delay single-tones testmode corners windows seq-bench flow flow-plot datasheet test check signoff clean
+.PHONY: all deps extract sim delay single-tones testmode corners windows seq-bench flow flow-plot datasheet test check signoff clean
 
 all: rtl layout
 
 # targets that read the kit stop here when PDK_ROOT does not lead to it, rather than in the tool
-KIT_GOALS := all layout layout-plot build/gds/olatap_array.gds sim delay testmode corners windows flow flow-plot signoff check
+KIT_GOALS := all layout layout-plot build/gds/olatap_array.gds extract build/extracted/olatap_array.spice sim delay single-tones
+KIT_GOALS += testmode corners windows flow flow-plot test signoff check
 ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set; these targets need the SKY130 kit, for example PDK_ROOT=/opt/pdk)
@@ -82,6 +83,8 @@ datasheet: deps
 	$(PYTHON) -m olatap.datasheet build/signoff/olatap
 
 # the coupling test reads the extracted array
+extract: build/extracted/olatap_array.spice
+
 build/extracted/olatap_array.spice: build/gds/olatap_array.gds spice/olatap_array.spice signoff/olatap_array.toml
 	signoff extract signoff/olatap_array.toml olatap_array
 	test -f $@

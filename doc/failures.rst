@@ -751,3 +751,49 @@ code 4 (schematic blocks, extracted array), the single tones gave phase delays o
 3.125 MHz and 46.542 ns at 8.125 MHz, against 46.337 and 46.520 ns for the same tones among the
 seven, 1.0 and 1.1 mrad apart, against a floor of about 0.6 mrad. At that setting the other tones
 leave no residual of the size seen at ff.
+
+Delay bench record on a coarser grid
+------------------------------------
+
+The delay bench was the largest share of a sign-off run (eleven runs of 1.9 us), and its 1.6 us
+record was set by the 625 kHz grid that kept seven tones off one another's path-rate images. With
+INP and INN shielded, the drawn array's own images lie near -70 dBc (differential spread of 0.23 to
+0.25 %), so a tone on another tone's image moves that tone's phase by about 0.3 mrad, or a few tens
+of picoseconds of group delay over a 2.5 MHz pair. The bench now holds eight tones at the odd
+multiples of 1.25 MHz (1.25 to 18.75 MHz, 2.5 MHz apart) in a 0.8 us record after 0.3 us, each 32 mV
+a side, with the peak of the sum at 193 mV. No tone lies on its own image, and the third harmonic of
+a 64 mV tone (about -80 dBc) is left out of the plan's rules. The floor bins are now the even
+multiples of 1.25 MHz that are not multiples of 10 MHz, which carry the even-order products of the
+tones, so the floor reads about three times the old plan's odd multiples of 5 MHz.
+
+The table compares the two plans on the same circuits (commit ecc4284 for the 625 kHz plan, the
+same circuits with the new plan), schematic blocks and extracted array, `signoff sim` one run each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Ripple, 625 kHz plan (ns)
+     - Ripple, 1.25 MHz plan (ns)
+     - Delay error, 625 kHz plan (ns)
+     - Delay error, 1.25 MHz plan (ns)
+     - CPU time a run (s)
+   * - tt, code 4
+     - 0.492
+     - 0.488
+     - 2.586
+     - 2.655
+     - 308 and 189
+   * - ff, code 7
+     - 0.510
+     - 0.698
+     - 2.580
+     - 2.578
+     - 332 and 183
+
+At ff, code 7 the new plan reads 0.19 ns more ripple, a zigzag around the 8.75 MHz tone, which is
+the 10 MHz image of the 1.25 and 11.25 MHz tones. The old plan also zigzagged around its 8.125 MHz
+tone there (84.34 and 83.52 ns on either side). The other settings of the new plan at one run each
+read 0.195 (tt, code 1), 0.489 (tt, code 7), 0.194 (ss, code 1), 0.406 (ss, code 7) and 0.308 ns
+(ff, code 1). The row keeps at least 0.30 ns of margin, and the reading errs high rather than low.
+The single-tone runs at 3.125 and 8.125 MHz keep their own 1.6 us record.

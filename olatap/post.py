@@ -131,7 +131,7 @@ def delay(data, code, vdd):
 
 def delay_single(data, code, vdd):
     """Gain and phase delay of the one tone of a single-tone delay run, at the frequency that the deck carries."""
-    span = stimulus.DELAY_WINDOW
+    span = stimulus.SINGLE_TONE_WINDOW
     frequency = 1e6 * setting(data, "v(tonemhz)")
     index = tone_bin(frequency, span)
     vin = differential(data, span, "v(inp)", "v(inn)")

@@ -10,14 +10,20 @@ TONE_WINDOW = (0.3e-6, 0.7e-6)
 SPUR_HZ = 3e6
 SPUR_WINDOW = (0.2e-6, 1.2e-6)
 
-DELAY_GRID_HZ = 625e3
-DELAY_WINDOW = (0.3e-6, 1.9e-6)
-DELAY_BINS = (1, 5, 9, 13, 20, 26, 30)
+# odd multiples of 1.25 MHz, 2.5 MHz apart. each falls on other tones' path-rate images, which the drawn
+# array puts near -70 dBc, so a pair's group delay moves by a few tens of picoseconds, and no tone
+# falls on its own image
+DELAY_GRID_HZ = 1.25e6
+DELAY_WINDOW = (0.3e-6, 1.1e-6)
+DELAY_BINS = (1, 3, 5, 7, 9, 11, 13, 15)
 
 # amplitude of each tone a side, and phases in degrees: Schroeder's, moved to lower the peak of the sum
-DELAY_AMPLITUDE = 26e-3
-DELAY_PHASES = (0, 319, 218, 42, 184, 268, 0)
+DELAY_AMPLITUDE = 32e-3
+DELAY_PHASES = (0, 291, 238, 100, 262, 68, 125, 167)
 DELAY_FLOOR_HZ = 40e6
+
+# the single tones sit on the 625 kHz grid of the record that they are compared with
+SINGLE_TONE_WINDOW = (0.3e-6, 1.9e-6)
 
 PATH_RATE_HZ = 10e6
 

@@ -92,7 +92,8 @@ def test_model_bench_checks_the_code_before_anything_else(monkeypatch, capsys):
 
 # make targets that need the kit
 
-KIT_TARGETS = ["all", "layout", "layout-plot", "sim", "delay", "testmode", "corners", "windows", "flow", "flow-plot", "signoff", "check"]
+KIT_TARGETS = ["all", "layout", "layout-plot", "extract", "sim", "delay", "single-tones", "testmode", "corners", "windows", "flow", "flow-plot",
+               "test", "signoff", "check"]
 
 
 def make(target, **settings):

@@ -131,7 +131,7 @@ def deck_tones(name, side="p"):
 def test_delay_deck_matches_the_plan():
     tones = deck_tones("delay.spice")
     assert [frequency for _, frequency, _ in tones] == pytest.approx([b * stimulus.DELAY_GRID_HZ for b in stimulus.DELAY_BINS])
-    assert [level for level, _, _ in tones] == pytest.approx([stimulus.DELAY_AMPLITUDE] * 7)
+    assert [level for level, _, _ in tones] == pytest.approx([stimulus.DELAY_AMPLITUDE] * len(stimulus.DELAY_BINS))
     assert [phase for _, _, phase in tones] == pytest.approx(stimulus.DELAY_PHASES)
     assert [-level for level, _, _ in deck_tones("delay.spice", "n")] == pytest.approx([level for level, _, _ in tones])
     assert max(frequency for _, frequency, _ in tones) <= 20e6
@@ -140,20 +140,23 @@ def test_delay_deck_matches_the_plan():
 def test_delay_tones_fill_the_full_scale():
     peak = stimulus.delay_peak()
     assert 0.9 * stimulus.FULL_SCALE / 2 <= peak <= 0.97 * stimulus.FULL_SCALE / 2
-    # the phases matter: all in phase, the same tones would reach seven times their own amplitude
-    assert stimulus.delay_peak(phases=[90] * 7) == pytest.approx(14 * stimulus.DELAY_AMPLITUDE, rel=1e-3)
+    # the phases matter: all in phase, the same tones would reach eight times their own amplitude
+    assert stimulus.delay_peak(phases=[90] * 8) == pytest.approx(16 * stimulus.DELAY_AMPLITUDE, rel=1e-3)
 
 
-def test_delay_tones_avoid_each_others_images():
+def test_delay_tones_avoid_their_own_images():
     per_path_rate = round(stimulus.PATH_RATE_HZ / stimulus.DELAY_GRID_HZ)
-    assert per_path_rate == 16
-    assert stimulus.clashes(stimulus.DELAY_BINS, per_path_rate) == []
-    assert stimulus.clashes((1, 15), per_path_rate) != []
-    assert stimulus.clashes((1, 31), per_path_rate) != []
-    assert stimulus.clashes((3, 8), per_path_rate) == [(8, 8)]
+    assert per_path_rate == 8
+    found = stimulus.clashes(stimulus.DELAY_BINS, per_path_rate)
+    assert found and all(a != b for a, b in found)
+    # on the 625 kHz grid of a 1.6 us record
+    assert stimulus.clashes((1, 5, 9, 13, 20, 26, 30), 16) == []
+    assert stimulus.clashes((1, 15), 16) != []
+    assert stimulus.clashes((1, 31), 16) != []
+    assert stimulus.clashes((3, 8), 16) == [(8, 8)]
     # 12.5 MHz folds to 2.5 MHz about the 10 MHz path rate
-    assert stimulus.clashes((4, 20), per_path_rate) != []
-    assert stimulus.clashes((3, 9), per_path_rate) == [(9, 3)]
+    assert stimulus.clashes((4, 20), 16) != []
+    assert stimulus.clashes((3, 9), 16) == [(9, 3)]
 
 
 def test_delay_tones_are_spread():
@@ -164,7 +167,7 @@ def test_delay_tones_are_spread():
 
 def test_delay_tones_span_the_band():
     frequencies = np.array(stimulus.DELAY_BINS) * stimulus.DELAY_GRID_HZ
-    assert frequencies.min() <= 1e6 and 18e6 <= frequencies.max() <= 20e6
+    assert frequencies.min() <= 1.25e6 and 18e6 <= frequencies.max() <= 20e6
     record = stimulus.DELAY_WINDOW[1] - stimulus.DELAY_WINDOW[0]
     assert record * stimulus.DELAY_GRID_HZ == pytest.approx(1.0)
     assert re.search(rf"^tran 0.5n {stimulus.DELAY_WINDOW[1] * 1e6:g}u \S+$", (ROOT / "bench" / "delay.spice").read_text(), re.M)
@@ -174,7 +177,8 @@ def test_delay_record_leaves_floor_bins():
     span = stimulus.DELAY_WINDOW
     per_path_rate = post.tone_bin(stimulus.PATH_RATE_HZ, span)
     floor = post.measure.floor_bins(stimulus.DELAY_BINS, per_path_rate, post.tone_bin(stimulus.DELAY_FLOOR_HZ, span))
-    assert [index * stimulus.DELAY_GRID_HZ for index in floor] == pytest.approx([5e6, 15e6, 25e6, 35e6])
+    assert [index * stimulus.DELAY_GRID_HZ for index in floor] == pytest.approx(
+        [2.5e6, 5e6, 7.5e6, 12.5e6, 15e6, 17.5e6, 22.5e6, 25e6, 27.5e6, 32.5e6, 35e6, 37.5e6])
 
 
 def test_tone_deck_ends_with_its_window():
@@ -437,7 +441,7 @@ def test_delay_of_a_pure_delay(tmp_path, monkeypatch, capsys, code):
     assert figures["gap_margin_ns"] == pytest.approx(0.5, abs=0.03)
     assert figures["floor_uv"] < 0.1
     phase_delays = [value for name, value in figures.items() if re.fullmatch(r"pd_\d+khz_ns", name)]
-    assert phase_delays == pytest.approx([1e9 * true_delay] * 7, abs=1e-3)
+    assert phase_delays == pytest.approx([1e9 * true_delay] * len(stimulus.DELAY_BINS), abs=1e-3)
 
 
 def test_delay_floor_of_a_known_component(tmp_path, monkeypatch, capsys):
@@ -445,8 +449,8 @@ def test_delay_floor_of_a_known_component(tmp_path, monkeypatch, capsys):
         delay_run(tmp_path, 46.5e-9, floor=level)
         status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "delay")
         assert status == 0
-        # one of the four floor bins below 40 MHz carries it
-        assert figures["floor_uv"] == pytest.approx(1e6 * level / 2, rel=0.02)
+        # one of the twelve floor bins below 40 MHz carries it
+        assert figures["floor_uv"] == pytest.approx(1e6 * level / np.sqrt(12), rel=0.02)
         assert figures["gd_ripple_ns"] < 1e-3
 
 
@@ -577,7 +581,7 @@ def test_tone_latency_is_the_phase_delay_less_the_nominal_delay(tmp_path, monkey
 def single_run(folder, frequency, delay, code=7, gain=1.3, vdd=1.8, carried=None):
     """A synthetic single-tone delay run, with the tone's frequency in MHz on its own trace."""
     step = 0.1e-9
-    time = np.arange(0.2e-6, stimulus.DELAY_WINDOW[1] + step / 2, step)
+    time = np.arange(0.2e-6, stimulus.SINGLE_TONE_WINDOW[1] + step / 2, step)
     vin = 0.052 * np.sin(2 * np.pi * frequency * time)
     vout = gain * 0.052 * np.sin(2 * np.pi * frequency * (time - delay))
     carried = frequency if carried is None else carried
@@ -610,4 +614,4 @@ def test_single_tone_deck_matches_the_delay_bench():
     text = (ROOT / "bench" / "delay_single.spice").read_text()
     level = re.search(r"^\.param .*\blevel=([0-9.]+)m\b", text, re.M)
     assert level and float(level.group(1)) * 1e-3 == pytest.approx(stimulus.DELAY_AMPLITUDE)
-    assert re.search(rf"^tran 0.5n {stimulus.DELAY_WINDOW[1] * 1e6:g}u \S+$", text, re.M)
+    assert re.search(rf"^tran 0.5n {stimulus.SINGLE_TONE_WINDOW[1] * 1e6:g}u \S+$", text, re.M)
