@@ -3,23 +3,45 @@
 Benches are plain ngspice decks in bench/ that include the top cell spice/olatap.spice and the
 harness bench/harness.spice. The harness feeds each input through 100 Ω, the clock through 50 Ω
 with 100 ps edges, 20 µA into IBIAS, the codes as static pins, and loads each output with
-0.5 pF. Its Newton iterations converge to a relative tolerance of 1e-4, and each deck sets
-xtrtol=40, so that the time step follows a truncation tolerance of 4e-3 (trtol × reltol) rather
-than the trtol of 1 that XSPICE forces by default. The Python post scripts in olatap/ read the
-run's waveforms and print the figures.
+0.5 pF. It releases RST_N at 9.375 ns, in the first low phase of the clock, so the sequencer's
+first slot begins at the edge at 37.5 ns. Before anything is simulated it stops the run with an
+error when the delay code is not a whole number from 0 to 7 or the trim code not one from 0 to 15.
+Its Newton iterations converge to a relative tolerance of 1e-4, and each deck sets xtrtol=40, so
+that the time step follows a truncation tolerance of 4e-3 (trtol × reltol) rather than the trtol
+of 1 that XSPICE forces by default. Bypass reuses a device's last evaluation while its terminals
+stay within those tolerances. The gap bench and the model bench's decks run without it, because it
+moved the gap margin at 1.98 V and single paths' test-mode readings. The Python post scripts in
+olatap/ read each run's waveforms and print the figures.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| tone | 5 MHz, 400 mVpp differential, 0.4 µs coherent window after 0.3 µs | gain_db, hd3_dbc, power_mw, gap_margin_ns, held_plate_mv |
-| delay | 7 tones of 20 mVpp on a 625 kHz grid from 0.625 to 18.75 MHz, at least 2.5 MHz apart and none on another's 10 MHz image, 1.6 µs window after 0.3 µs | gd_ripple_ns, delay_error_ns, gap_margin_ns, and the group delay of each pair of neighbouring tones (gd_1875khz_ns and so on) |
-| spur | 3 MHz, 400 mVpp, 1 µs window after 0.2 µs, mismatch samples | image_dbc, offset_spur_dbc |
+| tone | 5 MHz, 400 mVpp differential, 0.4 µs coherent window after 0.3 µs | gain_db, hd3_dbc, power_mw, gap_margin_ns, held_plate_mv, offset_spur_dbc (worst of 10, 20, 30 and 40 MHz), latency_ns (phase delay of the tone less (d - 1/2) × 12.5 ns), and the headroom of the tails and pull-ups |
+| delay | 8 tones of 64 mV differential amplitude at the odd multiples of 1.25 MHz (1.25 to 18.75 MHz), peak of the sum 193 mV, 0.8 µs window after 0.3 µs | gd_ripple_ns, delay_error_ns, floor_uv, gap_margin_ns, the group delay of each pair of neighbouring tones (gd_2500khz_ns and so on) and each tone's phase delay (pd_1250khz_ns and so on) |
+| spur | 3 MHz, 400 mVpp, 1 µs window after 0.2 µs, mismatch samples | image_dbc (10k ± 3 MHz, k = 1 to 7), offset_spur_dbc (10 to 40 MHz) |
+| reset | every path charged at +100 mV, RST_N asserted at 150.3 ns and released at 184.375 ns in the low phase while the input sits at -100 mV, delay code 7, 0.34 µs | stale_slots, and the counts of muted and fresh slots |
 | noise | static .noise of the track and read configurations | noise_nv and its parts |
-| testmode | two DC levels in use and then with each path alone, 5.4 µs | in_use_gain_db, testmode_error_db |
-| testmode_short | two DC levels in use and then with paths 2 and 5 alone, 350 ns a level, 2.1 µs, delay code 1, outside CI since the model bench reads all eight paths | in_use_gain_db, path2_gain_db, path2_in_use_db, path5_gain_db, path5_in_use_db, testmode_error_db |
-| model | block decks of the trim curve and of injection and settling, one test-mode run of 2.235 µs at delay code 1 and one 5 MHz tone of 0.5 µs at the trim code of the search (Model) | model_gain_db, trim_code, trimmed_model_gain_db, trimmed_gain_db, gain_error_db, testmode_error_db, model_image_dbc, and the model's other figures |
+| model | block decks of the trim curve and of injection and settling, one test-mode run of 2.25 µs at delay code 1 and one 5 MHz tone of 0.5 µs at the trim code of the search (doc/model.md) | model_gain_db, trim_code, trimmed_model_gain_db, trimmed_gain_db, gain_error_db, testmode_error_db, model_image_dbc, model_offset_spur_dbc, and the model's other figures |
 | trim | the trim deck alone, 0.475 µs of the array with its followers | trim_range_db, trim_step_db, trim_rise_db, and the gain of each code against code 0 (trim1_db to trim15_db) |
 | gap | the 5 MHz tone for 0.2 µs, saving only the clock, the enables and the charge window drive | gap_margin_ns |
-| tone_windows | the 5 MHz tone for 1.1 µs, windows 0.3 to 0.7 µs and 0.7 to 1.1 µs | gain_early_db, hd3_early_dbc, gain_late_db, hd3_late_dbc, hd3_shift_db |
+
+Benches outside the sign-off run:
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| delay_single (`make single-tones`) | one tone of the delay bench's level at 3.125 or 8.125 MHz, 1.6 µs window after 0.3 µs | gain_db, pd_ns |
+| testmode (`make testmode`) | two DC levels in use and then with each path alone, 5.4 µs | in_use_gain_db, testmode_error_db |
+| testmode_short | two DC levels in use and then with paths 2 and 5 alone, 2.1 µs, delay code 1 | in_use_gain_db, path2_gain_db, path5_gain_db and their own gains in use, testmode_error_db |
+| tone_windows (`make windows`) | the 5 MHz tone for 1.1 µs, windows 0.3 to 0.7 µs and 0.7 to 1.1 µs | gain_early_db, hd3_early_dbc, gain_late_db, hd3_late_dbc, hd3_shift_db |
+
+The delay bench's tones fall on one another's path-rate images, which the drawn array puts near
+-70 dBc, and none on its own. floor_uv is the rms of the output's one-sided amplitudes in the bins
+below 40 MHz that hold no tone, no image of a tone and no multiple of the 10 MHz path rate (the even
+multiples of 1.25 MHz), so it carries the even-order products of the tones and the solver's noise.
+
+The reset bench counts, in every slot after the release, the output's level against the zero level
+held in reset and the level of the fresh samples. A slot within 25 % of the step from neither is
+stale. The post script fails when the two levels lie too close to tell apart or when the run does
+not end on fresh samples.
 
 The noise figure is an estimate from `.noise` plus sampled kT/C noise, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The noise bench holds the
@@ -45,50 +67,44 @@ never reaches counts as a failure, as do fewer than 10 resets. The bench prints 
 checks with their slot, the edges since reset, the settings in use and the expected and actual
 values.
 
-The reset test starts from power-up with every register and input unknown and asserts RST_N seven
-times: mid-slot with the clock running and the inputs still unknown, just after a rising edge in
-test mode, over two clock edges from the low phase, with the clock stopped low, with the clock
-stopped high, and as a 0.2 ns pulse followed by a reset through which the clock restarts. From the
-first reset on it counts the unknown (x or z) bits of all 18 outputs every 0.5 ns.
+The reference model also holds the reset synchroniser and the muting after a release: a slot is
+muted until the path that it reads has been charged since the release.
+
+The reset test starts from power-up with every register and input unknown, then asserts RST_N 60
+times at random points of a slot, with the clock running, stopped low or stopped high, and compares
+every output with the reference model every 0.25 ns. Unknown bits and wrong values both count.
 
 `make seq-bench` (`python3 -m olatap.sequencer`) compiles both benches with `iverilog -g2012`
-into build/sequencer, runs them in vvp and prints the three figures below. It fails when a bench
-does not compile or stops early, or when a figure line is missing or garbled. signoff runs the
-same command as its bench sequencer, once and at no corner, and the planted fault
+into build/sequencer, runs them in vvp and prints the figures below. It fails when a bench does
+not compile or stops early, or when a figure line is missing or garbled. signoff runs the same
+command as its bench sequencer, once and at no corner, and the planted fault
 tests/faults/read_slot_one_late.patch must fail the row sequencer_failures. Both benches together
-take about half a second.
+take about five seconds.
 
 | Figure | Bench | Result |
 |---|---|---|
-| checks | self-checking bench, 2841 slots with 38 resets | 11364 |
-| failures | self-checking bench | 0 |
-| reset_unknowns | reset test, 2681 check points | 0 |
+| checks | self-checking bench and reset test together | 57685 |
+| failures | both benches | 0 |
+| reset_unknowns | reset test | 0 |
 
 ## Run time
 
 Each run is one single-threaded ngspice, except the model bench, which runs its two block decks
-beside its test-mode run, and the flow, which runs on two cores. The table gives the wall time of
-each run in the sign-off run of `.ci/run` on a clean clone of commit 50bc589, with eight runs
-sharing the 8-core machine, so the figures stand for CPU minutes under full load.
+beside its test-mode run, and the flow, which runs on two cores. The README gives each bench's CPU
+time against commit 0dcecff, both run side by side on one machine, and the wall time of `.ci/run`.
 
-| Bench | Simulated | Runs | Minutes a run |
-|---|---|---|---|
-| tone | 0.7 µs | 11 | 1.5 to 2.0 |
-| delay | 1.9 µs | 11 | 3.2 to 4.4 |
-| spur (one mismatch sample) | 1.2 µs | 10 | 1.9 to 3.7 |
-| model | 2.735 µs of whole tap and two block decks | 3 | 4.2 to 4.4 |
-| trim | block deck, 0.475 µs | 3, and 3 more for the planted fault | 0.3 to 0.4 |
-| gap | 0.2 µs | 2, and 1 more for the planted fault | 0.4 to 0.5 |
-| noise | .noise | 3 | under 0.1 |
-| flow | OpenROAD on two cores | 1 | 2.0 |
-| sequencer | Icarus | 1, and 1 more for the planted fault | under 0.1 |
-
-That is about 110 CPU minutes. `.ci/run` took 884 s (14.7 minutes) on 8 cores: the olatap
-configuration's spec check 826 s and its three faults 36 s, with the array's configuration (about
-150 s) running beside it, and the tests and the builds the rest. The runs of commits 7cf7bc8 and d86c179
-took 916 s and 883 s. The same machine runs the same
-work at different speeds: earlier sign-off runs, with less work, took 1142 to 1293 s. On 2 cores the
-work would take about an hour.
+| Bench | Simulated | Runs in a sign-off run |
+|---|---|---|
+| tone | 0.7 µs | 14 (codes 1 to 7 at tt, 1, 4 and 7 at ss and ff, and one at ss, 85 C) |
+| delay | 1.1 µs | 11 |
+| spur (one mismatch sample) | 1.2 µs | 10 |
+| reset | 0.34 µs | 1 |
+| model | 2.25 µs of whole tap, 0.5 µs of tone and two block decks | 3 |
+| trim | block deck, 0.475 µs | 3, and 3 more for the planted fault |
+| gap | 0.2 µs | 2, and 1 more for the planted fault |
+| noise | .noise | 3 |
+| flow | OpenROAD on two cores | 1 |
+| sequencer | Icarus | 1, and 1 more for the planted fault |
 
 Block decks in bench/blocks/ exercise one block with ideal neighbours. They are run by hand with
 plain ngspice from the project's root (`ngspice -b bench/blocks/array.spice`) and are not part of
