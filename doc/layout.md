@@ -14,17 +14,22 @@ substrate tap to VSS. The keeper nfet of the middle node sits in the same strip,
 read nfet between b1 and a2. Its gate has its own drop to the path's RDB track, its source is
 strapped on metal1 to the VREF stripe of the third charge gate, and its drain joins the a2 stripe
 of the read nfet on metal2. The strips of the two upper rows face one channel, which carries the
-switch drives, INP, INN, VREF and the buses, and each bus ends at its reset gate in a dummy column.
+switch drives, INP, INN, VREF and the buses. INP and INN each lie between a VSS shield track and
+VREF, in the order VSS, INP, VREF, INN, VSS, so the two inputs have the same neighbours and no drive
+runs beside either. BUSP and BUSN share one line of the channel, each in its own half, and each ends
+at its reset gate in a dummy column. Every drive and supply track runs the whole width of the
+channel, as far past the BUSP reset gate as past the BUSN one, so that a drop of either bus crosses
+the same tracks.
 C1's top plate b1 reaches the strip of its C2 on metal4 and metal3 through a channel between the
 two halves. Each of the sixteen b1 tracks there runs the whole width of the channel between VREF
 shields, whatever the columns that it joins, so that every b1 carries the same length of metal3.
 The MIM bottom plates (metal3) are VREF for C1 and a2 for C2. Every port is labelled on metal1 at
 the left edge, except the buses, whose labels are at their reset gates.
 
-![Path array layout](doc/array_layout.png)
+![Path array layout](array_layout.png)
 
 The figure is drawn by `make layout-plot` from the GDS (metal3 and metal4 as outlines, MIM areas
-filled). The array measures 267 × 267 µm.
+filled), with a scale bar. The array measures 270.6 × 265.1 µm (71 736 µm²).
 
 The capacitances below are from `signoff extract signoff/olatap_array.toml olatap_array`
 (parasitics "c"). A net's total counts its coupling to every other net. The totals of b1, b2 and
@@ -33,14 +38,19 @@ parallel with the capacitor itself.
 
 | Net | Total (fF) | To VSS (fF) |
 |---|---|---|
-| BUSP | 44.4 | 20.8 |
-| BUSN | 48.0 | 21.1 |
-| VREF | 1798 | 285 |
-| INP, INN | 136, 126 | 18.4, 12.5 |
-| b1, paths with C1 in the outer row (0 to 3) | 118.2 to 119.0 | 13.9 to 15.8 |
+| BUSP, BUSN | 48.3, 48.2 | 22.5, 22.4 |
+| VREF | 1820 | 276 |
+| INP, INN | 153.1, 153.0 | 37.5, 37.4 |
+| b1, paths with C1 in the outer row (0 to 3) | 118.2 to 118.9 | 13.5 to 15.4 |
 | b1, paths with C1 in the inner row (4 to 7) | 105.7 to 106.8 | 7.0 to 8.6 |
 | b2 of each path | 53.9 to 55.0 | 1.5 to 2.3 |
 | a2 of each path | 63.5 to 66.3 | 9.1 to 11.3 |
+
+No clock, enable or switch drive couples more than 0.72 fF to INP or INN (RDB3, 0.720 and 0.712 fF),
+and every drive couples to BUSP and to BUSN within 0.001 fF of each other, so its kick cancels in the
+differential output. tests/test_coupling.py reads the extraction (`make extract`, which `make test`
+runs first) through olatap/coupling.py and fails on any drive above 1 fF to an input or more than
+0.1 fF apart between the two buses.
 
 The b1 of an outer path rises past the inner row to reach the channel, which the inner paths do
 not, so the two groups differ by about 12 fF. Within a group b1 differs by at most 1.3 fF, from
@@ -61,38 +71,25 @@ The configuration has no locked limits file of its own, so its row limits are it
 differential gain error e on one path of eight puts an image near 20 log10(e/8) dBc. HD3 of a 5 MHz
 tone lies on the first image at 15 MHz, so the spread of the eight differential gains is held to 1
 % (about -58 dBc), which keeps the drawing's share 10 dB under the HD3 limit. The stacked spread of
-the sixteen single-ended gains also moves with the common mode and is held only to 5 %. The results
-below are from `signoff run signoff/olatap_array.toml` on the extracted array, at commit 1f4d606
-with the bench's follower load of 20 fF. The 20 fF stand for the output follower's gate, which sits
-behind its switch and is bootstrapped by the follower, so a settled read sees about 10 fF of it,
-and for the switch's junctions. The run passed DRC with no violation and LVS, met both rows at
-every corner and caught the planted layout fault, so its last line was SIGNOFF PASS, as in the
-sign-off run of commit 50bc589, which read the same spreads. The sign-off
-run of commit 1c365e1, whose bench still loaded each bus with the 160 fF of the follower's whole
-gate, read differential spreads of 0.43, 0.37 and 0.48 % and also passed.
+the sixteen single-ended gains also moves with the common mode and is held only to 5 %.
+
+The results below are from `signoff run signoff/olatap_array.toml` on the extracted array of the
+shielded channel (commit f287da3), with the bench's follower load of 20 fF, which stands for the
+output follower's gate behind its switch (bootstrapped, so a settled read sees about 10 fF of it)
+and the switch's junctions. The run passed DRC with no violation and LVS, met both rows at every
+corner and caught the planted layout fault, so its last line was SIGNOFF PASS.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Spread of the eight differential gains (%) | at most 1 | 0.38 | 0.33 | 0.43 |
-| Spread of the sixteen stacked gains (%) | at most 5 | 1.32 | 1.24 | 0.73 |
-| Mean differential gain | | 1.614 | 1.639 | 1.586 |
+| Spread of the eight differential gains (%) | at most 1 | 0.23 | 0.21 | 0.25 |
+| Spread of the sixteen stacked gains (%) | at most 5 | 0.82 | 0.79 | 0.36 |
+| Mean differential gain | | 1.607 | 1.633 | 1.579 |
 
 On the schematic, which has no wire loads, the same bench gives a mean stacked gain of 1.736 at tt
-with a differential spread of 0.008 % (`signoff sim --schematic`). On the extracted array the paths
-whose C1 lies in the outer row (0 to 3) read within 0.06 % of one another, paths 5 to 7 read about
-0.2 % lower, and path 4 reads 0.38 to 0.43 % lower. With the earlier 160 fF load path 4's deficit
-lay almost all on its P side. Its cause has not been found.
+with a differential spread of 0.008 % (`signoff sim --schematic`). On the extracted array paths 4 to
+7, whose C1 lies in the inner row, read about 0.2 % below paths 0 to 3.
 
 The off charge switches couple IN to the held plates, by 2.8 fF to b1 and 4.2 fF to b2 of every
 path in the extraction, so a step of the input between a path's sample and its read lowers that
 path's reading of the step by about 0.35 %. In use the input moves during the hold of every path,
-so the coupling acts alike on all of them. An earlier form of the bench stepped its input in the
-gap between the sample and the read of path 7, which alone picked up the step, and read path 7
-0.3 to 0.4 % below paths 5 and 6. That deficit came from the bench and not from the drawing.
-
-One whole-tap tone run on this extracted array (`signoff sim signoff/olatap.toml tone --corner ss
---at code=7`) gave a gain of 3.16 dB, HD3 at -53.9 dBc against the specification's -46 dBc, 2.03
-mW and a held-plate margin of 68.6 mV. The same run read HD3 at -46.0 dBc on the drawing before
-the keeper. Every row of the Results table above comes from this drawing, extracted, in the
-sign-off run of commit 50bc589.
-
+so the coupling acts alike on all of them.
