@@ -4,7 +4,8 @@ Design review
 The plan of the tap was reviewed before design work by reviewers who had only the specification
 and the plan. Each finding names a failing case that the reviewers worked through by hand, the
 fix that the plan took, and the run or test that covers it. A second reading of the plan found
-R8, and the review of the first landing found R9 to R14. Results are from simulations of the
+R8, the review of the first landing found R9 to R14, and the review of the landing of the model and
+logic found R15 to R21. Results are from simulations of the
 whole tap with the sequencer in the loop (`signoff sim` or `signoff run` as named). Where they
 say extracted, the path array is its extracted layout and every other block its schematic; where
 they say schematic, the array is its schematic too.
@@ -194,6 +195,76 @@ they say schematic, the array is its schematic too.
        bench/blocks/corners.lib; R6 and R7 above name their runs and bounds.
      - tests/ (pytest), and the benches of the final .ci/run on a clean clone
      - passes (pytest)
+   * - R15
+     - In the extracted array INP coupled 12.8 fF to RDB3, the last drive track beside it, so path
+       (d + 3) mod 8 sat 3.9 to 6.5 mV off the others and the offset spurs at 10 and 20 MHz reached
+       -42.7 dBc at ff, code 1, inside the band.
+     - high
+     - INP and INN lie between a VSS shield and VREF with the same neighbours, the buses share one
+       line, and every drive track runs the whole channel, so no drive couples more than 1 fF to
+       an input or unequally by more than 0.1 fF to the buses.
+     - tests/test_coupling.py on the extraction; offset_spur row (tone bench, at most -55 dBc,
+       codes 1, 4 and 7, every corner) and offset_spur_mismatch row (spur bench, at most -46 dBc
+       over the mismatch samples)
+     - R15-RESULT
+   * - R16
+     - The group-delay ripple row read a noise floor: 87 uV rms beside 12.7 mV tones at ff, code 7,
+       moving with the ripple from run to run.
+     - medium
+     - Tones as large as full scale allows (eight of 32 mV a side, peak of the sum 193 mV), the
+       floor printed beside the ripple (floor_uv), single-tone runs at 3.125 and 8.125 MHz in
+       `make single-tones`.
+     - the delay bench at every corner; `make single-tones` outside CI
+     - R16-RESULT
+   * - R17
+     - The model's offset spurs took half the one-sided amplitude, so they read 6 dB low (-49.4
+       against -43.4 dBc at ff), and the model's own test expected the same figure.
+     - medium
+     - The one-sided amplitude at every k.
+     - tests/test_model.py compares the model with the spur measurement on one synthetic held
+       stream with one path offset
+     - passes (pytest), within 0.01 dB at every k. Model bench at tt, commit ecc4284: worst model
+       offset spur -61.4 dBc after the shield (R15)
+   * - R18
+     - Every bench released RST_N on a rising CLK edge, the flow did not time the release, and the
+       first reads after a reset came from paths charged before it.
+     - medium
+     - A two-flip-flop synchroniser with asynchronous assertion; a slot stays muted until its path
+       has been charged since the release; the harness releases RST_N in the low phase; the flow
+       times the release with no false path.
+     - sequencer bench and reset test (Icarus); flow rows; the reset bench at tt (row
+       reset_stale_slots)
+     - R18-RESULT
+   * - R19
+     - The clean-clone sign-off cost about 285 CPU minutes, so on a 2-core machine it would run
+       past the 120-minute cut of CI.
+     - high
+     - Bypass in the whole-tap benches but the gap bench and the model bench's decks, and the
+       delay bench on eight tones at the odd multiples of 1.25 MHz in a 0.8 us record.
+     - the side-by-side table in the README
+     - R19-RESULT
+   * - R20
+     - A delay code of 9 ran for 268 s and passed the gain row while the sequencer ran code 5, and a
+       missing PDK_ROOT gave a Magic error that did not name it.
+     - low
+     - The harness stops a run whose delay or trim code is out of range before it simulates, the
+       model bench checks its codes, and every target that needs the kit names a missing
+       PDK_ROOT.
+     - tests/test_codes.py (ngspice on the harness with good and bad codes; `make -n` of every kit
+       target without PDK_ROOT)
+     - passes (pytest); `signoff sim signoff/olatap.toml gap --corner tt --at code=9` stops in
+       about 10 s with "delay code 9 is not a whole number from 0 to 7"
+   * - R21
+     - At slow transistors, 1.62 V and 85 C the delay bench read a delay error of 3.983 ns at code 7
+       against the 4 ns limit, because the follower's gm falls and the gap ramp slows when hot.
+     - high
+     - The input follower at 450 uA (150 um, the same density), and a 20 uA bias mirror beside the
+       gap ramp's lvt nfet (now 10 um long), which shortens the gap when hot and holds it at
+       1.98 V.
+     - latency_slow_hot row (tone bench at ss, 85 C, code 7, at most 3.35 ns, which is 3.6 ns of
+       delay error less the 0.23 ns by which the tone's phase delay reads under the delay bench
+       there); the delay bench at that crossing in `make corners`
+     - R21-RESULT
 
 Changes to the plan
 -------------------
@@ -261,3 +332,18 @@ The architecture changed in the following points, each for the reason given.
 - The trim unit is 24 fF instead of 20 fF, with the other bits scaled to match. With the output
   follower and its gate switch on the bus the 20 fF unit gave 2.9 dB from code 0 to code 15 at ff,
   short of the plan's 3 dB (doc/failures.rst).
+- The input follower runs at 450 uA (150 um in 12 fingers, tail of 90 mirror units) instead of
+  300 uA, at the same current density, so the replica and VREF are unchanged. Its gm falls when
+  hot, and at slow transistors, 1.62 V and 85 C the sampling lag alone had grown by 0.30 ns (R21).
+  The analog blocks now draw about 3.1 mW at tt.
+- The gap ramp has a 20 uA bias mirror beside its long lvt nfet, which is now 10 um long, so the
+  clock drivers take NBIAS. The lvt ramp alone slowed when hot while the logic barely moved, and t2
+  grew by 0.16 ns at ss and 85 C. t2 is now about 1.55, 1.99 and 1.41 ns at tt, ss and ff. The
+  earlier charge window costs 7 to 12 dB of HD3, which is still met with at least 8.9 dB of margin
+  in the runs of the change, and its cause is not isolated (doc/failures.rst).
+- The path array's channel holds INP and INN between a VSS shield and VREF, the two buses on one
+  line, and every drive and supply track across the whole channel (R15).
+- RST_N is released through a two-flip-flop synchroniser, and each slot stays muted until its path
+  has been charged since the release (R18). The sequencer has 38 flip-flops.
+- The delay bench holds eight tones of 32 mV a side at the odd multiples of 1.25 MHz in a 0.8 us
+  record, which fall on one another's path-rate images but not on their own (R16, R19).
