@@ -26,8 +26,10 @@ build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
+# temp and tlogic are named too, because an --at setting reaches every row of the bench, and the
+# latency row's 85 C run would otherwise run beside the typical one
 sim: deps rtl layout
-	signoff sim signoff/olatap.toml tone --corner tt --at code=4
+	signoff sim signoff/olatap.toml tone --corner tt --at code=4 --at temp=27 --at tlogic=0.35e-9
 	$(PYTHON) -m olatap.plot waveform $$(ls -d build/signoff/olatap.sim.tone/spec/tone/tt*/ | head -n 1) build/sim/tone.png
 
 delay: deps rtl layout

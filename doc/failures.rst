@@ -797,3 +797,36 @@ tone there (84.34 and 83.52 ns on either side). The other settings of the new pl
 read 0.195 (tt, code 1), 0.489 (tt, code 7), 0.194 (ss, code 1), 0.406 (ss, code 7) and 0.308 ns
 (ff, code 1). The row keeps at least 0.30 ns of margin, and the reading errs high rather than low.
 The single-tone runs at 3.125 and 8.125 MHz keep their own 1.6 us record.
+
+Cost of the sign-off
+--------------------
+
+The sign-off of commit 0dcecff cost about 285 CPU minutes on a slow machine of the project's kind, and
+the aim is at most half of that, measured bench by bench against 0dcecff on the same machine at the
+same time and weighted by each bench's runs in a sign-off run. Most of a whole-tap run's time goes
+to the clock's and the enables' edges: the tone bench at tt takes about 10 500 time points for
+0.7 us, a quarter of them rejected, with about six Newton iterations a point and three quarters of
+the time in device evaluation. The attempts so far:
+
+1. A looser charge tolerance (5e-14) nearly halved the time points but set HD3 at ss, code 7 at
+   -51.8 against -59.4 dBc, and still -56.2 dBc at 2e-14. Not kept.
+2. A tone record of one period (0.2 us) read HD3 from -56.8 to -61.5 dBc over different windows of
+   one ss run, against -59.4 dBc over 0.4 us. Not kept.
+3. A cap on the time step (0.25 or 2 ns), vntol 1e-5, xmu 0.45, Gear integration and a larger
+   itl4 each took more iterations. Not kept.
+4. Bypass in the whole-tap benches, but not in the gap bench or the model bench's decks, where it
+   moved the gap margin at 1.98 V and single paths' test-mode readings. Kept: about a quarter of a
+   tone run on the same circuits.
+5. The delay bench on eight tones at the odd multiples of 1.25 MHz in a 0.8 us record (Delay
+   bench record on a coarser grid). Kept: 0.54 of the old delay run.
+
+The side-by-side run of commit 702d8e2 against 0dcecff gives a weighted ratio of 0.81 (README, Cost
+of the sign-off). The new rows add runs (the offset spur at code 4 at ss and ff, the latency at slow
+and hot, the reset bench), and a tone, spur and model run of the present circuits cost 0.83, 0.84 and
+1.02 of the old ones, where the tone bench on the cost changes alone had read 0.70. The side-by-side
+ratios scatter by about 15 % (the same trim deck read 0.83 on both trees once). The aim of 0.5 is
+not met and stays on signoff/pending. What is left to
+try: start values for the held plates, so that the windows can start before 0.3 us (the first
+charges pull VREF down by about 29 mV for one path period today); a test-mode run that reads each
+path over a few slots rather than a path period, which would halve the model bench; and fewer edge
+breakpoints a slot.

@@ -7,7 +7,8 @@ capacitors in parallel between the buffered input and the common-mode reference 
 and d slots of the 80 MHz clock later reads them stacked in series on VREF, which doubles the held
 signal and keeps the common mode. A pfet source follower on each side drives the weighting stage.
 The tap delays the signal by 12.5 to 87.5 ns in 12.5 ns steps with about 3 dB of passive gain,
-which a 4-bit trim lowers to the 1 dB that the canceller expects.
+which a 4-bit trim lowers to the 1 dB that the canceller expects. The measured group delay is
+(d - 1/2) × 12.5 ns plus an analog latency of about 2.4 to 3.1 ns (Delay).
 
 ## Pins
 
@@ -21,13 +22,15 @@ which a 4-bit trim lowers to the 1 dB that the canceller expects.
 | DELAY2..0 | input | delay code d, 1 to 7; 0 mutes the output |
 | TRIM3..0 | input | gain trim, 0 gives the highest gain |
 | TEST, TPATH2..0 | input | production test mode and the path that it reads |
-| RST_N | input | sequencer reset, active low, asynchronous |
+| RST_N | input | sequencer reset, active low, asserted asynchronously and released through a two-flip-flop synchroniser |
 
 DELAY, TEST and TPATH pass two flip-flops in the sequencer and take effect at a slot boundary. A
 change disturbs the output for at most one path period (100 ns). TRIM switches capacitors on the
-stacked nodes directly and is meant to be static. RST_N is asserted asynchronously. Its release
-is not timed in the sequencer's flow, so it must be released away from a rising edge of CLK, for
-example by the chip's reset synchroniser.
+stacked nodes directly and is meant to be static. RST_N is asserted asynchronously and must be
+released in the low phase of CLK, at least 2 ns before the rising edge, where the sequencer's flow
+times it. After a release the output stays at its zero level until the first sample taken since the
+release is read, at the rising edge max(d + 3, 5) after the release in use and max(TPATH + 4, 5) in
+test mode, so no sample from before the reset reaches the output.
 
 ## Operating conditions
 
@@ -48,19 +51,18 @@ temperature and passives are run outside the sign-off run (doc/corners.rst).
 ## Delay
 
 Path k charges in every slot n with n mod 8 = k and is read in slot n + d. The output holds each
-sample for one slot, so the measured group delay is (d - 1/2) × 12.5 ns plus a fixed analog
-latency of 2.8 to 3.0 ns at tt and up to 3.4 ns at ss (delay bench), which changes little with the code.
+sample for one slot, so the measured group delay is (d - 1/2) × 12.5 ns plus an analog latency, the
+sampling lag of the charge path, the gap before the read and the settling of the read and the output
+follower. Code 0 mutes the output at its zero level. The tables are written by the generator from
+the delay bench of the sign-off run named under Performance (mean group delay from DC to 20 MHz,
+transistors with the extracted array).
 
-| Code | Nominal delay (ns) | (d - 1/2) × 12.5 ns |
-|---|---|---|
-| 0 | output muted at its zero level | |
-| 1 | 12.5 | 6.25 |
-| 2 | 25 | 18.75 |
-| 3 | 37.5 | 31.25 |
-| 4 | 50 | 43.75 |
-| 5 | 62.5 | 56.25 |
-| 6 | 75 | 68.75 |
-| 7 | 87.5 | 81.25 |
+<!-- delay table: written by python3 -m olatap.datasheet -->
+<!-- end of delay table -->
+
+The latency is longest with slow transistors hot. At ss, 1.62 V and 85 C, which the locked corners do
+not cross, the tone bench's phase delay is held by the project's row latency_slow_hot, and the delay
+bench is run there by `make corners`.
 
 ## Performance
 
