@@ -8,6 +8,10 @@ crossings below, where the timing of the clock drivers, the headroom of the foll
 balance of MIM capacitance against switch resistance move in other directions. They are run
 outside CI by ``make corners`` and leave the locked corners as they are.
 
+The results below are from the circuits of commit 7d0ed12 and were not rerun on the present design,
+whose input follower, gap ramp, array channel and reset release have changed since. ``make corners``
+now also runs the delay bench at slow transistors, 1.62 V and 85 C, codes 1 and 7.
+
 .. list-table::
    :header-rows: 1
 

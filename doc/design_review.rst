@@ -206,7 +206,11 @@ they say schematic, the array is its schematic too.
      - tests/test_coupling.py on the extraction; offset_spur row (tone bench, at most -55 dBc,
        codes 1, 4 and 7, every corner) and offset_spur_mismatch row (spur bench, at most -46 dBc
        over the mismatch samples)
-     - R15-RESULT
+     - met: largest drive coupling 0.720 fF to INP and 0.712 fF to INN (RDB3), buses within 0.001 fF
+       (extraction of commit f287da3, pytest). Sign-off run of commit 73fae1f, extracted array:
+       offset spur at most -60.0 dBc (ff, code 7) against -55 dBc, and -64.2 dBc over the mismatch
+       samples against -46 dBc; tone at ff, code 1 -42.7 before and -63.7 dBc after the shield
+       (`signoff sim`)
    * - R16
      - The group-delay ripple row read a noise floor: 87 uV rms beside 12.7 mV tones at ff, code 7,
        moving with the ripple from run to run.
@@ -215,7 +219,11 @@ they say schematic, the array is its schematic too.
        floor printed beside the ripple (floor_uv), single-tone runs at 3.125 and 8.125 MHz in
        `make single-tones`.
      - the delay bench at every corner; `make single-tones` outside CI
-     - R16-RESULT
+     - met: sign-off run of commit 73fae1f, ripple 0.71 ns at worst (tt, code 6) with floors of 57 to
+       133 uV beside tones of about 80 mV. The transistors keep a bump of 0.4 to 0.7 ns at the 6.25
+       to 8.75 MHz pair at every code that the model (0.09 to 0.17 ns) does not show, its source not
+       isolated. Single tones at tt, code 4 on the earlier seven-tone plan read within 1.1 mrad of the
+       same tones among the seven; `make single-tones` at ff, code 7 was not run
    * - R17
      - The model's offset spurs took half the one-sided amplitude, so they read 6 dB low (-49.4
        against -43.4 dBc at ff), and the model's own test expected the same figure.
@@ -234,7 +242,10 @@ they say schematic, the array is its schematic too.
        times the release with no false path.
      - sequencer bench and reset test (Icarus); flow rows; the reset bench at tt (row
        reset_stale_slots)
-     - R18-RESULT
+     - met: sign-off run of commit 73fae1f, 57685 checks with 0 failures and 0 unknown outputs,
+       slack 0.085 ns (removal at ss_n40C_1v60) and 0.057 ns (ff_100C_1v95) with no false path, 0
+       stale slots after a release at tt (9 muted, then fresh). The RTL before the change read 5
+       stale slots in a copy
    * - R19
      - The clean-clone sign-off cost about 285 CPU minutes, so on a 2-core machine it would run
        past the 120-minute cut of CI.
@@ -242,7 +253,8 @@ they say schematic, the array is its schematic too.
      - Bypass in the whole-tap benches but the gap bench and the model bench's decks, and the
        delay bench on eight tones at the odd multiples of 1.25 MHz in a 0.8 us record.
      - the side-by-side table in the README
-     - R19-RESULT
+     - not met: weighted ratio 0.81 against 0.5 (README, Cost of the sign-off), listed as cost_half on
+       signoff/pending with the attempts in doc/failures.rst. `.ci/run` took 28 minutes on 8 cores
    * - R20
      - A delay code of 9 ran for 268 s and passed the gain row while the sequencer ran code 5, and a
        missing PDK_ROOT gave a Magic error that did not name it.
@@ -264,7 +276,9 @@ they say schematic, the array is its schematic too.
      - latency_slow_hot row (tone bench at ss, 85 C, code 7, at most 3.35 ns, which is 3.6 ns of
        delay error less the 0.23 ns by which the tone's phase delay reads under the delay bench
        there); the delay bench at that crossing in `make corners`
-     - R21-RESULT
+     - met: latency_slow_hot 3.23 ns against 3.35 ns in the sign-off run of commit 73fae1f; delay
+       bench at ss, 85 C, code 7 3.44 ns (`signoff sim`, commit f43906a) against 3.98 ns before.
+       The shorter gap cost 7 to 12 dB of HD3 (-56.7 dBc at worst in the sign-off run)
 
 Changes to the plan
 -------------------

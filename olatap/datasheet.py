@@ -312,7 +312,7 @@ def plot_images(spec, values_path, target):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.vlines(1e-6 * frequency[1:], -120, relative[1:top + 1], lw=0.8, color="grey")
     per_path_rate = int(round(stimulus.PATH_RATE_HZ * record))
-    orders = [k for k in range(1, measure.PATHS) if k * per_path_rate + tone <= top]
+    orders = [k for k in range(1, measure.PATHS) if k * per_path_rate - tone <= top]
     images = sorted(index for index in stimulus.images(tone, per_path_rate, orders) if 0 < index <= top)
     offsets = [k * per_path_rate for k in range(1, measure.PATHS) if k * per_path_rate <= top]
     axis.plot(1e-6 * frequency[images], relative[images], "v", color="C3", ms=5,

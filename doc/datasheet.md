@@ -6,9 +6,10 @@ follower and sampled in turn onto eight paths of two 1 pF MIM capacitors. A path
 capacitors in parallel between the buffered input and the common-mode reference VREF, holds them,
 and d slots of the 80 MHz clock later reads them stacked in series on VREF, which doubles the held
 signal and keeps the common mode. A pfet source follower on each side drives the weighting stage.
-The tap delays the signal by 12.5 to 87.5 ns in 12.5 ns steps with about 3 dB of passive gain,
-which a 4-bit trim lowers to the 1 dB that the canceller expects. The measured group delay is
-(d - 1/2) × 12.5 ns plus an analog latency of about 2.4 to 3.1 ns (Delay).
+The delay steps by one 12.5 ns slot a code, with about 3 dB of passive gain, which a 4-bit trim
+lowers to the 1 dB that the canceller expects. The measured group delay is (d - 1/2) × 12.5 ns plus
+an analog latency of 2.4 to 3.1 ns at the locked corners, from 8.8 ns at code 1 to 83.9 ns at code 7
+at tt (Delay).
 
 ## Pins
 
@@ -58,6 +59,21 @@ the delay bench of the sign-off run named under Performance (mean group delay fr
 transistors with the extracted array).
 
 <!-- delay table: written by python3 -m olatap.datasheet -->
+| Code | (d - 1/2) x 12.5 ns | Measured group delay at tt (ns) | Analog latency at tt (ns) |
+|---|---|---|---|
+| 1 | 6.25 | 8.80 | 2.55 |
+| 2 | 18.75 | 21.33 | 2.58 |
+| 3 | 31.25 | 33.90 | 2.65 |
+| 4 | 43.75 | 46.40 | 2.65 |
+| 5 | 56.25 | 58.83 | 2.58 |
+| 6 | 68.75 | 71.33 | 2.58 |
+| 7 | 81.25 | 83.93 | 2.68 |
+
+| Corner | Analog latency, code 1 (ns) | Analog latency, code 7 (ns) |
+|---|---|---|
+| tt | 2.55 | 2.68 |
+| ss | 3.00 | 3.11 |
+| ff | 2.42 | 2.58 |
 <!-- end of delay table -->
 
 The latency is longest with slow transistors hot. At ss, 1.62 V and 85 C, which the locked corners do
@@ -66,113 +82,124 @@ bench is run there by `make corners`.
 
 ## Performance
 
-Every figure below is from one sign-off run: `.ci/run` on a clean clone of commit 50bc589 with an
-empty HOME, which ended SIGNOFF PASS for the tap (signoff/olatap.toml) and for the path array
-alone (signoff/olatap_array.toml), and caught all four planted faults. The same run of commits
-7cf7bc8 and d86c179, whose changes did not touch a circuit or a bench, gave the same tables. The tap's benches simulate
-the path array from its extracted layout (capacitance only) and every other block from its
-schematic with estimated wire and junction loads, with the sequencer's RTL in the loop through
-d_cosim. The table is written by the generator from that run's spec/table.md. Where is the corner
-and setting of the worst figure, and the limit is the specification's, or the project's own for
-the rows from the gap margin on.
+Every figure below is from one sign-off run: `.ci/run` on a clean clone of commit 73fae1f with an
+empty HOME on an Intel Xeon Processor @ 2.00GHz with 8 cores (28 minutes), whose last lines were
+SIGNOFF PASS for the tap (signoff/olatap.toml) and SIGNOFF PASS for the path array alone
+(signoff/olatap_array.toml). Every planted fault was caught. The tap's benches simulate the path array from its
+extracted layout (capacitance only) and every other block from its schematic with estimated wire and
+junction loads, with the sequencer's RTL in the loop through d_cosim. The table is written by the
+generator from that run's spec/table.md. Where is the corner and setting of the worst figure, and
+the limit is the specification's, or the project's own for the rows from the gap margin on.
 
 <!-- performance table: written by python3 -m olatap.datasheet -->
 | Row | Figure | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 5 MHz, trim code 0, shortest and longest delay | tone.gain_db | at least 1 | 2.3765 | dB | ff code=7 | extracted | met |
-| Gain at 5 MHz, trim code 0, all seven delays | tone.gain_db | at least 1 | 2.8326 | dB | tt code=7 | extracted | met |
-| Group-delay ripple from DC to 20 MHz about its mean, shortest and longest delay | delay.gd_ripple_ns | at most 1 | 0.80219 | ns | ff code=7 | extracted | met |
-| Group-delay ripple from DC to 20 MHz about its mean, all seven delays | delay.gd_ripple_ns | at most 1 | 0.70705 | ns | tt code=7 | extracted | met |
-| HD3 of a 400 mVpp differential 5 MHz tone | tone.hd3_dbc | at most -46 | -51.661 | dBc | ff code=1 | extracted | met |
-| Worst path-mismatch image of a 3 MHz input, before trim, over the mismatch samples | spur.image_dbc | at most -38 | -52.741 | dBc | tt code=7 sample 3 | extracted | met |
-| Supply power at 1.8 V, 27 C | tone.power_mw | at most 4 | 2.5059 | mW | tt code=1 | extracted | met |
-| Tap gain after the trim search on test-mode readings (model) | model.trimmed_gain_db | at least 0.7, at most 1.3 | 0.88365 | dB | ff | extracted, at the model's trim code | met |
-| Magnitude of model less transistor gain at 5 MHz | model.gain_error_db | at most 0.5 | 0.038114 | dB | ff | model against extracted | met |
-| Input-referred noise at 5 MHz, estimated from .noise plus sampled kT/C | noise.noise_nv | at most 30 | 21.244 | nV/rtHz | ff | extracted, estimate | met (stretch) |
-| Gain at 5 MHz at the slow corner | tone.gain_db | at least 3 | 3.1563 | dB | ss code=7 | extracted | met (stretch) |
-| Mean group delay less (code - 1/2) x 12.5 ns, all seven delays | delay.delay_error_ns | at least 0, at most 4 | 2.9713 | ns | tt code=7 | extracted | met |
-| Mean group delay less (code - 1/2) x 12.5 ns, shortest and longest delay | delay.delay_error_ns | at least 0, at most 4 | 3.3853 | ns | ss code=7 | extracted | met |
+| Gain at 5 MHz, trim code 0, shortest and longest delay | tone.gain_db | at least 1 | 2.2774 | dB | ff code=7 | extracted | met |
+| Gain at 5 MHz, trim code 0, all seven delays | tone.gain_db | at least 1 | 2.7595 | dB | tt code=7 | extracted | met |
+| Group-delay ripple from DC to 20 MHz about its mean, shortest and longest delay | delay.gd_ripple_ns | at most 1 | 0.69827 | ns | ff code=7 | extracted | met |
+| Group-delay ripple from DC to 20 MHz about its mean, all seven delays | delay.gd_ripple_ns | at most 1 | 0.70615 | ns | tt code=6 | extracted | met |
+| HD3 of a 400 mVpp differential 5 MHz tone | tone.hd3_dbc | at most -46 | -56.663 | dBc | ff code=7 | extracted | met |
+| Worst path-mismatch image of a 3 MHz input, before trim, over the mismatch samples | spur.image_dbc | at most -38 | -59.299 | dBc | tt code=7 sample 1 | extracted | met |
+| Supply power at 1.8 V, 27 C | tone.power_mw | at most 4 | 3.079 | mW | tt code=1 | extracted | met |
+| Tap gain after the trim search on test-mode readings (model) | model.trimmed_gain_db | at least 0.7, at most 1.3 | 0.84781 | dB | ss | extracted, at the model's trim code | met |
+| Magnitude of model less transistor gain at 5 MHz | model.gain_error_db | at most 0.5 | 0.068813 | dB | ss | model against extracted | met |
+| Input-referred noise at 5 MHz, estimated from .noise plus sampled kT/C | noise.noise_nv | at most 30 | 20.717 | nV/rtHz | ff | extracted, estimate | met (stretch) |
+| Gain at 5 MHz at the slow corner | tone.gain_db | at least 3 | 3.056 | dB | ss code=7 | extracted | met (stretch) |
+| Mean group delay less (code - 1/2) x 12.5 ns, all seven delays | delay.delay_error_ns | at least 0, at most 4 | 2.6759 | ns | tt code=7 | extracted | met |
+| Mean group delay less (code - 1/2) x 12.5 ns, shortest and longest delay | delay.delay_error_ns | at least 0, at most 4 | 3.1076 | ns | ss code=7 | extracted | met |
 | Failed checks of the self-checking sequencer bench | sequencer.failures | at most 0 | 0 |  | tt | RTL in Icarus | met |
-| Checks made by the self-checking sequencer bench | sequencer.checks | at least 1000 | 11364 |  | tt | RTL in Icarus | met |
+| Checks made by the self-checking sequencer bench | sequencer.checks | at least 1000 | 57685 |  | tt | RTL in Icarus | met |
 | Unknown outputs after reset in Icarus | sequencer.reset_unknowns | at most 0 | 0 |  | tt | RTL in Icarus | met |
-| Worst setup or hold slack of the routed sequencer at ss_n40C_1v60 with 5 % derate | flow.slack_slow_ns | at least 0 | 0.2671 | ns | tt | routed netlist in OpenSTA | met |
-| Worst setup or hold slack of the routed sequencer at ff_100C_1v95 with 5 % derate | flow.slack_fast_ns | at least 0 | 0.06253 | ns | tt | routed netlist in OpenSTA | met |
+| Worst setup or hold slack of the routed sequencer at ss_n40C_1v60 with 5 % derate | flow.slack_slow_ns | at least 0 | 0.08458 | ns | tt | routed netlist in OpenSTA | met |
+| Worst setup or hold slack of the routed sequencer at ff_100C_1v95 with 5 % derate | flow.slack_fast_ns | at least 0 | 0.0566 | ns | tt | routed netlist in OpenSTA | met |
 | Routing, DRC and antenna violations of the routed sequencer | flow.violations | at most 0 | 0 |  | tt | routed netlist in OpenSTA | met |
-| Least time from an enable's mid-rail to the window opening of its slot, with the routed sequencer's allowance | tone.gap_margin_ns | at least 0.2 | 0.61587 | ns | ss code=1 | extracted | met |
-| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 85 C | gap.gap_margin_ns | at least 0.2 | 0.73603 | ns | ss code=7 temp=85 tlogic=7.8e-10 | extracted | met |
-| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 1.98 V | gap.gap_margin_ns | at least 0.2 | 0.24492 | ns | ss code=7 tlogic=5.8e-10 vdd=1.98 | extracted | met |
-| Least voltage of any path's floating plates over the tone window | tone.held_plate_mv | at least 0 | 69.775 | mV | ss code=7 | extracted | met |
-| Averaged DC step of each of the eight paths alone in test mode less its own DC gain in use | model.testmode_error_db | at most 0.1 | 0.058551 | dB | ss | extracted | met |
-| Largest drop of the gain between neighbouring trim codes | trim.trim_step_db | at most 0.4 | 0.3271 | dB | tt | model | met |
-| Gain at trim code 0 less the gain at code 15 | trim.trim_range_db | at least 3 | 3.3949 | dB | ff | model | met |
-| Largest rise of the gain between neighbouring trim codes | trim.trim_rise_db | at most 0 | -0.13624 | dB | ff | model | met |
+| Least time from an enable's mid-rail to the window opening of its slot, with the routed sequencer's allowance | tone.gap_margin_ns | at least 0.2 | 0.4329 | ns | ss code=7 | extracted | met |
+| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 85 C | gap.gap_margin_ns | at least 0.2 | 0.30608 | ns | ss code=7 temp=85 tlogic=7.8e-10 | extracted | met |
+| Least time from an enable's mid-rail to the window opening of its slot, slow transistors at 1.98 V | gap.gap_margin_ns | at least 0.2 | 0.26776 | ns | ss code=7 tlogic=5.8e-10 vdd=1.98 | extracted | met |
+| Phase delay of the 5 MHz tone less (code - 1/2) x 12.5 ns, slow transistors at 85 C | tone.latency_ns | at least 0, at most 3.35 | 3.2301 | ns | ss code=7 temp=85 tlogic=7.8e-10 | extracted | met |
+| Least voltage of any path's floating plates over the tone window | tone.held_plate_mv | at least 0 | 73.171 | mV | ss code=1 | extracted | met |
+| Output slots after a release of RST_N whose level is neither the muted zero level nor a sample taken since the release | reset.stale_slots | at most 0 | 0 |  | tt | extracted | met |
+| Worst path-offset spur at 10, 20, 30 and 40 MHz against a 400 mVpp differential 5 MHz tone | tone.offset_spur_dbc | at most -55 | -59.992 | dBc | ff code=7 | extracted | met |
+| Worst path-offset spur at 10, 20, 30 and 40 MHz against a 400 mVpp differential 3 MHz tone, over the mismatch samples | spur.offset_spur_dbc | at most -46 | -64.198 | dBc | tt code=7 sample 4 | extracted | met |
+| Averaged DC step of each of the eight paths alone in test mode less its own DC gain in use | model.testmode_error_db | at most 0.1 | 0.065949 | dB | tt | extracted | met |
+| Largest drop of the gain between neighbouring trim codes | trim.trim_step_db | at most 0.4 | 0.31396 | dB | ff | extracted, trim deck | met |
+| Gain at trim code 0 less the gain at code 15 | trim.trim_range_db | at least 3 | 3.383 | dB | ff | extracted, trim deck | met |
+| Largest rise of the gain between neighbouring trim codes | trim.trim_rise_db | at most 0 | -0.097366 | dB | ff | extracted, trim deck | met |
 <!-- end of performance table -->
 
 The Source column says what each figure comes from. "extracted" is the whole tap on the
-transistors with the drawn array extracted. "model" is the behavioural model (olatap/model.py),
-fitted at the same corner in the same run from the tap's test-mode readings, short block runs of
-the array with its followers and one whole-tap run (README, Model). The trimmed gain is the whole
-tap on the transistors at the trim code that the model's search picked, and the model agreement
-compares the model with that run at 5 MHz. The test-mode agreement is the whole tap's own
-test-mode run within the model bench. The sequencer's rows come from its RTL in Icarus and from the
-routed netlist of the stock OpenROAD flow, timed one corner at a time by OpenSTA with a 5 % derate.
-Their Where column reads tt because the sign-off tool runs a command with no corners there; the
-slack rows are at the Liberty corners that they name.
+transistors with the drawn array extracted. "extracted, trim deck" is the block run of the array with
+its followers, trim banks and bias generator on the transistors, with the extracted array. "model"
+is the behavioural model (olatap/model.py), fitted at the same corner in the same run from the tap's
+test-mode readings, short block runs of the array with its followers and one whole-tap run
+(doc/model.md). The trimmed gain is the whole tap on the transistors at the trim code that the
+model's search picked, and the model agreement compares the model with that run at 5 MHz. The
+test-mode agreement is the whole tap's own test-mode run within the model bench. The sequencer's rows
+come from its RTL in Icarus and from the routed netlist of the stock OpenROAD flow, timed one corner
+at a time by OpenSTA with a 5 % derate. Their Where column reads tt because the sign-off tool runs a
+command with no corners there; the slack rows are at the Liberty corners that they name.
 
-The group-delay ripple zigzags between neighbouring tone pairs on the transistors (0.80 ns at
-worst, at ff and code 7), while the model's response gives 0.13 to 0.14 ns. The zigzag moves by
-some tenths of a nanosecond with small changes anywhere in the tap and its source has not been
-isolated, so the row's margin of 0.2 ns is the figure to watch (doc/failures.rst).
+The group-delay ripple is worst at 0.71 ns (tt, code 6) and 0.70 ns (ff, code 7), against 0.09 to
+0.17 ns in the model. On the transistors the pair of tones at 6.25 and 8.75 MHz reads 0.4 to 0.7 ns
+above the mean at every code (Curves), and 8.75 MHz is the 10 MHz image of the 1.25 and 11.25 MHz
+tones. The floor of the delay bench, in the bins between the tones, reads 57 to 133 µV against tones
+of about 80 mV at the output. The source of the bump has not been isolated, and the single-tone runs
+of `make single-tones` were not run on the present design (doc/failures.rst).
+
+The latency at slow transistors, 1.62 V and 85 C is held by the project's row latency_slow_hot on
+the tone's phase delay, 3.23 ns in this run against 3.35 ns. The delay bench read a delay error of
+3.44 ns there at code 7 (`signoff sim` at commit f43906a, with the earlier seven-tone plan), against
+3.98 ns before the input follower and the gap ramp changed.
 
 ## Curves
 
-The plots below are drawn by `python3 -m olatap.datasheet build/signoff/olatap` from the run
-folders of the sign-off run named above.
+The plots below are drawn by `make datasheet` (`python3 -m olatap.datasheet build/signoff/olatap`)
+from the run folders of the sign-off run named above.
 
 ![Gain and group delay against frequency](datasheet_response.png)
 
-Gain and group delay from DC to 20 MHz at tt, trim code 0, for every delay code. The lines are the
-model, fitted at tt in the same run. The dots are the delay bench's seven tones on the transistors
-with the drawn array (gain at each tone, group delay between neighbouring tones).
+Gain, and group delay less its own mean, from DC to 20 MHz at tt, trim code 0, for every delay code.
+The lines are the model, fitted at tt in the same run. The dots are the delay bench's eight tones on
+the transistors with the drawn array (gain at each tone, group delay between neighbouring tones). The
+dashed lines are the ripple limit of ±1 ns.
 
 ![Gain against trim code](datasheet_trim.png)
 
 Gain at 5 MHz against the trim code at each corner, from the model, whose trim curve comes from the
-block run of the array and trim bank at that corner. The squares are the whole tap on the
-transistors at the code that the trim search picked.
+trim deck at that corner. The squares are the whole tap on the transistors at the code that the trim
+search picked.
 
 ![Output spectrum of the worst mismatch sample](datasheet_images.png)
 
 Output spectrum of the 3 MHz tone in the mismatch sample with the highest image, transistors with
-the drawn array. The marked bins are the path-mismatch images at 10k ± 3 MHz, k = 1 to 7. The
-lines at 10, 20, 30 and 40 MHz are the spurs of the paths' offsets, -45.4 dBc at worst over the
-ten samples (the spur bench's offset_spur_dbc, for which the specification has no row). The held
-output's own images around 80 MHz lie above the plot.
+the drawn array. The triangles mark the path-mismatch images at 10k ± 3 MHz that fall below 40 MHz
+(k = 1 to 4, 37 MHz the last), and the squares the path-offset spurs at 10, 20, 30 and 40 MHz,
+which the project's row offset_spur_mismatch holds to -46 dBc over the samples. The held output's
+own images around 80 MHz lie above the plot.
 
 ![Path array layout](array_layout.png)
 
 The path array, drawn in Magic from the kit's device generators: 32 MIM capacitors in a
-common-centroid grid inside a ring of dummies, 267 × 267 µm.
+common-centroid grid inside a ring of dummies, 270.6 × 265.1 µm (doc/layout.md).
 
 ![Routed sequencer](sequencer_layout.png)
 
-The sequencer after the stock OpenROAD flow on sky130hd.
+The sequencer after the stock OpenROAD flow on sky130hd, 71.4 × 71.4 µm (doc/sequencer.md).
 
 ## Power
 
-The analog blocks draw 2.50 to 2.51 mW at 1.8 V, 27 C and the typical process (tone bench,
+The analog blocks draw 3.07 to 3.08 mW at 1.8 V, 27 C and the typical process (tone bench,
 supply current over the window, with IBIAS drawn from VDD). That includes the clock drivers, and
-with them the SCLK inverter that drives the sequencer's clock net. The sequencer's standard cells
-are not simulated in ngspice. The stock flow's power of the routed sequencer is 0.19 mW at
-tt_025C_1v80 with an 80 MHz clock (OpenSTA's report_power on the routed netlist and parasitics,
-with the charge and read flip-flops at 0.25 transitions a cycle, the slot counter at 1, 0.5 and
-0.25, and the rest static). It leaves out the clock net's own switching, about 0.025 mW into its
-98.5 fF, which the SCLK inverter supplies. The tap therefore takes about 2.7 mW in all.
+with them the SCLK inverter that drives the sequencer's clock net. The input followers take 0.9 mA of
+it since they run at 450 µA each. The sequencer's standard cells are not simulated in ngspice. The
+stock flow's power of the routed sequencer is 0.20 mW at tt_025C_1v80 with an 80 MHz clock
+(OpenSTA's report_power on the routed netlist and parasitics, doc/sequencer.md). The tap therefore
+takes about 3.3 mW in all.
 
 | Part | Power at 1.8 V, 27 C, tt | Source |
 |---|---|---|
-| Analog blocks, clock drivers included | 2.50 to 2.51 mW | transistors, extracted array |
-| Routed sequencer | 0.19 mW | OpenROAD flow, OpenSTA |
+| Analog blocks, clock drivers included | 3.07 to 3.08 mW | transistors, extracted array |
+| Routed sequencer | 0.20 mW | OpenROAD flow, OpenSTA |
 
 ## Noise
 
@@ -204,10 +231,14 @@ nearest 1.0 dB.
   images at the corners come from the drawn array's own spread.
 - The model's block runs drive the switches from bench sources with the clock drivers' timing at
   tt at every corner, while their transistors run at the corner.
-- The crossed corners of supply, temperature and passives run only the tone bench at delay code 7
-  and the block decks (doc/corners.rst), not the delay, spur, model or noise benches.
+- The crossed corners of supply, temperature and passives (doc/corners.rst) were last run by `make
+  corners` at commit 7d0ed12, before the input follower, the gap ramp, the channel of the array and
+  the reset changed. They were not rerun on the present design. The present design's only figures
+  there are the gap rows at ss, 85 C and at ss, 1.98 V, and the latency row at ss, 85 C, in the
+  sign-off run.
 - No periodic noise analysis was run; the noise figure is the estimate described above.
-- The release of RST_N is not timed, and the gate-level netlist of the routed sequencer was not
-  simulated. The RTL that the flow reads runs in every transistor bench.
-- The 5.4 µs test-mode run of every path (`make testmode`) and the tone windows run (`make
-  windows`) are outside CI and were not rerun on this design.
+- The gate-level netlist of the routed sequencer was not simulated. The RTL that the flow reads runs
+  in every transistor bench.
+- The single-tone runs (`make single-tones`), the 5.4 µs test-mode run of every path (`make
+  testmode`) and the tone windows run (`make windows`) are outside CI and were not run on the
+  present design.

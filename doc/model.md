@@ -63,6 +63,21 @@ The figures below are written by `make datasheet` from the model bench's model.j
 of the sign-off run that doc/datasheet.md names, with the extracted array.
 
 <!-- model table: written by python3 -m olatap.datasheet -->
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Model gain of the 400 mVpp 5 MHz tone at trim code 0 (dB) | 2.794 | 3.103 | 2.333 |
+| Trim code of the search | 7 | 8 | 5 |
+| Model gain at that code (dB) | 0.951 | 0.917 | 1.082 |
+| Whole-tap tone at that code, transistors (dB) | 0.910 | 0.848 | 1.024 |
+| Model less tone, magnitude (dB) | 0.041 | 0.069 | 0.058 |
+| Test-mode reading less own gain in use, worst of eight paths, transistors (dB) | 0.066 | 0.059 | 0.059 |
+| Worst image of a 3 MHz tone (dBc) | -58.8 | -57.8 | -58.1 |
+| Worst offset spur against a 400 mVpp 3 MHz tone (dBc) | -61.4 | -59.2 | -52.6 |
+| Mean group delay less (d - 1/2) x 12.5 ns, DC to 20 MHz (ns) | 2.53 | 2.98 | 2.48 |
+| Group-delay ripple, DC to 20 MHz, worst delay code (ns) | 0.12 | 0.09 | 0.17 |
+| Sampled kT/C noise, input-referred (nV/rtHz) | 10.8 | 8.9 | 12.6 |
+| Charge-path time constant (ns) | 0.411 | 0.396 | 0.404 |
+| Output's memory of the last sample (%) | 1.51 | 1.11 | 2.06 |
 <!-- end of model table -->
 
 The planted fault tests/faults/trim_msb_drawn_small.patch draws the largest trim capacitor at the
