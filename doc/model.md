@@ -81,11 +81,11 @@ of the sign-off run that doc/datasheet.md names, with the extracted array.
 <!-- end of model table -->
 
 The planted fault tests/faults/trim_msb_drawn_small.patch draws the largest trim capacitor at the
-size of the next one down. In signoff's faulted copy the trim bench then read 2.55 to 2.86 dB from
-code 0 to code 15 over the three corners, so trim_range failed at each of them, and a run at tt also
-read a rise of 0.77 dB from code 7 to code 8.
+size of the next one down, which moves the model's trim curve. signoff's faulted copy must fail the
+row trim_range, and did in the sign-off run of commit 73fae1f.
 
-The model's group delay at tt agrees with the delay bench's 2.81 to 2.93 ns. Single reads of the
+In the sign-off run of commit 73fae1f the model's delay error at tt, 2.53 ns, lies within 0.15 ns of
+the delay bench's 2.55 to 2.68 ns over the seven codes. Single reads of the
 block decks scatter by about 0.4 % from slot to slot at every solver setting that was tried
 (reltol 1e-4 and 1e-5, trtol 7 and 40, trapezoidal and Gear integration), so a trim step is known
 to about ±0.06 dB. The model leaves out any skew of the sampling edge between paths, so its images
