@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 RTL = "rtl/olatap_seq.sv"
+INCLUDES = "bench/sequencer"
 BENCHES = {
     "sequencer_tb": (["bench/sequencer/sequencer_model.sv", "bench/sequencer/sequencer_tb.sv"], ["checks", "failures"]),
     "reset_tb": (["bench/sequencer/sequencer_model.sv", "bench/sequencer/reset_tb.sv"], ["reset_checks", "reset_failures", "reset_unknowns"]),
@@ -38,7 +39,7 @@ def figures(text, names):
 
 def run(bench, sources, folder):
     binary = folder / f"{bench}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), "-s", bench, *sources, RTL],
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", INCLUDES, "-o", str(binary), "-s", bench, *sources, RTL],
                            capture_output=True, text=True)
     sys.stderr.write(build.stderr)
     if build.returncode != 0:

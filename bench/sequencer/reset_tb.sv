@@ -24,12 +24,7 @@ module reset_tb;
     // fixed-seed xorshift
     int unsigned state = 32'h6a09e667;
 
-    function automatic int draw(int range);
-        state ^= state << 13;
-        state ^= state >> 17;
-        state ^= state << 5;
-        return state % range;
-    endfunction
+    `include "draw.svh"
 
     // reference state, kept from the clock edges and RST_N as the stimulus moves them
     bit         running;

@@ -25,12 +25,7 @@ module sequencer_tb;
     // fixed-seed xorshift
     int unsigned state = 32'h2545f491;
 
-    function automatic int draw(int range);
-        state ^= state << 13;
-        state ^= state >> 17;
-        state ^= state << 5;
-        return state % range;
-    endfunction
+    `include "draw.svh"
 
     function automatic settings_t settings(int code, int mode, int path);
         return {3'(code), 1'(mode), 3'(path)};
