@@ -745,12 +745,24 @@ Single tones of the delay bench
 
 With 5 mV and 20 mV tones the phases at 3.125 and 8.125 MHz sat about 5 mrad off a smooth curve at
 ff, delay code 7. `make single-tones` runs the delay bench and each of those two tones alone at that
-corner, at the same 26 mV a side, and prints each tone's phase delay, so that a residual that the
-other tones cause can be told from the tap's own. It has not been run at ff, code 7. At tt, delay
+corner, at the level of each of the delay bench's tones, and prints each tone's phase delay, so that
+a residual that the other tones cause can be told from the tap's own. At tt, delay
 code 4 (schematic blocks, extracted array), the single tones gave phase delays of 46.287 ns at
 3.125 MHz and 46.542 ns at 8.125 MHz, against 46.337 and 46.520 ns for the same tones among the
 seven, 1.0 and 1.1 mrad apart, against a floor of about 0.6 mrad. At that setting the other tones
 leave no residual of the size seen at ff.
+
+`make single-tones` at commit 702d8e2 (ff, delay code 7, 32 mV a side, schematic blocks and
+extracted array) gave 83.378 ns at 3.125 MHz and 83.869 ns at 8.125 MHz. The eight-tone bench of
+the same run read phase delays of 83.111, 83.375, 83.676 and 83.919 ns at 1.25, 3.75, 6.25 and
+8.75 MHz, and 83.80 to 83.78 ns above. Read between its tones, that bench gives about 83.31 and
+83.86 ns at the single tones' frequencies, within 1.4 and 0.5 mrad of them. The phase delay itself
+rises by 0.8 ns from 1.25 to 8.75 MHz and then stays flat, so the group delay of the 6.25 to
+8.75 MHz pair sits about 0.8 ns above the pair above it with single tones too. The ripple that the
+row reads at ff, code 7 (0.70 ns) is therefore the tap's own response and not a residual of the
+other tones. The model, whose response comes from the charge path's time constant and the held
+output, gives 0.17 ns there, and the part of the circuit that bends the phase between 1 and 9 MHz
+has not been found.
 
 Delay bench record on a coarser grid
 ------------------------------------
