@@ -222,8 +222,9 @@ they say schematic, the array is its schematic too.
      - met: sign-off run of commit 73fae1f, ripple 0.71 ns at worst (tt, code 6) with floors of 57 to
        133 uV beside tones of about 80 mV. The transistors keep a bump of 0.4 to 0.7 ns at the 6.25
        to 8.75 MHz pair at every code that the model (0.09 to 0.17 ns) does not show, its source not
-       isolated. Single tones at tt, code 4 on the earlier seven-tone plan read within 1.1 mrad of the
-       same tones among the seven; `make single-tones` at ff, code 7 was not run
+       isolated. `make single-tones` at ff, code 7 (commit 702d8e2) read the single tones at 3.125 and
+       8.125 MHz within 1.4 and 0.5 mrad of the eight-tone bench's phase delay, so the bump is the
+       tap's own response and not a residual of the other tones
    * - R17
      - The model's offset spurs took half the one-sided amplitude, so they read 6 dB low (-49.4
        against -43.4 dBc at ff), and the model's own test expected the same figure.

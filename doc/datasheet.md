@@ -143,8 +143,9 @@ The group-delay ripple is worst at 0.71 ns (tt, code 6) and 0.70 ns (ff, code 7)
 0.17 ns in the model. On the transistors the pair of tones at 6.25 and 8.75 MHz reads 0.4 to 0.7 ns
 above the mean at every code (Curves), and 8.75 MHz is the 10 MHz image of the 1.25 and 11.25 MHz
 tones. The floor of the delay bench, in the bins between the tones, reads 57 to 133 µV against tones
-of about 80 mV at the output. The source of the bump has not been isolated, and the single-tone runs
-of `make single-tones` were not run on the present design (doc/failures.rst).
+of about 80 mV at the output. Single tones at 3.125 and 8.125 MHz (`make single-tones` at ff,
+code 7) fall on the same phase-delay curve within 1.4 mrad, so the bump is the tap's own response. The
+part of the circuit that causes it has not been found (doc/failures.rst).
 
 The latency at slow transistors, 1.62 V and 85 C is held by the project's row latency_slow_hot on
 the tone's phase delay, 3.23 ns in this run against 3.35 ns. The delay bench read a delay error of
@@ -239,6 +240,6 @@ nearest 1.0 dB.
 - No periodic noise analysis was run; the noise figure is the estimate described above.
 - The gate-level netlist of the routed sequencer was not simulated. The RTL that the flow reads runs
   in every transistor bench.
-- The single-tone runs (`make single-tones`), the 5.4 µs test-mode run of every path (`make
-  testmode`) and the tone windows run (`make windows`) are outside CI and were not run on the
-  present design.
+- The single-tone runs (`make single-tones`) were run once, at commit 702d8e2. The 5.4 µs
+  test-mode run of every path (`make testmode`) and the tone windows run (`make windows`) are
+  outside CI and were not run on the present design.
