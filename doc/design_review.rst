@@ -278,7 +278,8 @@ they say schematic, the array is its schematic too.
        delay error less the 0.23 ns by which the tone's phase delay reads under the delay bench
        there); the delay bench at that crossing in `make corners`
      - met: latency_slow_hot 3.23 ns against 3.35 ns in the sign-off run of commit 73fae1f; delay
-       bench at ss, 85 C, code 7 3.44 ns (`signoff sim`, commit f43906a) against 3.98 ns before.
+       bench at ss, 1.62 V, 85 C 3.25 ns at code 1 and 3.38 ns at code 7 (`signoff sim
+       bench/crossed.toml`, commit 1ed167f) against 3.98 ns before.
        The shorter gap cost 7 to 12 dB of HD3 (-56.7 dBc at worst in the sign-off run)
 
 Changes to the plan

@@ -148,9 +148,10 @@ code 7) fall on the same phase-delay curve within 1.4 mrad, so the bump is the t
 part of the circuit that causes it has not been found (doc/failures.rst).
 
 The latency at slow transistors, 1.62 V and 85 C is held by the project's row latency_slow_hot on
-the tone's phase delay, 3.23 ns in this run against 3.35 ns. The delay bench read a delay error of
-3.44 ns there at code 7 (`signoff sim` at commit f43906a, with the earlier seven-tone plan), against
-3.98 ns before the input follower and the gap ramp changed.
+the tone's phase delay, 3.23 ns in this run against 3.35 ns. The delay bench there (`signoff sim
+bench/crossed.toml delay --corner ss_85C_1v62` at commit 1ed167f, the circuits of this run) reads a
+delay error of 3.25 ns at code 1 and 3.38 ns at code 7, with a ripple of 0.29 and 0.68 ns, against
+3.98 ns at code 7 before the input follower and the gap ramp changed.
 
 ## Curves
 
