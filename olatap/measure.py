@@ -134,8 +134,7 @@ def latency(vin, vout, tone_bin, frequency, nominal):
     y = _bin(phasors(vout), tone_bin)
     if abs(x) == 0 or abs(y) == 0:
         raise MeasureError("no tone at the input or the output")
-    residual = np.angle(y / x * np.exp(2j * np.pi * frequency * nominal))
-    return float(-residual / (2 * np.pi * frequency))
+    return float(phase_delay([frequency], [y / x], nominal)[0] - nominal)
 
 
 def floor_bins(tone_bins, bins_per_path_rate, top_bin):
