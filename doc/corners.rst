@@ -8,9 +8,8 @@ crossings below, where the timing of the clock drivers, the headroom of the foll
 balance of MIM capacitance against switch resistance move in other directions. They are run
 outside CI by ``make corners`` and leave the locked corners as they are.
 
-The results below are from the circuits of commit 7d0ed12 and were not rerun on the present design,
-whose input follower, gap ramp, array channel and reset release have changed since. ``make corners``
-now also runs the delay bench at slow transistors, 1.62 V and 85 C, codes 1 and 7.
+``make corners`` also runs the delay bench at slow transistors, 1.62 V and 85 C, codes 1 and 7,
+where the latency is longest.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +69,112 @@ these runs. In the tone runs the path array is its extracted layout (bench/cross
 the models configuration does) and the other blocks are their schematics; the block decks use
 the schematics.
 
-Results
--------
+Results on the present design
+-----------------------------
+
+One ``make corners`` run at commit 702d8e2, whose circuits and benches are those of the sign-off run
+of commit 73fae1f, one run at a time beside other work on the machine. The whole tap's tone bench at
+delay code 7, extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - hd3_dbc
+     - offset_spur_dbc
+     - latency_ns
+     - gap_margin_ns
+     - held_plate_mv
+     - tail_headroom_mv
+     - pullup_headroom_mv
+     - power_mw
+   * - ss_n40C_1v98
+     - 3.12
+     - -55.7
+     - -64.3
+     - 2.24
+     - 0.264
+     - 85
+     - 83
+     - 675
+     - 3.36
+   * - ff_85C_1v62
+     - 2.21
+     - -59.7
+     - -65.0
+     - 2.72
+     - 0.799
+     - 250
+     - 245
+     - 493
+     - 2.77
+   * - ss_85C_1v62
+     - 2.91
+     - -52.8
+     - -67.4
+     - 3.23
+     - 0.299
+     - 129
+     - 104
+     - 416
+     - 2.68
+   * - ss_rc_low
+     - 2.68
+     - -58.5
+     - -66.8
+     - 2.87
+     - 0.432
+     - 77
+     - 74
+     - 353
+     - 2.58
+   * - ff_rc_high
+     - 2.63
+     - -64.7
+     - -58.9
+     - 2.48
+     - 0.808
+     - 272
+     - 272
+     - 799
+     - 3.62
+
+The delay bench at slow transistors, 1.62 V and 85 C, extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - gd_ripple_ns
+     - delay_error_ns
+     - floor_uv
+     - gap_margin_ns
+   * - ss_85C_1v62
+     - 1
+     - 0.294
+     - 3.251
+     - 93
+     - 0.293
+   * - ss_85C_1v62
+     - 7
+     - 0.676
+     - 3.380
+     - 66
+     - 0.292
+
+Every row that the sign-off holds is met at these crossings, with the gap margin at least 0.264 ns
+(ss_n40C_1v98) against 0.2 ns, HD3 at most -52.8 dBc (ss_85C_1v62) against -46 dBc, the offset spur
+at most -58.9 dBc (ff_rc_high) against -55 dBc and the delay error at most 3.38 ns against 4 ns. The
+block decks ran at every crossing. The followers deck at ss_85C_1v62 printed all its figures, but
+its log also holds ngspice's "incomplete or empty netlist ... no simulations run" and lacks the
+closing note of the other crossings, so ``make corners`` counts it as failed and ended in error. Its
+cause was not traced, and the row corners_followers_ss_85C on signoff/pending holds it. The block
+decks' margins in the tables below were not updated from this run.
+
+Results at commit 7d0ed12
+-------------------------
 
 The figures below are from one ``make corners`` run at commit 7d0ed12, whose circuits are those of
 the sign-off run of commit 1c365e1, one deck at a time. In that run the clock-driver deck still

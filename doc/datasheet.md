@@ -47,7 +47,7 @@ test mode, so no sample from before the reset reaches the output.
 
 The process corners of the sign-off run are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high
 resistors and capacitors, and ff at 1.98 V and 85 C with low ones. Five crossings of supply,
-temperature and passives are run outside the sign-off run (doc/corners.rst).
+temperature and passives are run outside the sign-off run by `make corners` (doc/corners.rst).
 
 ## Delay
 
@@ -233,11 +233,12 @@ nearest 1.0 dB.
   images at the corners come from the drawn array's own spread.
 - The model's block runs drive the switches from bench sources with the clock drivers' timing at
   tt at every corner, while their transistors run at the corner.
-- The crossed corners of supply, temperature and passives (doc/corners.rst) were last run by `make
-  corners` at commit 7d0ed12, before the input follower, the gap ramp, the channel of the array and
-  the reset changed. They were not rerun on the present design. The present design's only figures
-  there are the gap rows at ss, 85 C and at ss, 1.98 V, and the latency row at ss, 85 C, in the
-  sign-off run.
+- The crossed corners of supply, temperature and passives (doc/corners.rst) were run by `make
+  corners` at commit 702d8e2, the circuits of the sign-off run: the tone bench at delay code 7 at
+  five crossings and the delay bench at ss, 85 C, every row met there. They do not run the spur,
+  model or noise benches. The followers block deck at ss_85C_1v62 ended with an ngspice error that
+  was not traced (signoff/pending), and the block decks' margins in doc/corners.rst are from
+  commit 7d0ed12.
 - No periodic noise analysis was run; the noise figure is the estimate described above.
 - The gate-level netlist of the routed sequencer was not simulated. The RTL that the flow reads runs
   in every transistor bench.
