@@ -180,7 +180,9 @@ gives each bench's simulated time and runs.
 
 `.ci/run` on a clean clone of commit 73fae1f took 1681 s (28 minutes) on the same machine with 8
 cores, of which the tap's spec check took 1543 s and its planted faults 98 s, with the array's
-configuration running beside it.
+configuration running beside it. The same run of commit e7a3fa6, which changed the datasheet
+generator, the sequencer benches' random source and the tone's latency measurement, gave the same
+table and SIGNOFF PASS for both configurations in 1617 s, with a `make corners` run beside it.
 
 ## Documents
 
