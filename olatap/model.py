@@ -39,8 +39,8 @@ The tap's response at the frequency f (w = 2 pi f, T the slot) is then
 
 with A and B the Fourier integrals of alpha and beta over one slot. The eight path gains put images of
 a tone at f at 10k +- f MHz (k = 1 to 7) with |G_k / G_0| |Hout(f_image) / Hout(f)|, G_k being their
-discrete Fourier coefficients, and the offsets O_k put spurs at 10k MHz of 2 |O_k| |Hout(10k MHz)|. A trim code c scales the gain by
-the factor that the trim deck gives it against code 0.
+discrete Fourier coefficients, and the offsets O_k put spurs at 10k MHz of 2 |O_k| |Hout(10k MHz)|.
+A trim code c scales the gain by the factor that the trim deck gives it against code 0.
 """
 
 import dataclasses
