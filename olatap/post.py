@@ -289,7 +289,54 @@ def testmode_short(data, code, vdd):
     return test_readings(data, short_testmode_windows(), SHORT_TESTMODE_PATHS, vdd)
 
 
-BENCHES = {"tone": tone, "delay": delay, "delay_single": delay_single, "spur": spur, "testmode": testmode, "testmode_short": testmode_short, "gap": gap, "tone_windows": tone_windows}
+# the period that production test averages at each level, counted from the first read of the tested
+# path's new sample
+DOCUMENTED_PERIOD = 1
+
+
+def reading_paths(data, slot, vdd):
+    """Paths whose read enable is high in the held part of a slot."""
+    moment = slot * measure.SLOT + HELD_FROM
+    return [k for k in range(measure.PATHS) if np.interp(moment, trace(data, "time"), trace(data, f"v(xdut.re{k})")) > vdd / 2]
+
+
+def tester(data, code, vdd):
+    """One path's test-mode reading over each of the two path periods after a change of level, against its own DC gain in use.
+
+    A period runs from the first read of the path's sample to the next one. The held part of each slot
+    (from HELD_FROM after the clock edge) is averaged, and the input over the slots before the path's
+    next charge, clear of the next step.
+    """
+    path = stimulus.TESTER_PATH
+    period = measure.PATHS * measure.SLOT
+    own = path_in_use_gain(data, *[(first * measure.SLOT, last * measure.SLOT) for first, last in stimulus.TESTER_IN_USE], path, vdd)
+    if own <= 0:
+        raise measure.MeasureError(f"path {path} gives no step in use")
+    figures = {f"path{path}_in_use_db": 20 * np.log10(own)}
+    for number, name in enumerate(("first", "second"), start=1):
+        outputs, inputs = [], []
+        for first in stimulus.TESTER_FIRST_READS:
+            first += (number - 1) * measure.PATHS
+            for slot in range(first, first + measure.PATHS):
+                expected = [] if slot == first + measure.PATHS - 1 else [path]
+                if reading_paths(data, slot, vdd) != expected:
+                    raise measure.MeasureError(f"slot {slot} reads paths {reading_paths(data, slot, vdd)}, not {expected}")
+            start = first * measure.SLOT
+            outputs.append(average(data, (start + HELD_FROM, start + period), "v(outp)", "v(outn)"))
+            inputs.append(average(data, (start, start + period - measure.SLOT), "v(inp)", "v(inn)"))
+        if abs(inputs[0] - inputs[1]) < 1e-3:
+            raise measure.MeasureError("the input levels did not step")
+        reading = (outputs[0] - outputs[1]) / (inputs[0] - inputs[1])
+        if reading <= 0:
+            raise measure.MeasureError(f"path {path} gives no step in test mode")
+        figures[f"{name}_period_db"] = 20 * np.log10(reading)
+        figures[f"{name}_period_error_db"] = figures[f"{name}_period_db"] - figures[f"path{path}_in_use_db"]
+        if number == DOCUMENTED_PERIOD:
+            figures["documented_error_db"] = abs(figures[f"{name}_period_error_db"])
+    return figures
+
+
+BENCHES = {"tone": tone, "delay": delay, "delay_single": delay_single, "spur": spur, "testmode": testmode, "testmode_short": testmode_short, "gap": gap, "tone_windows": tone_windows, "tester": tester}
 
 
 def setting(data, name):

@@ -113,3 +113,25 @@ def trim_read_slots():
 # paths deck: each side at +100, +50, 0, -50 and -100 mV for two slots each from slot 2
 PATHS_LEVEL_SLOTS = range(2, 12)
 PATHS_STOP = 151e-9
+
+
+# tester bench: path 4 at delay code 4. in use, level A (+100 mV differential) and then B, the input
+# stepping in slot 20; in test mode the input steps to A and back to B in path 4's charge slots, so
+# each level is held for three path periods from the first read of path 4's new sample
+TESTER_PATH = 4
+TESTER_IN_USE = ((16, 24), (24, 32))
+TESTER_IN_USE_STEP = 20
+TESTER_FIRST_READS = (48, 72)
+TESTER_STOP = 1101e-9
+
+
+# documented test-mode run: in use as in the model's, then path p alone from slot 36 + 17p, at A for
+# one path period from the first read of its new sample and then at B for one
+DOCUMENTED_FIRST = 36
+DOCUMENTED_SPACING = 17
+DOCUMENTED_STOP = 2142.5e-9
+
+
+def documented_test_windows():
+    """First slot of each path's window at A and at B: {path: (at A, at B)}."""
+    return {path: (DOCUMENTED_FIRST + DOCUMENTED_SPACING * path, DOCUMENTED_FIRST + DOCUMENTED_SPACING * path + 8) for path in range(8)}

@@ -615,3 +615,105 @@ def test_single_tone_deck_matches_the_delay_bench():
     level = re.search(r"^\.param .*\blevel=([0-9.]+)m\b", text, re.M)
     assert level and float(level.group(1)) * 1e-3 == pytest.approx(stimulus.DELAY_AMPLITUDE)
     assert re.search(rf"^tran 0.5n {stimulus.SINGLE_TONE_WINDOW[1] * 1e6:g}u \S+$", text, re.M)
+
+
+def synthetic_tester(folder, use_gain=1.25, first=1.25, second=1.25, path_use_gains=None, tested=stimulus.TESTER_PATH, vdd=1.8, offset=0.02):
+    """A synthetic tester run at delay code 4. In use, the slot that reads path p (charged in slot
+    3 + p + 8k, read four slots later) holds p's own gain times the input of its charge slot. In test
+    mode one path is read in every slot but its own charge slot, with its own gain over the first and
+    the second path period after each change of level. The output moves 2 ns into a slot."""
+    step = 0.5e-9
+    time = np.arange(0.15e-6, stimulus.TESTER_STOP + step / 2, step)
+    steps = [stimulus.TESTER_IN_USE_STEP] + [read - 1 for read in stimulus.TESTER_FIRST_READS]
+    edges = [slot * SLOT + 3e-9 for slot in steps]
+    vin = np.where(np.searchsorted(edges, time) % 2 == 0, 0.1, -0.1)
+    slot = np.floor(time / SLOT).astype(int)
+    phase = np.mod(time, SLOT)
+    held_slot = np.where(phase > 2e-9, slot, slot - 1)
+    enable_slot = np.where(phase > 0.8e-9, slot, slot - 1)
+    use = enable_slot < 35
+
+    def level(slots, at=10e-9):
+        return np.where(np.searchsorted(edges, slots * SLOT + at) % 2 == 0, 0.1, -0.1)
+
+    gains_in_use = np.asarray(path_use_gains or [use_gain] * 8)
+    in_use = gains_in_use[(held_slot - 7) % 8] * level(held_slot - 4)
+    since = held_slot - np.array(stimulus.TESTER_FIRST_READS)[np.clip(np.searchsorted(stimulus.TESTER_FIRST_READS, held_slot, side="right") - 1, 0, None)]
+    testing = np.where(since < 8, first, second) * level(held_slot, at=2e-9)
+    columns = {"v(clk)": np.where(phase < SLOT / 2, vdd, 0.0)}
+    for k in range(8):
+        read_in_use = (enable_slot - 7) % 8 == k
+        read_in_test = (k == tested) & (enable_slot % 8 != 7)
+        columns[f"v(xdut.re{k})"] = np.where(np.where(use, read_in_use, read_in_test), vdd, 0.0)
+    vout = offset + np.where(held_slot < 35, in_use, testing)
+    write_columns(folder, tap_columns(time, vin, vout, vdd, 4, **columns))
+
+
+def test_tester_agrees_for_equal_gains(tmp_path, monkeypatch, capsys):
+    synthetic_tester(tmp_path)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "tester")
+    assert status == 0
+    assert figures["path4_in_use_db"] == pytest.approx(20 * np.log10(1.25), abs=1e-4)
+    assert abs(figures["first_period_error_db"]) < 1e-4
+    assert figures["documented_error_db"] < 1e-4
+
+
+def test_tester_tells_the_two_periods_apart(tmp_path, monkeypatch, capsys):
+    # the first period after a change of level reads 3 % low and the second 1 % high, and the other way round
+    for low, high in ((0.97, 1.01), (1.01, 0.97)):
+        synthetic_tester(tmp_path, first=1.25 * low, second=1.25 * high)
+        status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "tester")
+        assert status == 0
+        assert figures["first_period_error_db"] == pytest.approx(20 * np.log10(low), abs=1e-3)
+        assert figures["second_period_error_db"] == pytest.approx(20 * np.log10(high), abs=1e-3)
+        documented = (low, high)[post.DOCUMENTED_PERIOD - 1]
+        assert figures["documented_error_db"] == pytest.approx(abs(20 * np.log10(documented)), abs=1e-3)
+
+
+def test_tester_compares_with_the_tested_path_in_use(tmp_path, monkeypatch, capsys):
+    use = [1.25] * 8
+    use[stimulus.TESTER_PATH] = 1.25 * 1.04
+    synthetic_tester(tmp_path, first=1.25 * 1.04, second=1.25 * 1.04, path_use_gains=use)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "tester")
+    assert status == 0
+    assert figures["path4_in_use_db"] == pytest.approx(20 * np.log10(1.25 * 1.04), abs=1e-3)
+    assert figures["documented_error_db"] < 1e-3
+
+
+def test_tester_reading_another_path_fails(tmp_path, monkeypatch, capsys):
+    synthetic_tester(tmp_path, tested=3)
+    status, figures, error = run_post(monkeypatch, capsys, tmp_path, "tester")
+    assert status != 0 and not figures
+    assert "reads paths [3]" in error
+
+
+def test_tester_inverted_path_fails(tmp_path, monkeypatch, capsys):
+    synthetic_tester(tmp_path, first=-1.25, second=-1.25)
+    status, figures, error = run_post(monkeypatch, capsys, tmp_path, "tester")
+    assert status != 0 and not figures
+    assert "no step in test mode" in error
+
+
+def test_tester_run_cut_short_fails(tmp_path, monkeypatch, capsys):
+    synthetic_tester(tmp_path)
+    data = (tmp_path / "tap.raw").read_bytes()
+    marker = data.index(b"Binary:\n") + len(b"Binary:\n")
+    columns = 16
+    points = (len(data) - marker) // (columns * 8)
+    keep = 1500
+    (tmp_path / "tap.raw").write_bytes(data[:marker].replace(f"No. Points: {points}".encode(), f"No. Points: {keep}".encode()) + data[marker:marker + keep * columns * 8])
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "tester")
+    assert status != 0 and not figures
+
+
+def test_tester_deck_matches_the_plan():
+    text = (ROOT / "bench" / "tester.spice").read_text()
+    steps = sorted({round(float(slot)) for slot in re.findall(r"\{(\d+)\*tslot\+3n\}", re.search(r"^vsigp .*$", text, re.M).group(0))})
+    assert steps == [stimulus.TESTER_IN_USE_STEP] + [read - 1 for read in stimulus.TESTER_FIRST_READS]
+    assert all((read - 1) % 8 == (3 + stimulus.TESTER_PATH) % 8 for read in stimulus.TESTER_FIRST_READS)
+    assert re.search(r"^vtpath2 tpath2 0 \{vdd\}$", text, re.M) and re.search(r"^vtpath0 tpath0 0 0$", text, re.M)
+    assert re.search(r"^\.param code=4 ", text, re.M)
+    stop = re.search(r"^tran 0\.5n (\d+)n", text, re.M).group(1)
+    assert float(stop) * 1e-9 == pytest.approx(stimulus.TESTER_STOP)
+    assert stimulus.TESTER_STOP >= (stimulus.TESTER_FIRST_READS[-1] + 16) * SLOT
+    assert stimulus.TESTER_FIRST_READS[1] - stimulus.TESTER_FIRST_READS[0] == 24
