@@ -281,6 +281,13 @@ they say schematic, the array is its schematic too.
        bench at ss, 1.62 V, 85 C 3.25 ns at code 1 and 3.38 ns at code 7 (`signoff sim
        bench/crossed.toml`, commit 1ed167f) against 3.98 ns before.
        The shorter gap cost 7 to 12 dB of HD3 (-56.7 dBc at worst in the sign-off run)
+   * - R22
+     - Readings averaged straight after a level change read 0.32 dB low; their trim code gave
+       1.33 dB at ff, -40 C, 1.62 V.
+     - low
+     - Average the second path period.
+     - tester_reading, trimmed_gain_held
+     - met: 0.044 and 0.063 dB at tt and ff; code 5 gives 1.097 dB (`signoff sim`)
 
 Changes to the plan
 -------------------
@@ -321,7 +328,7 @@ The architecture changed in the following points, each for the reason given.
   the path's stack holds the bus, and in the charge slot the bus floats with the sample. The
   output therefore carries TPATH's sample through the whole path period. A tester reads the
   path's gain as the averaged step and its offset as the averaged level less the level that
-  DELAY = 0 gives, with no factor of eight, and allows two path periods after a step of the input.
+  DELAY = 0 gives, with no factor of eight, over the second path period after a step of the input.
 - The sequencer has two more outputs: mute (delay code 0, on the rising edge with the enables) and
   track (low in every test-mode slot but the first read after TPATH's charge). track is set on the
   falling edge, half a slot early, because the clock drivers use it from the clock edge on,
@@ -339,9 +346,10 @@ The architecture changed in the following points, each for the reason given.
 - The planted circuit fault moved from the array, which is now simulated from its layout, to the
   clock drivers: the gap timer's long nfet drawn 4 um long instead of 9 um, which the gap row at
   slow transistors and 1.98 V must catch in one short run (-0.41 ns in a faulted copy).
-- A tester reads each path over one path period from the first read of its sample at each level,
-  and the model takes the readings as they are, with no factor of eight, at every corner. The model
-  bench's test-mode run changes TPATH in the middle of a slot, so the next path is read straight
+- A tester reads one path over the second path period after each change of level, or all eight
+  in two sweeps at held levels over one period from each path's first read, and the model takes
+  the readings as they are, with no factor of eight, at every corner. The model bench's test-mode
+  run is such a sweep. It changes TPATH in the middle of a slot, so the next path is read straight
   after its own charge, and steps the input only where the next window starts from a sample at its
   own level, because every read keeps 1 to 2 % of the last one. The whole-tap part of the model
   bench is 2.735 us a corner instead of the plan's 5 us.

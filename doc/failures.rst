@@ -842,3 +842,24 @@ try: start values for the held plates, so that the windows can start before 0.3 
 charges pull VREF down by about 29 mV for one path period today); a test-mode run that reads each
 path over a few slots rather than a path period, which would halve the model bench; and fewer edge
 breakpoints a slot.
+
+Test-mode reading straight after a change of level
+--------------------------------------------------
+
+Production test was documented to average one path period from the first read of the tested
+path's new sample at each of two DC levels. On the tester bench (path 4, delay code 4, extracted
+array) that period read 0.318 dB below the path's own DC gain in use at tt and 0.354 dB at ff. The
+first read after the tested path's charge follows a bus reset, but the output follower's held gate
+still carries the level of the period before, and the step came out 3.6 % short at tt, so each
+level kept about 1.8 % of the other. Test mode keeps that read for the whole period, while in use
+the same term lasts one slot and a DC input never shows it. The model bench's sweeps did not see it,
+because each of their periods follows a read at its own level. Readings of all eight paths taken
+the documented way at ff, 27 C and 1.8 V led the trim search to code 4, and the tap then read
+1.330 dB at -40 C and 1.62 V against at most 1.3 dB (held bench on those readings).
+
+Production test now averages the second path period after each change of level, which reads
+0.044 dB (tt) and 0.063 dB (ff) below the gain in use, and the trim search takes the eight paths
+from the two sweeps of the model bench. At ff, 27 C and 1.8 V the search then picks code 5, and
+the tap reads 1.097 dB at -40 C and 1.62 V (held bench, `signoff sim` at ff). The circuit is
+unchanged. These runs were `signoff sim` of the tester bench at commit 041f0a4 and of the held
+bench at that commit and after the change, all with the extracted array.

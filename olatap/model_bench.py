@@ -14,7 +14,6 @@ DECKS = {
     "trim": ("bench/model_trim.spice", "trim.raw"),
     "paths": ("bench/model_paths.spice", "paths.raw"),
     "testmode": ("bench/model_testmode.spice", "tap.raw"),
-    "documented": ("bench/model_testmode_documented.spice", "tap.raw"),
     "tone": ("bench/model_tone.spice", "tap.raw"),
 }
 FAILED = re.compile(r"^(Error|ERROR)|[Ee]rror:|simulation\(s\) aborted|[Tt]imestep too small", re.M)
@@ -298,60 +297,7 @@ def side_readings(data, windows, lag, output, source):
     return gain, np.mean(outputs) - gain * (np.mean(inputs) - middle)
 
 
-def sweep_readings(data, vdd, period, shape):
-    """Readings of the model's test-mode run: each path alone at B and then at A, one window a level."""
-    lag = period + shape["delay"]
-    in_use = tuple((first * period, last * period) for first, last in stimulus.MODEL_IN_USE)
-    tests = {path: tuple((first * period + shape["delay"], (first + 8) * period + shape["delay"]) for first in firsts)
-             for path, firsts in stimulus.model_test_windows().items()}
-    figures = post.test_readings(data, [in_use] + [tests[path] for path in range(8)], range(8), vdd, lag)
-
-    gains = {side: [] for side in model.SIDES}
-    offsets = {side: [] for side in model.SIDES}
-    for path in range(8):
-        for side, output, source in (("p", "v(outp)", "v(inp)"), ("n", "v(outn)", "v(inn)")):
-            gain, offset = side_readings(data, tests[path], lag, output, source)
-            gains[side].append(gain)
-            offsets[side].append(offset)
-    test_level = abs(post.window(data, post.earlier(tests[0][0], lag), "v(inp)").mean() - post.window(data, post.earlier(tests[0][1], lag), "v(inp)").mean()) / 2
-    return figures, gains, offsets, float(test_level)
-
-
-def documented_readings(data, vdd, period, shape):
-    """Readings of the documented test-mode run: each path alone at A and then at B, one path period
-    from the first read of its new sample, the held part of each slot, and the input over the slots
-    before the path's next charge, clear of the next step."""
-    in_use = tuple((first * period, last * period) for first, last in stimulus.MODEL_IN_USE)
-    spans = {path: [(first * period + post.HELD_FROM, (first + 8) * period) for first in firsts]
-             for path, firsts in stimulus.documented_test_windows().items()}
-    sources = {path: [(first * period, (first + 7) * period) for first in firsts]
-               for path, firsts in stimulus.documented_test_windows().items()}
-
-    gains = {side: [] for side in model.SIDES}
-    offsets = {side: [] for side in model.SIDES}
-    figures = {"in_use_gain_db": 20 * math.log10(post.step_gain(data, *in_use))}
-    errors = []
-    for path in range(8):
-        for side, output, source in (("p", "v(outp)", "v(inp)"), ("n", "v(outn)", "v(inn)")):
-            outputs = [post.window(data, span, output).mean() for span in spans[path]]
-            inputs = [post.window(data, span, source).mean() for span in sources[path]]
-            middle = np.mean([post.window(data, span, "v(inp)").mean() + post.window(data, span, "v(inn)").mean() for span in sources[path]]) / 2
-            gain = (outputs[0] - outputs[1]) / (inputs[0] - inputs[1])
-            gains[side].append(gain)
-            offsets[side].append(np.mean(outputs) - gain * (np.mean(inputs) - middle))
-        reading = (gains["p"][-1] + gains["n"][-1]) / 2
-        own = post.path_in_use_gain(data, *in_use, path, vdd)
-        if reading <= 0 or own <= 0:
-            raise measure.MeasureError(f"path {path} gives no step in test mode or in use")
-        figures[f"path{path}_gain_db"] = 20 * math.log10(reading)
-        figures[f"path{path}_in_use_db"] = 20 * math.log10(own)
-        errors.append(figures[f"path{path}_gain_db"] - figures[f"path{path}_in_use_db"])
-    figures["testmode_error_db"] = max(abs(error) for error in errors)
-    test_level = abs(np.diff([post.window(data, span, "v(inp)").mean() for span in sources[0]])[0]) / 2
-    return figures, gains, offsets, float(test_level)
-
-
-def testmode_terms(data, readings=sweep_readings):
+def testmode_terms(data):
     vdd = post.setting(data, "v(vdd)")
     if post.setting(data, "v(code)") != 1:
         raise measure.MeasureError("the test-mode run is not at delay code 1")
@@ -372,7 +318,20 @@ def testmode_terms(data, readings=sweep_readings):
     close = float(np.median([np.mod(close, period) for _, close in pairs]))
 
     shape = hold_shape(data, vdd, period)
-    figures, gains, offsets, test_level = readings(data, vdd, period, shape)
+    lag = period + shape["delay"]
+    in_use = tuple((first * period, last * period) for first, last in stimulus.MODEL_IN_USE)
+    tests = {path: tuple((first * period + shape["delay"], (first + 8) * period + shape["delay"]) for first in firsts)
+             for path, firsts in stimulus.model_test_windows().items()}
+    figures = post.test_readings(data, [in_use] + [tests[path] for path in range(8)], range(8), vdd, lag)
+
+    gains = {side: [] for side in model.SIDES}
+    offsets = {side: [] for side in model.SIDES}
+    for path in range(8):
+        for side, output, source in (("p", "v(outp)", "v(inp)"), ("n", "v(outn)", "v(inn)")):
+            gain, offset = side_readings(data, tests[path], lag, output, source)
+            gains[side].append(gain)
+            offsets[side].append(offset)
+    test_level = abs(post.window(data, post.earlier(tests[0][0], lag), "v(inp)").mean() - post.window(data, post.earlier(tests[0][1], lag), "v(inp)").mean()) / 2
     return {
         "figures": figures,
         "gains": gains,
@@ -380,7 +339,7 @@ def testmode_terms(data, readings=sweep_readings):
         "slot": period,
         "close": close,
         "window": window,
-        "test_level": test_level,
+        "test_level": float(test_level),
         "alpha": list(shape["alpha"]),
         "beta": list(shape["beta"]),
         "hold_delay": shape["delay"],
@@ -500,19 +459,19 @@ def trim_bench(env):
     return finite(trim_figures(trim_gains(data)))
 
 
-def fitted(folder, header_file, netlist_file, testmode="testmode", readings=sweep_readings):
+def fitted(folder, header_file, netlist_file):
     """The model fitted at the corner of the header, with the test-mode run's terms and the trim deck's gains."""
     header, netlist = read_text(header_file), read_text(netlist_file)
 
     # the test-mode run is the long one, so the block decks run beside it
-    run = start(testmode, folder, compose(DECKS[testmode][0], header_file, netlist_file))
+    testmode = start("testmode", folder, compose(DECKS["testmode"][0], header_file, netlist_file))
     try:
         gains = trim_gains(simulate("trim", folder, header_file, netlist_file))
         paths = paths_terms(simulate("paths", folder, header_file, netlist_file))
     except ERRORS:
-        stop(run)
+        stop(testmode)
         raise
-    readings = testmode_terms(finish(run), readings)
+    readings = testmode_terms(finish(testmode))
 
     found, bus = capacitors(netlist, header)
     tap = model.Tap(
@@ -577,7 +536,7 @@ def held_header(text):
 def held_bench(env):
     """Trim code searched on test-mode readings at the corner, and the tap's gain with that code held."""
     folder, header_file, netlist_file = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    tap, readings, _ = fitted(folder, header_file, netlist_file, "documented", documented_readings)
+    tap, readings, _ = fitted(folder, header_file, netlist_file)
     code, trimmed_model = model.trim_search(tap, stimulus.TONE_HZ, TONE_AMPLITUDE, TARGET_DB)
 
     held_file = os.path.join(folder, "held.spice")

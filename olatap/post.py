@@ -289,9 +289,10 @@ def testmode_short(data, code, vdd):
     return test_readings(data, short_testmode_windows(), SHORT_TESTMODE_PATHS, vdd)
 
 
-# the period that production test averages at each level, counted from the first read of the tested
-# path's new sample
-DOCUMENTED_PERIOD = 1
+# production test averages the second path period after each change of level, because the first read
+# after the tested path's charge keeps part of the level that the output held before, and test mode
+# holds that read for the whole first period
+DOCUMENTED_PERIOD = 2
 
 
 def reading_paths(data, slot, vdd):

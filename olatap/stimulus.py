@@ -124,14 +124,3 @@ TESTER_IN_USE_STEP = 20
 TESTER_FIRST_READS = (48, 72)
 TESTER_STOP = 1101e-9
 
-
-# documented test-mode run: in use as in the model's, then path p alone from slot 36 + 17p, at A for
-# one path period from the first read of its new sample and then at B for one
-DOCUMENTED_FIRST = 36
-DOCUMENTED_SPACING = 17
-DOCUMENTED_STOP = 2142.5e-9
-
-
-def documented_test_windows():
-    """First slot of each path's window at A and at B: {path: (at A, at B)}."""
-    return {path: (DOCUMENTED_FIRST + DOCUMENTED_SPACING * path, DOCUMENTED_FIRST + DOCUMENTED_SPACING * path + 8) for path in range(8)}

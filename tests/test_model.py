@@ -570,23 +570,6 @@ def test_paths_and_tone_decks_match_their_schedules():
     assert f"tran 0.5n {stimulus.MODEL_TONE_WINDOW[1] * 1e6:g}u" in tone
 
 
-def test_documented_deck_matches_its_schedule():
-    text = deck("model_testmode_documented.spice")
-    windows = stimulus.documented_test_windows()
-    steps = sorted(int(slot) for slot in re.findall(r"\{(\d+)\*tslot\+3n\}", re.search(r"^vsigp .*$", text, re.M).group(0)))
-    assert steps == [stimulus.MODEL_STEP_SLOT] + sorted(first - 1 for pair in windows.values() for first in pair)
-    for path, (at_a, at_b) in windows.items():
-        assert at_b == at_a + 8
-        # each step falls in the tested path's own charge slot, slot 3 + path modulo 8
-        assert (at_a - 1 - 3) % 8 == path and (at_b - 1 - 3) % 8 == path
-    # TPATH moves on in the middle of slot 33 + 17p, three slots before path p is first read
-    assert ".param tcount={33.5*tslot}" in text and "{tcount+17*tslot}" in text
-    assert 33.5 + stimulus.DOCUMENTED_SPACING + 2.5 == windows[1][0]
-    assert f"tran 0.5n {stimulus.DOCUMENTED_STOP * 1e9:g}n" in text
-    assert (windows[7][1] + 8) * SLOT < stimulus.DOCUMENTED_STOP
-    assert ".param code=1 trim=0" in text
-
-
 HEADER = """* ff
 .include /kit/models.spice
 .temp 27

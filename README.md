@@ -106,10 +106,14 @@ the reset reaches the output. With DELAY = 0 the bus is held at VREF and the out
 zero level.
 
 In test mode TPATH is read in every slot but its own charge slot, and only its first read after the
-charge follows a bus reset, so the output holds TPATH's sample through the whole path period. A
-tester applies two DC levels and averages the output over one path period from the first read of
-the tested path's sample at each level. The path's gain is the averaged step, with no factor of
-eight, and its offset the averaged level less the level that DELAY = 0 gives.
+charge follows a bus reset, so the output holds TPATH's sample through the whole path period. That
+first read also keeps 1 to 2 % of the level that the output held before, so the path period
+straight after a change of the input reads about 0.3 dB low. A tester therefore holds each of two
+DC levels for three path periods, changing the level in the tested path's charge slot, and
+averages the output over the second path period from the first read of the tested path's new
+sample. The path's gain is the averaged step, with no factor of eight, and its offset the averaged
+level less the level that DELAY = 0 gives. The datasheet (Production test and trim) gives the
+faster reading of all eight paths in two sweeps, which the trim search uses.
 
 ## Running it
 

@@ -9,8 +9,8 @@ error when the delay code is not a whole number from 0 to 7 or the trim code not
 Its Newton iterations converge to a relative tolerance of 1e-4, and each deck sets xtrtol=40, so
 that the time step follows a truncation tolerance of 4e-3 (trtol × reltol) rather than the trtol
 of 1 that XSPICE forces by default. Bypass reuses a device's last evaluation while its terminals
-stay within those tolerances. The gap bench and the model bench's decks run without it, because it
-moved the gap margin at 1.98 V and single paths' test-mode readings. The Python post scripts in
+stay within those tolerances. The gap bench, the tester bench and the model bench's decks run
+without it, because it moved the gap margin at 1.98 V and single paths' test-mode readings. The Python post scripts in
 olatap/ read each run's waveforms and print the figures.
 
 | Bench | Stimulus | Figures |
@@ -21,6 +21,8 @@ olatap/ read each run's waveforms and print the figures.
 | reset | every path charged at +100 mV, RST_N asserted at 150.3 ns and released at 184.375 ns in the low phase while the input sits at -100 mV, delay code 7, 0.34 µs | stale_slots, and the counts of muted and fresh slots |
 | noise | static .noise of the track and read configurations | noise_nv and its parts |
 | model | block decks of the trim curve and of injection and settling, one test-mode run of 2.25 µs at delay code 1 and one 5 MHz tone of 0.5 µs at the trim code of the search (doc/model.md) | model_gain_db, trim_code, trimmed_model_gain_db, trimmed_gain_db, gain_error_db, testmode_error_db, model_image_dbc, model_offset_spur_dbc, and the model's other figures |
+| tester | path 4 alone at delay code 4, as production test reads it: ±100 mV differential in use, then in test mode +100 mV and -100 mV, each held for three path periods from the first read of the path's new sample, 1.1 µs | documented_error_db (second period), first_period_error_db, second_period_error_db, first_period_db, second_period_db, path4_in_use_db |
+| held | the model bench's block decks and test-mode run at fast transistors, 27 C and 1.8 V, the trim search, and its 5 MHz tone at the searched code at -40 C and 1.62 V (doc/model.md) | held_gain_db, trim_code, trimmed_model_gain_db, testmode_error_db |
 | trim | the trim deck alone, 0.475 µs of the array with its followers | trim_range_db, trim_step_db, trim_rise_db, and the gain of each code against code 0 (trim1_db to trim15_db) |
 | gap | the 5 MHz tone for 0.2 µs, saving only the clock, the enables and the charge window drive | gap_margin_ns |
 
@@ -37,6 +39,12 @@ The delay bench's tones fall on one another's path-rate images, which the drawn 
 -70 dBc, and none on its own. floor_uv is the rms of the output's one-sided amplitudes in the bins
 below 40 MHz that hold no tone, no image of a tone and no multiple of the 10 MHz path rate (the even
 multiples of 1.25 MHz), so it carries the even-order products of the tones and the solver's noise.
+
+The tester bench averages each path period over the held part of its slots, from 5 ns after the
+clock edge of each read, and takes the input over the period's first seven slots, clear of the
+next step. Its reading is compared with path 4's own held level in use in the same run, read in
+slot 19 at +100 mV and in slot 27 at -100 mV, before TEST rises. The post script fails when a slot
+of a period reads any path but path 4, or path 4 in its own charge slot.
 
 The reset bench counts, in every slot after the release, the output's level against the zero level
 held in reset and the level of the fresh samples. A slot within 25 % of the step from neither is
@@ -100,6 +108,8 @@ time against commit 0dcecff, both run side by side on one machine, and the wall 
 | spur (one mismatch sample) | 1.2 µs | 10 |
 | reset | 0.34 µs | 1 |
 | model | 2.25 µs of whole tap, 0.5 µs of tone and two block decks | 3 |
+| held | as model | 1 (ff, 27 C, 1.8 V) |
+| tester | 1.1 µs | 2 (tt, ff) |
 | trim | block deck, 0.475 µs | 3, and 3 more for the planted fault |
 | gap | 0.2 µs | 2, and 1 more for the planted fault |
 | noise | .noise | 3 |

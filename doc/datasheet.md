@@ -218,17 +218,37 @@ every bias is a plain mirror of it, so no stability or start-up row applies.
 ## Production test and trim
 
 With TEST = 1 every path still charges as in use, and only path TPATH is read, in every slot but
-its own charge slot, so the output holds TPATH's sample through the whole path period. A tester
-applies two DC levels, waits until the tested path has sampled the new level, and averages the
-output over one path period at each. The path's gain is the averaged step and its offset the
-averaged level less the level that DELAY = 0 gives, with no scale factor. The model takes the
+its own charge slot, so the output holds TPATH's sample through the whole path period. Only the
+first read after TPATH's charge follows a bus reset, and like every read it keeps 1 to 2 % of the
+level that the output held before (the output's memory of the last sample, doc/model.md). In use
+that is a one-slot term that a DC input never shows, but test mode holds the read for the whole
+period. The path period straight after a change of the input therefore reads 0.318 dB (tt) and
+0.354 dB (ff) below the path's own DC gain in use, and the second period 0.044 and 0.063 dB below
+it (tester bench, path 4 at delay code 4, `signoff sim` at commit 041f0a4, extracted array).
+
+A tester holds each of two DC levels for three path periods, changing the level in the tested
+path's charge slot, and averages the output over the second path period from the first read of
+the tested path's new sample, so that every read in it follows a read of a sample at the same
+level. The path's gain is the averaged step and its offset the averaged level less the level that
+DELAY = 0 gives, with no scale factor. The project's row tester_reading holds this reading.
+
+Production test reads all eight paths faster, in two sweeps, as the model bench does. The input is
+held at one level while TPATH moves on in the middle of a slot, three slots before the next path's
+first read after its own charge, so each path's period follows the last path's read at the same
+level and is averaged as it is. The level changes in the last path's charge slot, and that path is
+read once at the new level before the second sweep starts (doc/model.md). The model takes the
 eight paths' readings, predicts the tap's gain at 5 MHz for every trim code and picks the code
-nearest 1.0 dB.
+nearest 1.0 dB. The code is searched once, at 27 C and 1.8 V, and then serves every supply and
+temperature. The project's row trimmed_gain_held holds the tap's gain at fast transistors,
+-40 C and 1.62 V with the code searched at fast transistors, 27 C and 1.8 V.
 
 ## What was not run
 
 - The blocks other than the path array are not drawn. They are simulated from their schematics
   with estimated wire and junction loads.
+- The single-path tester reading is run at tt and ff and not at ss. The model bench's sweeps read
+  all eight paths at all three corners. The code of the trim search is held to -40 C and 1.62 V only at fast
+  transistors. At tt and ss it is searched and run at the corner's own supply and temperature.
 - Mismatch is run only in the spur bench (ten fixed-seed samples at tt, delay code 7). The model's
   images at the corners come from the drawn array's own spread.
 - The model's block runs drive the switches from bench sources with the clock drivers' timing at

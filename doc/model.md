@@ -48,7 +48,8 @@ straight after its own charge and each change of path costs one slot, in which t
 last path's next sample. The output keeps about 1 to 2 % of the last sample on every read (α late
 in the slot), so the input steps only where the following windows then start from a sample at
 their own level: in use, and in path 7's own charge slot at the turn from B to A. The readings take
-the input over the slots in which their samples were charged.
+the input over the slots in which their samples were charged. The run is the two sweeps of
+production test (doc/datasheet.md, Production test and trim).
 
 The model bench (`python3 -m olatap.model_bench model`) runs both block decks beside the
 test-mode run, fits the model, predicts the gain of the 400 mVpp 5 MHz tone at every trim code and
@@ -58,6 +59,12 @@ and group delay from DC to 20 MHz for delay codes 1 to 7, the gain at each trim 
 a 3 MHz tone and the noise) to model.json in its run folder. The trim bench
 (`python3 -m olatap.model_bench trim`) runs the trim deck alone for the rows trim_step,
 trim_range and trim_monotonic.
+
+The held bench (`python3 -m olatap.model_bench held`) fits the model in the same way at fast
+transistors, 27 C and 1.8 V, where production test trims, searches the trim code, and runs the
+whole-tap tone at that code with the corner's header moved to -40 C and 1.62 V (tlogic 0.32 ns,
+the slower clock-to-output arc of dfrtp_1 in the kit's ff_n40C_1v65 Liberty). It prints trim_code,
+trimmed_model_gain_db, held_gain_db and testmode_error_db.
 
 The figures below are written by `make datasheet` from the model bench's model.json at each corner
 of the sign-off run that doc/datasheet.md names, with the extracted array.
