@@ -287,7 +287,7 @@ they say schematic, the array is its schematic too.
      - low
      - Average the second path period.
      - tester_reading, trimmed_gain_held
-     - met: 0.044 and 0.063 dB at tt and ff; code 5 gives 1.097 dB (`signoff sim`)
+     - met: 0.044 and 0.063 dB at tt and ff; code 5 gives 1.097 dB (sign-off run of 3ea921e)
 
 Changes to the plan
 -------------------

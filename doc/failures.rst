@@ -836,8 +836,9 @@ The side-by-side run of commit 702d8e2 against 0dcecff gives a weighted ratio of
 of the sign-off). The new rows add runs (the offset spur at code 4 at ss and ff, the latency at slow
 and hot, the reset bench), and a tone, spur and model run of the present circuits cost 0.83, 0.84 and
 1.02 of the old ones, where the tone bench on the cost changes alone had read 0.70. The side-by-side
-ratios scatter by about 15 % (the same trim deck read 0.83 on both trees once). The aim of 0.5 is
-not met and stays on signoff/pending. What is left to
+ratios scatter by about 15 % (the same trim deck read 0.83 on both trees once). The tester and held
+benches, which read production test and hold its trim code, bring the weighted ratio to 0.88. The
+aim of 0.5 is not met and stays on signoff/pending. What is left to
 try: start values for the held plates, so that the windows can start before 0.3 us (the first
 charges pull VREF down by about 29 mV for one path period today); a test-mode run that reads each
 path over a few slots rather than a path period, which would halve the model bench; and fewer edge
@@ -860,6 +861,6 @@ the documented way at ff, 27 C and 1.8 V led the trim search to code 4, and the 
 Production test now averages the second path period after each change of level, which reads
 0.044 dB (tt) and 0.063 dB (ff) below the gain in use, and the trim search takes the eight paths
 from the two sweeps of the model bench. At ff, 27 C and 1.8 V the search then picks code 5, and
-the tap reads 1.097 dB at -40 C and 1.62 V (held bench, `signoff sim` at ff). The circuit is
-unchanged. These runs were `signoff sim` of the tester bench at commit 041f0a4 and of the held
-bench at that commit and after the change, all with the extracted array.
+the tap reads 1.097 dB at -40 C and 1.62 V. The circuit is unchanged. The figures before the
+change are `signoff sim` runs of commit 041f0a4, and those after it come from the sign-off run of
+commit 3ea921e, all with the extracted array.

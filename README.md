@@ -32,7 +32,7 @@ wire and junction loads.
 
 ## Results
 
-The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit 73fae1f with an empty
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit 3ea921e with an empty
 HOME, which ended SIGNOFF PASS for the tap (signoff/olatap.toml) and SIGNOFF PASS for the path array
 alone (signoff/olatap_array.toml: DRC, LVS and its own rows), with every planted fault caught. The
 path array is simulated from its extracted layout (capacitance only) and every other block from its
@@ -70,6 +70,8 @@ delay of every code and the main curves.
 | Worst path-offset spur at 10, 20, 30 and 40 MHz against a 400 mVpp differential 5 MHz tone | at most -55 | -59.992 | dBc | ff code=7 | -73.308 | -59.992 | met on the schematic |
 | Worst path-offset spur at 10, 20, 30 and 40 MHz against a 400 mVpp differential 3 MHz tone, over the mismatch samples | at most -46 | -64.198 | dBc | tt code=7 sample 4 | -72.642 | -64.198 | met on the schematic |
 | Averaged DC step of each of the eight paths alone in test mode less its own DC gain in use | at most 0.1 | 0.065949 | dB | tt | 0.058769 | 0.065949 | met on the schematic |
+| Test-mode reading of one path at two DC levels, taken as the documents describe it, less its own DC gain in use | at most 0.1 | 0.06299 | dB | ff | 0.043746 | 0.06299 | met on the schematic |
+| Tap gain at 5 MHz at -40 C and 1.62 V with the trim code that the search picks from test-mode readings at 27 C and 1.8 V | at least 0.7, at most 1.3 | 1.0974 | dB | ff temp=27 tlogic=2.8e-10 vdd=1.8 | 1.0974 | 1.0974 | met on the schematic |
 | Largest drop of the gain between neighbouring trim codes | at most 0.4 | 0.31396 | dB | ff | 0.28258 | 0.31396 | met on the schematic |
 | Gain at trim code 0 less the gain at code 15 | at least 3 | 3.383 | dB | ff | 3.383 | 3.7287 | met on the schematic |
 | Largest rise of the gain between neighbouring trim codes | at most 0 | -0.097366 | dB | ff | -0.19201 | -0.097366 | met on the schematic |
@@ -162,8 +164,8 @@ Other targets:
 The sign-off must cost at most half of commit 0dcecff's CPU time. The measure is a ratio: each
 bench runs once at tt on 0dcecff and on the present circuits at the same time on the same machine,
 and each bench's CPU time is weighted by its runs in a sign-off run (planted faults included). The
-table is from commit 702d8e2, whose circuits and benches are those of the Results run, on an Intel
-Xeon Processor @ 2.00GHz with 8 cores, all pairs started together (`/usr/bin/time` user seconds of
+table is from commit 702d8e2, whose circuits and benches, but for the tester and held benches, are
+those of the Results run, on an Intel Xeon Processor @ 2.00GHz with 8 cores, all pairs started together (`/usr/bin/time` user seconds of
 `signoff sim`, the spur pair over two mismatch samples and halved). Pairs of the same deck scatter
 by about 15 %.
 
@@ -176,17 +178,21 @@ by about 15 %.
 | trim | 69 | 80 | 1.17 | 6 | 6 |
 | gap | 119 | 121 | 1.02 | 3 | 3 |
 | reset | | 85 | | 0 | 1 |
-| Weighted total (CPU minutes) | 230 | 185 | 0.81 | | |
+| tester | | 234 | | 0 | 2 |
+| held (ff, 27 C, 1.8 V) | | 540 | | 0 | 1 |
+| Weighted total (CPU minutes) | 230 | 202 | 0.88 | | |
 
-The weighted ratio is 0.81 and the main job's tone run 0.83, against the aim of 0.5, so both stay on
+The tester and held rows were measured at commit 3ea921e on the same kind of machine, started
+together with 0dcecff's tone run at tt and the present one, which took 235 and 182 s there (0.78),
+and are scaled to the table by 168/235. The held
+bench runs only at ff, 27 C and 1.8 V, and was timed there (755 s before scaling). The weighted
+ratio is 0.88 and the main job's tone run 0.83, against the aim of 0.5, so both stay on
 signoff/pending. doc/failures.rst (Cost of the sign-off) lists what was tried, and doc/benches.md
 gives each bench's simulated time and runs.
 
-`.ci/run` on a clean clone of commit 73fae1f took 1681 s (28 minutes) on the same machine with 8
-cores, of which the tap's spec check took 1543 s and its planted faults 98 s, with the array's
-configuration running beside it. The same run of commit e7a3fa6, which changed the datasheet
-generator, the sequencer benches' random source and the tone's latency measurement, gave the same
-table and SIGNOFF PASS for both configurations in 1617 s, with a `make corners` run beside it.
+`.ci/run` on a clean clone of commit 3ea921e took 2214 s (37 minutes) on the same machine with 8
+cores, of which the tap's spec check took 2036 s and its planted faults 137 s, with the array's
+configuration running beside it. The held bench, one run of about 14 minutes, ends the spec check.
 
 ## Documents
 

@@ -82,8 +82,8 @@ bench is run there by `make corners`.
 
 ## Performance
 
-Every figure below is from one sign-off run: `.ci/run` on a clean clone of commit 73fae1f with an
-empty HOME on an Intel Xeon Processor @ 2.00GHz with 8 cores (28 minutes), whose last lines were
+Every figure below is from one sign-off run: `.ci/run` on a clean clone of commit 3ea921e with an
+empty HOME on an Intel Xeon Processor @ 2.00GHz with 8 cores (37 minutes), whose last lines were
 SIGNOFF PASS for the tap (signoff/olatap.toml) and SIGNOFF PASS for the path array alone
 (signoff/olatap_array.toml). Every planted fault was caught. The tap's benches simulate the path array from its
 extracted layout (capacitance only) and every other block from its schematic with estimated wire and
@@ -122,6 +122,8 @@ the limit is the specification's, or the project's own for the rows from the gap
 | Worst path-offset spur at 10, 20, 30 and 40 MHz against a 400 mVpp differential 5 MHz tone | tone.offset_spur_dbc | at most -55 | -59.992 | dBc | ff code=7 | extracted | met |
 | Worst path-offset spur at 10, 20, 30 and 40 MHz against a 400 mVpp differential 3 MHz tone, over the mismatch samples | spur.offset_spur_dbc | at most -46 | -64.198 | dBc | tt code=7 sample 4 | extracted | met |
 | Averaged DC step of each of the eight paths alone in test mode less its own DC gain in use | model.testmode_error_db | at most 0.1 | 0.065949 | dB | tt | extracted | met |
+| Test-mode reading of one path at two DC levels, taken as the documents describe it, less its own DC gain in use | tester.documented_error_db | at most 0.1 | 0.06299 | dB | ff | extracted | met |
+| Tap gain at 5 MHz at -40 C and 1.62 V with the trim code that the search picks from test-mode readings at 27 C and 1.8 V | held.held_gain_db | at least 0.7, at most 1.3 | 1.0974 | dB | ff temp=27 tlogic=2.8e-10 vdd=1.8 | extracted | met |
 | Largest drop of the gain between neighbouring trim codes | trim.trim_step_db | at most 0.4 | 0.31396 | dB | ff | extracted, trim deck | met |
 | Gain at trim code 0 less the gain at code 15 | trim.trim_range_db | at least 3 | 3.383 | dB | ff | extracted, trim deck | met |
 | Largest rise of the gain between neighbouring trim codes | trim.trim_rise_db | at most 0 | -0.097366 | dB | ff | extracted, trim deck | met |
@@ -224,7 +226,8 @@ level that the output held before (the output's memory of the last sample, doc/m
 that is a one-slot term that a DC input never shows, but test mode holds the read for the whole
 period. The path period straight after a change of the input therefore reads 0.318 dB (tt) and
 0.354 dB (ff) below the path's own DC gain in use, and the second period 0.044 and 0.063 dB below
-it (tester bench, path 4 at delay code 4, `signoff sim` at commit 041f0a4, extracted array).
+it (tester bench, path 4 at delay code 4, first_period_error_db and second_period_error_db of the
+sign-off run).
 
 A tester holds each of two DC levels for three path periods, changing the level in the tested
 path's charge slot, and averages the output over the second path period from the first read of
@@ -238,9 +241,11 @@ first read after its own charge, so each path's period follows the last path's r
 level and is averaged as it is. The level changes in the last path's charge slot, and that path is
 read once at the new level before the second sweep starts (doc/model.md). The model takes the
 eight paths' readings, predicts the tap's gain at 5 MHz for every trim code and picks the code
-nearest 1.0 dB. The code is searched once, at 27 C and 1.8 V, and then serves every supply and
-temperature. The project's row trimmed_gain_held holds the tap's gain at fast transistors,
--40 C and 1.62 V with the code searched at fast transistors, 27 C and 1.8 V.
+nearest 1.0 dB. In production the code is searched once, at 27 C and 1.8 V, and then serves every
+supply and temperature. The model bench searches at each corner's own supply and temperature (row
+trimmed_gain), and the project's row trimmed_gain_held holds the tap's gain at fast transistors,
+-40 C and 1.62 V with the code searched at fast transistors, 27 C and 1.8 V. In the sign-off run
+the search picked code 5 there, and the tap read 1.097 dB.
 
 ## What was not run
 

@@ -89,9 +89,9 @@ of the sign-off run that doc/datasheet.md names, with the extracted array.
 
 The planted fault tests/faults/trim_msb_drawn_small.patch draws the largest trim capacitor at the
 size of the next one down, which moves the model's trim curve. signoff's faulted copy must fail the
-row trim_range, and did in the sign-off run of commit 73fae1f.
+row trim_range, and did in the sign-off run of commit 3ea921e.
 
-In the sign-off run of commit 73fae1f the model's delay error at tt, 2.53 ns, lies within 0.15 ns of
+In the sign-off run of commit 3ea921e the model's delay error at tt, 2.53 ns, lies within 0.15 ns of
 the delay bench's 2.55 to 2.68 ns over the seven codes. Single reads of the
 block decks scatter by about 0.4 % from slot to slot at every solver setting that was tried
 (reltol 1e-4 and 1e-5, trtol 7 and 40, trapezoidal and Gear integration), so a trim step is known
