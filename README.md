@@ -193,6 +193,8 @@ gives each bench's simulated time and runs.
 `.ci/run` on a clean clone of commit 3ea921e took 2214 s (37 minutes) on the same machine with 8
 cores, of which the tap's spec check took 2036 s and its planted faults 137 s, with the array's
 configuration running beside it. The held bench, one run of about 14 minutes, ends the spec check.
+The same run of commit 50c1c43, which changed documents and one blank line after it, gave the same
+table and SIGNOFF PASS for both configurations in 2405 s.
 
 ## Documents
 
