@@ -288,6 +288,13 @@ they say schematic, the array is its schematic too.
      - Average the second path period.
      - tester_reading, trimmed_gain_held
      - met: 0.044 and 0.063 dB at tt and ff; code 5 gives 1.097 dB (sign-off run of 3ea921e)
+   * - R23
+     - Worst HD3 (-56.7 dBc, ff, code 7) comes from the tone bench's 0.5 ns step, unsettled; 50 ps
+       steps read a few dB higher.
+     - low
+     - README and datasheet say so.
+     - documents only
+     - not rerun at a finer step
 
 Changes to the plan
 -------------------

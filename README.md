@@ -78,6 +78,9 @@ delay of every code and the main curves.
 
 The routed sequencer's standard cells add 0.20 mW at tt_025C_1v80 by the flow's power report, about
 3.3 mW for the tap in all. The noise figure is an estimate from `.noise` plus sampled kT/C noise.
+The HD3 figures come from the tone bench's own time step (0.5 ns, no largest step, xtrtol 40) and
+are not settled against it: a run at ff, delay code 7 with a largest step of 50 ps, which no make
+target or sign-off bench makes, read HD3 a few dB higher, still inside the -46 dBc limit.
 
 ![5 MHz tone at tt, delay code 4](doc/tone_tt.png)
 

@@ -90,6 +90,11 @@ extracted layout (capacitance only) and every other block from its schematic wit
 junction loads, with the sequencer's RTL in the loop through d_cosim. The table is written by the
 generator from that run's spec/table.md. Where is the corner and setting of the worst figure, and
 the limit is the specification's, or the project's own for the rows from the gap margin on.
+The HD3 figures come from the tone bench's own time step: its .tran asks for a 0.5 ns step and no
+largest step, so ngspice takes no step longer than 0.5 ns, and the bench loosens the truncation
+tolerance (xtrtol 40). They are not settled against that step. A run at ff, delay code 7 with a
+largest step of 50 ps, which no make target or sign-off bench makes, read HD3 a few dB higher, still
+inside the specification's limit of -46 dBc.
 
 <!-- performance table: written by python3 -m olatap.datasheet -->
 | Row | Figure | Limit | Worst | Unit | Where | Source | Status |
