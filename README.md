@@ -168,9 +168,9 @@ The sign-off must cost at most half of commit 0dcecff's CPU time. The measure is
 bench runs once at tt on 0dcecff and on the present circuits at the same time on the same machine,
 and each bench's CPU time is weighted by its runs in a sign-off run (planted faults included). The
 table is from commit 702d8e2, whose circuits and benches, but for the tester and held benches, are
-those of the Results run, on an Intel Xeon Processor @ 2.00GHz with 8 cores, all pairs started together (`/usr/bin/time` user seconds of
-`signoff sim`, the spur pair over two mismatch samples and halved). Pairs of the same deck scatter
-by about 15 %.
+those of the Results run, on an Intel Xeon Processor @ 2.00GHz with 8 cores, all pairs started
+together (`/usr/bin/time` user seconds of `signoff sim`, the spur pair over two mismatch samples and
+halved). Pairs of the same deck scatter by about 15 %.
 
 | Bench at tt | 0dcecff (s) | Present (s) | Ratio | Runs, 0dcecff | Runs, present |
 |---|---|---|---|---|---|
@@ -187,17 +187,16 @@ by about 15 %.
 
 The tester and held rows were measured at commit 3ea921e on the same kind of machine, started
 together with 0dcecff's tone run at tt and the present one, which took 235 and 182 s there (0.78),
-and are scaled to the table by 168/235. The held
-bench runs only at ff, 27 C and 1.8 V, and was timed there (755 s before scaling). The weighted
-ratio is 0.88 and the main job's tone run 0.83, against the aim of 0.5, so both stay on
-signoff/pending. doc/failures.rst (Cost of the sign-off) lists what was tried, and doc/benches.md
-gives each bench's simulated time and runs.
+and are scaled to the table by 168/235. The held bench runs only at ff, 27 C and 1.8 V, and was
+timed there (755 s before scaling). The weighted ratio is 0.88 and the main job's tone run 0.83,
+against the aim of 0.5, so both stay on signoff/pending. doc/failures.rst (Cost of the sign-off)
+lists what was tried, and doc/benches.md gives each bench's simulated time and runs.
 
 `.ci/run` on a clean clone of commit 3ea921e took 2214 s (37 minutes) on the same machine with 8
 cores, of which the tap's spec check took 2036 s and its planted faults 137 s, with the array's
 configuration running beside it. The held bench, one run of about 14 minutes, ends the spec check.
-The same run of commit 50c1c43, which changed documents and one blank line after it, gave the same
-table and SIGNOFF PASS for both configurations in 2405 s.
+The same runs of commits 50c1c43 and bea83bf, which changed documents and one blank line after it,
+gave the same table and SIGNOFF PASS for both configurations in 2405 and 2530 s.
 
 ## Documents
 
